@@ -1,0 +1,17 @@
+#!/bin/sh
+# Test port bench: compile and run tb/testport_tb.sv under Icarus Verilog.
+# Run from the project root. Prints the bench's "failures = N" line; exits
+# non-zero if the bench does not compile, does not run to its end, or prints
+# no such line, so a bench that cannot run never reads as 0 failures.
+out=${SIGNOFF_DIR:-build/testport}
+mkdir -p "$out" || exit 1
+iverilog -g2012 -Wall -s testport_tb -o "$out/testport_tb.vvp" \
+    rtl/testport.sv tb/testport_tb.sv || exit 1
+vvp -n "$out/testport_tb.vvp" > "$out/testport_tb.log" 2>&1
+rc=$?
+grep -v '^failures = ' "$out/testport_tb.log"
+line=$(grep -E '^failures = [0-9]+$' "$out/testport_tb.log")
+[ "$rc" -eq 0 ] || { echo "testport: vvp exited with $rc" >&2; exit 1; }
+[ "$(printf '%s\n' "$line" | grep -c .)" -eq 1 ] ||
+    { echo "testport: no single 'failures = N' line" >&2; exit 1; }
+echo "$line"
