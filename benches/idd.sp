@@ -1,0 +1,32 @@
+* murex-vref supply current: average IDD late in a transient, test mode off
+* Row supply_current: the average supply current late in a transient at the corner's
+* supply and temperature, mux off, trim at the nominal code; not from .op. The figure is
+* printed only if the reference is in its working state at the end of the run.
+.include $ROOT/cells/vref.spice
+.param code=12
+VDD VDD 0 {vdd}
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
+* the tester pin, unloaded and parked: the mux is off
+CTP TP 0 10p
+.control
+save v(VREF) i(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+tran 0.2u 100u
+meas tran idd_avg avg i(VDD) from=80u to=100u
+meas tran vref_end find v(VREF) at=100u
+meas tran icore_end find i(v.xd.vcore) at=100u
+meas tran isu_end find i(v.xd.vsu) at=100u
+meas tran isp_end find i(v.xd.vsp) at=100u
+let idd = -idd_avg*1e6
+* working state (R4): VREF 0.5..0.7 V, core current >= 0.3 uA, start-up under 10 nA
+if vref_end > 0.5 & vref_end < 0.7 & icore_end >= 0.3e-6 & abs(isu_end) < 10e-9 & abs(isp_end) < 10e-9
+  echo "idd_ua = $&idd"
+else
+  echo "idd: not in the working state: VREF $&vref_end V, core $&icore_end A, start-up $&isu_end A and $&isp_end A; no figure"
+end
+.endc
+.end
