@@ -31,6 +31,7 @@ trim: corner-ok
 	tclsh scripts/trim.tcl --corner $(CORNER)
 
 check:
+	sh scripts/netlist.sh build/cells
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \
 	  $(SIGNOFF) run $$c || rc=1; \

@@ -6,6 +6,8 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq {}} {
   puts stderr {murex-vref: PDK_ROOT is not set}
   exit 1
 }
+#### the kit's rcfile reads PDK: it must name this kit, whatever the shell says
+set ::env(PDK) ihp-sg13g2
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 
 #### project cells (this folder) after the kit's libraries

@@ -1,0 +1,100 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {amp2: NMOS-input five-transistor OTA of the half-VBE loop (inp = st, inn = vbe,
+out drives pb2). The tail is an NMOS biased from the core's ng. The diode load
+is on the inp side, so out follows inp - inn. NMOS bulks on VSS, PMOS bulks on VDD.} -640 -480 0 0 0.4 0.4 {}
+T {ML1, ML2: PMOS mirror loads 1u/4u} 320 -230 0 0 0.25 0.25 {}
+T {MN1, MN2: NMOS pair 2u/2u} 320 -70 0 0 0.25 0.25 {}
+T {MT: NMOS tail 1u/4u, gate nb = ng: the
+tail needs an NMOS bias (R2), so it is biased
+from ng like the core's sinks} 120 80 0 0 0.25 0.25 {}
+N -180 -230 -180 -260 {lab=VDD}
+N -180 -200 -240 -200 {lab=VDD}
+N 180 -230 180 -260 {lab=VDD}
+N 180 -200 240 -200 {lab=VDD}
+N -140 -200 -120 -200 {lab=dn}
+N -120 -200 140 -200 {lab=dn}
+N -120 -200 -120 -130 {lab=dn}
+N -120 -130 -180 -130 {lab=dn}
+N -220 -40 -240 -40 {lab=inp}
+N -180 -40 -120 -40 {lab=VSS}
+N 220 -40 240 -40 {lab=inn}
+N 180 -40 120 -40 {lab=VSS}
+N -180 -170 -180 -130 {lab=dn}
+N -180 -130 -180 -70 {lab=dn}
+N 180 -170 180 -130 {lab=out}
+N 180 -130 180 -70 {lab=out}
+N 180 -130 280 -130 {lab=out}
+N -40 120 -60 120 {lab=nb}
+N 0 150 0 180 {lab=VSS}
+N 0 120 60 120 {lab=VSS}
+N -180 -10 -180 40 {lab=tail}
+N -180 40 -90 40 {lab=tail}
+N -90 40 0 40 {lab=tail}
+N 180 -10 180 40 {lab=tail}
+N 180 40 0 40 {lab=tail}
+N 0 40 0 90 {lab=tail}
+C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -600 -260 0 0 {name=p2 lab=VSS}
+C {devices/ipin.sym} -560 -220 0 0 {name=p3 lab=inp}
+C {devices/ipin.sym} -560 -180 0 0 {name=p4 lab=inn}
+C {devices/opin.sym} -600 -140 0 0 {name=p5 lab=out}
+C {devices/ipin.sym} -560 -100 0 0 {name=p6 lab=nb}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 1 {name=ML1
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 -260 1 0 {name=l7 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -240 -200 0 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=ML2
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 180 -260 1 0 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 240 -200 2 0 {name=l10 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -120 -130 3 0 {name=l11 sig_type=std_logic lab=dn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -40 0 0 {name=MN1
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -240 -40 0 0 {name=l12 sig_type=std_logic lab=inp}
+C {devices/lab_pin.sym} -120 -40 2 0 {name=l13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 1 {name=MN2
+l=2u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 240 -40 2 0 {name=l14 sig_type=std_logic lab=inn}
+C {devices/lab_pin.sym} 120 -40 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 280 -130 2 0 {name=l16 sig_type=std_logic lab=out}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=MT
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -60 120 0 0 {name=l17 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 0 180 3 0 {name=l18 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 60 120 2 0 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -90 40 3 0 {name=l20 sig_type=std_logic lab=tail}

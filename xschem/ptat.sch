@@ -1,0 +1,278 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg) gives each branch I_P. The NMOS sinks on ng
+take 2 I_N in the reference branch (MNR1 + MNR2 under the cascode MNC) and I_N from each of v1 and v2,
+so I_P = 2 I_N: Q1 and M1 each carry I_N, and so do Q2 and M2. amp1 drives ng until v1 = v2, that is
+VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 one unit against Q2 eight (N = 8) and M1 one device
+against M2 three (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
+NMOS bulks on VSS; the mirror's PMOS bulks on VDD; M1 and M2 each in its own well (bulk on source).
+The npn instances carry selft=0 (their format line adds it): at microamps the HBT self-heating is
+millikelvin, and its thermal node stalled the operating point at -20 C.} -700 -960 0 0 0.4 0.4 {}
+T {MPR, MPA, MPB: PMOS 8u/16u, the mirror
+from pg; long L for output resistance
+(low line sensitivity)} 120 -650 0 0 0.25 0.25 {}
+T {MNC: NMOS cascode 1u/4u, gate on e1, on the
+reference branch: cuts the line sensitivity
+from about 29 to 3.4 mV/V} 120 -390 0 0 0.25 0.25 {}
+T {MNR1, MNR2: NMOS sinks 4u/16u on ng, two in
+parallel: I_P = 2 I_N. Large area because the
+sinks' mismatch dominated VREF's untrimmed
+spread} 120 -260 0 0 0.25 0.25 {}
+T {Q1: one npn13G2 unit (Nx = 1), the 1 of
+N = 8. selft=0 (in its format): at microamps
+the self-heating is millikelvin, and the
+thermal node stalled the op point at -20 C} 600 -380 0 0 0.25 0.25 {}
+T {M1: PMOS 6u/4u, bulk on source
+(own well); the 1 of K = 3} 1110 -380 0 0 0.25 0.25 {}
+T {MN1: NMOS sink 4u/16u on ng, I_N;
+sized as MNR1, MNR2 (mismatch)} 1110 -180 0 0 0.25 0.25 {}
+T {Q2: eight npn13G2 units (Nx = 1 each),
+N = 8, as separate instances: each its own
+mismatch draw. selft=0 (in its format), as
+for Q1: self-heating is millikelvin here} 1650 -380 0 0 0.25 0.25 {}
+T {M2: three PMOS 6u/4u in parallel, each
+bulk on source (own well): K = 3, and
+n ln K = 1.33 <= 0.75 ln 8 = 1.56
+(design condition 1)} 2160 -380 0 0 0.25 0.25 {}
+T {MN2: NMOS sink 4u/16u on ng, I_N;
+sized as MNR1, MNR2 (mismatch)} 2160 -180 0 0 0.25 0.25 {}
+T {amp1: drives ng until v1 = v2; its
+tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
+T {Cc: cap_cmim 20u x 20u on ng,
+compensates the PTAT loop} 3380 -320 0 0 0.25 0.25 {}
+N -20 -530 -20 -560 {lab=VDD}
+N -20 -500 -80 -500 {lab=VDD}
+N 520 -530 520 -560 {lab=VDD}
+N 520 -500 580 -500 {lab=VDD}
+N 1530 -500 1510 -500 {lab=pg}
+N 1570 -530 1570 -560 {lab=VDD}
+N 1570 -500 1630 -500 {lab=VDD}
+N 20 -500 60 -500 {lab=pg}
+N 60 -500 480 -500 {lab=pg}
+N 60 -500 60 -440 {lab=pg}
+N 60 -440 -20 -440 {lab=pg}
+N 20 -340 40 -340 {lab=e1}
+N -20 -340 -80 -340 {lab=VSS}
+N -20 -470 -20 -440 {lab=pg}
+N -20 -440 -20 -400 {lab=pg}
+N -20 -400 -20 -370 {lab=pg}
+N -20 -400 -120 -400 {lab=pg}
+N 20 -220 40 -220 {lab=ng}
+N -20 -190 -20 -160 {lab=VSS}
+N -20 -220 -80 -220 {lab=VSS}
+N -220 -220 -200 -220 {lab=ng}
+N -260 -190 -260 -160 {lab=VSS}
+N -260 -220 -320 -220 {lab=VSS}
+N -20 -310 -20 -270 {lab=r}
+N -20 -270 -20 -250 {lab=r}
+N -20 -270 -140 -270 {lab=r}
+N -140 -270 -260 -270 {lab=r}
+N -260 -270 -260 -250 {lab=r}
+N 520 -470 520 -430 {lab=e1}
+N 520 -430 520 -390 {lab=e1}
+N 520 -300 520 -270 {lab=VSS}
+N 520 -330 540 -330 {lab=VSS}
+N 520 -390 520 -360 {lab=e1}
+N 480 -330 460 -330 {lab=e1}
+N 460 -330 460 -390 {lab=e1}
+N 460 -390 520 -390 {lab=e1}
+N 520 -430 620 -430 {lab=e1}
+N 620 -430 970 -430 {lab=e1}
+N 970 -430 970 -390 {lab=e1}
+N 970 -390 970 -360 {lab=e1}
+N 970 -330 1010 -330 {lab=e1}
+N 1010 -330 1010 -390 {lab=e1}
+N 1010 -390 970 -390 {lab=e1}
+N 930 -330 910 -330 {lab=v1}
+N 910 -330 910 -270 {lab=v1}
+N 910 -270 970 -270 {lab=v1}
+N 970 -300 970 -270 {lab=v1}
+N 970 -270 970 -230 {lab=v1}
+N 970 -230 970 -200 {lab=v1}
+N 970 -230 1070 -230 {lab=v1}
+N 930 -170 910 -170 {lab=ng}
+N 970 -140 970 -110 {lab=VSS}
+N 970 -170 1030 -170 {lab=VSS}
+N 970 -200 970 -200 {lab=v1}
+N 1570 -470 1570 -430 {lab=vbe}
+N 1570 -430 1570 -390 {lab=vbe}
+N 1570 -300 1570 -270 {lab=VSS}
+N 1570 -330 1590 -330 {lab=VSS}
+N 1570 -390 1570 -360 {lab=vbe}
+N 1530 -330 1510 -330 {lab=vbe}
+N 1510 -330 1510 -390 {lab=vbe}
+N 1510 -390 1570 -390 {lab=vbe}
+N 1570 -430 1670 -430 {lab=vbe}
+N 1670 -430 2020 -430 {lab=vbe}
+N 2020 -430 2020 -390 {lab=vbe}
+N 2020 -390 2020 -360 {lab=vbe}
+N 2020 -330 2060 -330 {lab=vbe}
+N 2060 -330 2060 -390 {lab=vbe}
+N 2060 -390 2020 -390 {lab=vbe}
+N 1980 -330 1960 -330 {lab=v2}
+N 1960 -330 1960 -270 {lab=v2}
+N 1960 -270 2020 -270 {lab=v2}
+N 2020 -300 2020 -270 {lab=v2}
+N 2020 -270 2020 -230 {lab=v2}
+N 2020 -230 2020 -200 {lab=v2}
+N 2020 -230 2120 -230 {lab=v2}
+N 1980 -170 1960 -170 {lab=ng}
+N 2020 -140 2020 -110 {lab=VSS}
+N 2020 -170 2080 -170 {lab=VSS}
+N 2020 -200 2020 -200 {lab=v2}
+N 2600 -320 2580 -320 {lab=v1}
+N 2600 -280 2580 -280 {lab=v2}
+N 2800 -320 2820 -320 {lab=ng}
+N 2660 -380 2660 -410 {lab=VDD}
+N 2740 -380 2740 -410 {lab=pg}
+N 2700 -220 2700 -190 {lab=VSS}
+N 3300 -330 3300 -360 {lab=ng}
+N 3300 -270 3300 -240 {lab=VSS}
+C {devices/iopin.sym} -660 -520 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -660 -480 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -660 -440 0 0 {name=p3 lab=pg}
+C {devices/iopin.sym} -660 -400 0 0 {name=p4 lab=ng}
+C {devices/iopin.sym} -660 -360 0 0 {name=p5 lab=vbe}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 1 {name=MPR
+l=16u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -20 -560 1 0 {name=l6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 -500 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPA
+l=16u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 520 -560 1 0 {name=l8 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 -500 2 0 {name=l9 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -500 0 0 {name=MPB
+l=16u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1510 -500 0 0 {name=l10 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1570 -560 1 0 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1630 -500 2 0 {name=l12 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNC
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} -80 -340 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -120 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 1 {name=MNR1
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 40 -220 2 0 {name=l16 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} -20 -160 3 0 {name=l17 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -220 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -240 -220 0 1 {name=MNR2
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -200 -220 2 0 {name=l19 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} -260 -160 3 0 {name=l20 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -320 -220 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 -270 1 0 {name=l22 sig_type=std_logic lab=r}
+C {sg13g2_pr/npn13G2.sym} 500 -330 0 0 {name=Q1
+Nx=1
+model=npn13G2
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {devices/lab_pin.sym} 520 -270 3 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 540 -330 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -430 1 0 {name=l25 sig_type=std_logic lab=e1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -330 0 0 {name=M1
+l=4u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1070 -230 2 0 {name=l26 sig_type=std_logic lab=v1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 -170 0 0 {name=MN1
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 910 -170 0 0 {name=l27 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 970 -110 3 0 {name=l28 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1030 -170 2 0 {name=l29 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1550 -330 0 0 {name=Q2[7:0]
+Nx=1
+model=npn13G2
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
+}
+C {devices/lab_pin.sym} 1570 -270 3 0 {name=l30 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1590 -330 2 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1670 -430 1 0 {name=l32 sig_type=std_logic lab=vbe}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -330 0 0 {name=M2[2:0]
+l=4u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -230 2 0 {name=l33 sig_type=std_logic lab=v2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -170 0 0 {name=MN2
+l=16u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1960 -170 0 0 {name=l34 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2020 -110 3 0 {name=l35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2080 -170 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {amp1.sym} 2700 -300 0 0 {name=Xa1}
+C {devices/lab_pin.sym} 2580 -320 0 0 {name=l37 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 2580 -280 0 0 {name=l38 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 2820 -320 2 0 {name=l39 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 2660 -410 1 0 {name=l40 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2740 -410 1 0 {name=l41 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 2700 -190 3 0 {name=l42 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 3300 -300 0 0 {name=Cc
+w=20u
+l=20u
+m=1
+model=cap_cmim
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3300 -360 1 0 {name=l43 sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 3300 -240 3 0 {name=l44 sig_type=std_logic lab=VSS}
