@@ -16,4 +16,9 @@ xpt vddc VSS pg ng vbe ptat
 xhv VDD VSS ng vbe pb2 mid halfvbe
 xos VDD VSS pg pb2 vbe t0 t1 t2 t3 t4 VREF x outstage
 xmx VDD VSS VREF x mid vbe VREF en1 en2 en3 en4 en5 TP testmux
+* Convergence aid: the working point, roughly. At the ss process Newton from scratch often
+* failed (gmin stepping failed, source stepping or the transient fallback took over); with
+* these hints every .op of a 20..34 C scan at ss converged directly. A hint only: every
+* bench still checks the working state, and the startup bench (uic) ignores it.
+.nodeset v(ng)=0.3 v(pg)=0.6 v(vbe)=0.6 v(VREF)=0.6 v(x)=0.3 v(mid)=0.3 v(pb2)=0.75
 .ends
