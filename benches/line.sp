@@ -1,0 +1,44 @@
+* murex-vref line sensitivity: VREF over VDD 1.08..1.32 V, test mode off
+* Row line: (max - min of VREF over 1.08..1.32 V)/0.24 V, in mV/V, at the corner's
+* temperature and process; trim at the nominal code. The figure is printed only if the
+* reference is in its working state over the whole sweep (VREF 0.5..0.7 V, core current
+* at least 0.3 uA, start-up currents under 10 nA), so a false operating point fails the row.
+.include $ROOT/cells/vref.spice
+.param code=12
+VDD VDD 0 {vdd}
+* trim bits at the nominal code, from {vdd} as in the supply-current bench; a high bit that
+* followed VDD through the sweep moves the figure by 0.002 mV/V (typ), so it stays put
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* mux off (en1..en5 low), the tester pin unloaded and parked
+xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
+CTP TP 0 10p
+.control
+save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+* 10 mV steps; the sweep starts from the operating point at 1.08 V
+dc VDD 1.08 1.32 0.01
+let vr = v(VREF)
+let ic = i(v.xd.vcore)
+let isu = abs(i(v.xd.vsu))
+let isp = abs(i(v.xd.vsp))
+let vr_min = vecmin(vr)
+let vr_max = vecmax(vr)
+let ic_min = vecmin(ic)
+let isu_max = vecmax(isu)
+let isp_max = vecmax(isp)
+let ls = (vr_max - vr_min)/0.24*1e3
+* working state (R4) at every point of the sweep, both ends included
+if vr_min > 0.5 & vr_max < 0.7 & ic_min >= 0.3e-6 & isu_max < 10e-9 & isp_max < 10e-9
+  let v_lo = vr[0]
+  let v_hi = vr[24]
+  echo "vref_1v08_v = $&v_lo"
+  echo "vref_1v32_v = $&v_hi"
+  echo "ls_mv_per_v = $&ls"
+else
+  echo "line: not in the working state over the sweep: VREF $&vr_min to $&vr_max V, core current down to $&ic_min A, start-up up to $&isu_max A and $&isp_max A; no figure"
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+* murex-vref output noise, 0.1..10 Hz, test mode off
+* Row noise (stretch): the rms noise at VREF integrated from 0.1 to 10 Hz by .noise, in uV,
+* at the corner's supply, temperature and process; trim at the nominal code. Also printed:
+* the spectral density at 1 Hz (budget 9 uV/rtHz). The figure is printed only if the
+* operating point is the working state (VREF 0.5..0.7 V, core current at least 0.3 uA,
+* start-up currents under 10 nA). The direct solver must stay the default: KLU breaks .noise.
+.include $ROOT/cells/vref.spice
+.param code=12
+* the noise input is the supply; its gain is not used
+VDD VDD 0 DC {vdd} AC 1
+* trim bits at the nominal code, from {vdd} as in the supply-current bench
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* mux off (en1..en5 low), the tester pin unloaded and parked
+xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
+CTP TP 0 10p
+.control
+save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+op
+let vr_op = v(VREF)
+let ic_op = i(v.xd.vcore)
+let isu_op = abs(i(v.xd.vsu))
+let isp_op = abs(i(v.xd.vsp))
+* working state (R4) at the operating point the noise analysis linearises about
+if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  * 20 points a decade from 0.1 Hz: point 20 is 1 Hz
+  * the noise plots hold only what is saved
+  save onoise_spectrum inoise_spectrum onoise_total inoise_total
+  noise v(VREF) VDD dec 20 0.1 10
+  setplot noise1
+  let d1 = onoise_spectrum[20]*1e6
+  echo "noise_1hz_uv_rthz = $&d1"
+  setplot noise2
+  let vn = onoise_total*1e6
+  echo "noise_uvrms = $&vn"
+else
+  echo "noise: not in the working state: VREF $&vr_op V, core $&ic_op A, start-up $&isu_op A and $&isp_op A; no figure"
+end
+.endc
+.end

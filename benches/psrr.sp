@@ -1,0 +1,39 @@
+* murex-vref supply rejection at 100 Hz, test mode off
+* Row psrr: -20 log10 |vref/vdd| at 100 Hz, a positive number, from an AC analysis with
+* AC 1 on the supply at the corner's supply, temperature and process; trim at the nominal
+* code. The figure is printed only if the operating point is the working state (VREF
+* 0.5..0.7 V, core current at least 0.3 uA, start-up currents under 10 nA).
+.include $ROOT/cells/vref.spice
+.param code=12
+VDD VDD 0 DC {vdd} AC 1
+* trim bits at the nominal code, from {vdd} as in the supply-current bench; with the bits
+* carrying the ripple too the figure moves by 0.004 dB (typ, fast_hot)
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* mux off (en1..en5 low), the tester pin unloaded and parked
+xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
+CTP TP 0 10p
+.control
+save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+op
+let vr_op = v(VREF)
+let ic_op = i(v.xd.vcore)
+let isu_op = abs(i(v.xd.vsu))
+let isp_op = abs(i(v.xd.vsp))
+* working state (R4) at the operating point the AC analysis linearises about
+if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  ac dec 10 1 1meg
+  meas ac vdb_100 find vdb(VREF) at=100
+  meas ac vdb_10k find vdb(VREF) at=10k
+  let psrr = -vdb_100
+  let psrr_10k = -vdb_10k
+  echo "psrr_10k_db = $&psrr_10k"
+  echo "psrr_db = $&psrr"
+else
+  echo "psrr: not in the working state: VREF $&vr_op V, core $&ic_op A, start-up $&isu_op A and $&isp_op A; no figure"
+end
+.endc
+.end

@@ -1,0 +1,42 @@
+* murex-vref output resistance of VREF at low frequency, test mode off
+* Design check rout (R10): |v(VREF)| for an AC current of 1 A into VREF at 10 Hz, in kOhm,
+* at the corner's supply, temperature and process; trim at the nominal code. The budget is
+* n VT (1/I4 + 1/I5), 150..250 kOhm; the load on VREF is to be gates only. 10 Hz lies
+* far below the pole of Cout with this resistance (hundreds of kHz). The figure is printed
+* only if the operating point is the working state (VREF 0.5..0.7 V, core current at least
+* 0.3 uA, start-up currents under 10 nA).
+.include $ROOT/cells/vref.spice
+.param code=12
+VDD VDD 0 {vdd}
+* trim bits at the nominal code, from {vdd} as in the supply-current bench
+Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* mux off (en1..en5 low), the tester pin unloaded and parked
+xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
+CTP TP 0 10p
+* the test current: no DC, AC 1 A into VREF, so v(VREF) in volts is the impedance in ohms
+IOUT 0 VREF DC 0 AC 1
+.control
+save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+op
+let vr_op = v(VREF)
+let ic_op = i(v.xd.vcore)
+let isu_op = abs(i(v.xd.vsu))
+let isp_op = abs(i(v.xd.vsp))
+* working state (R4) at the operating point the AC analysis linearises about
+if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  ac dec 10 1 10meg
+  meas ac zout_10 find vm(VREF) at=10
+  meas ac zout_1m find vm(VREF) at=1meg
+  let rout = zout_10/1e3
+  let zout_1m_k = zout_1m/1e3
+  echo "zout_1mhz_kohm = $&zout_1m_k"
+  echo "rout_kohm = $&rout"
+else
+  echo "rout: not in the working state: VREF $&vr_op V, core $&ic_op A, start-up $&isu_op A and $&isp_op A; no figure"
+end
+.endc
+.end
