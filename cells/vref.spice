@@ -16,9 +16,11 @@ xpt vddc VSS pg ng vbe ptat
 xhv VDD VSS ng vbe pb2 mid halfvbe
 xos VDD VSS pg pb2 vbe t0 t1 t2 t3 t4 VREF x outstage
 xmx VDD VSS VREF x mid vbe VREF en1 en2 en3 en4 en5 TP testmux
-* Convergence aid: the working point, roughly. At the ss process Newton from scratch often
-* failed (gmin stepping failed, source stepping or the transient fallback took over); with
-* these hints every .op of a 20..34 C scan at ss converged directly. A hint only: every
-* bench still checks the working state, and the startup bench (uic) ignores it.
-.nodeset v(ng)=0.3 v(pg)=0.6 v(vbe)=0.6 v(VREF)=0.6 v(x)=0.3 v(mid)=0.3 v(pb2)=0.75
+* Convergence aid: the working point, roughly (values of the ss process at -20 C, 1.08 V;
+* the mirror gates pg and pb2 follow VDD). Newton from scratch failed at slow_cold (gmin and
+* source stepping failed, the transient fallback took over) and often at ss 27 C; with these
+* hints the .op converged directly at typ, slow_cold and fast_hot. A hint only: every bench
+* still checks the working state, and the startup bench (uic) ignores it.
+.nodeset v(ng)=0.31 v(pg)={vdd-0.59} v(vbe)=0.67 v(VREF)=0.616 v(x)=0.38 v(mid)=0.336
++ v(pb2)={vdd-0.456} v(xpt.e1)=0.717 v(xpt.v1)=0.25 v(xpt.v2)=0.25 v(xos.s)=0.90
 .ends
