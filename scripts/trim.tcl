@@ -23,8 +23,10 @@
 
 namespace eval ::trim {
     # Trim target, V: the output at which the typical schematic has zero slope at 27 C. The
-    # target bench's figure sets it; it is fixed here once, so one 27 C trim sets level and slope.
-    variable target 0.605
+    # target bench's figure sets it (608.32 mV: signoff sim ... target --corner typ, run of
+    # 2026-12-25 on the cells of that day); it is fixed here once, so one 27 C trim sets level
+    # and slope.
+    variable target 0.6083
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable temp 27.0   ;# C, the tester's trim temperature

@@ -7,8 +7,18 @@ E {}
 T {amp2: NMOS-input five-transistor OTA of the half-VBE loop (inp = st, inn = vbe,
 out drives pb2). The tail is an NMOS biased from the core's ng. The diode load
 is on the inp side, so out follows inp - inn. NMOS bulks on VSS, PMOS bulks on VDD.} -640 -480 0 0 0.4 0.4 {}
-T {ML1, ML2: PMOS mirror loads 1u/4u} 320 -230 0 0 0.25 0.25 {}
-T {MN1, MN2: NMOS pair 2u/2u} 320 -70 0 0 0.25 0.25 {}
+T {ML1, ML2: PMOS mirror loads 16u/2u: half
+M11's W/L at half its current at typical, so
+dn sits at pb2 and the pair's drains match
+(systematic offset 0.04 mV at typical, under
+0.8 mV at the corners; 2.2 mV with 1u/4u)} 320 -260 0 0 0.25 0.25 {}
+T {MN1, MN2: NMOS pair 2u/16u: long, since the
+NMOS's gds/Id is 25 %/V at L = 16u against
+75 %/V at 2u, and a drain mismatch turns into
+offset through it; the offset then moves under
+0.5 mV/V with the supply (2.2 mV/V with 2u/2u);
+narrow, so their gates load st little (the
+stack's pole at slow_cold)} 320 -70 0 0 0.25 0.25 {}
 T {MT: NMOS tail 1u/4u, gate nb = ng: the
 tail needs an NMOS bias (R2), so it is biased
 from ng like the core's sinks} 120 80 0 0 0.25 0.25 {}
@@ -45,8 +55,8 @@ C {devices/ipin.sym} -560 -180 0 0 {name=p4 lab=inn}
 C {devices/opin.sym} -600 -140 0 0 {name=p5 lab=out}
 C {devices/ipin.sym} -560 -100 0 0 {name=p6 lab=nb}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -200 0 1 {name=ML1
-l=4u
-w=1u
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -55,8 +65,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -180 -260 1 0 {name=l7 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -240 -200 0 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -200 0 0 {name=ML2
-l=4u
-w=1u
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -66,7 +76,7 @@ C {devices/lab_pin.sym} 180 -260 1 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -200 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 -130 3 0 {name=l11 sig_type=std_logic lab=dn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -40 0 0 {name=MN1
-l=2u
+l=16u
 w=2u
 ng=1
 m=1
@@ -76,7 +86,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} -240 -40 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -120 -40 2 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 1 {name=MN2
-l=2u
+l=16u
 w=2u
 ng=1
 m=1

@@ -8,8 +8,12 @@ T {Half-VBE: M11 feeds a stack of two equal diode-connected PMOS pairs, M9 over 
 each pair in its own well (bulk on source), so mid = st / 2. amp2 drives pb2, the
 gate of M11 (and of M10 in the output stage), until st = vbe: then mid = VBE / 2.
 Cc on pb2 compensates the loop. PMOS bulks on VDD except M8, M9.} -640 -620 0 0 0.4 0.4 {}
-T {M11: PMOS 1u/4u, gate pb2: feeds the
-stack; M10 in the output stage mirrors it} 150 -390 0 0 0.25 0.25 {}
+T {M11: two PMOS 16u/2u in parallel, gate pb2:
+feeds the stack; M10 in the output stage mirrors
+it. Wide, so it stays in weak inversion at every
+corner (0.06 to 1 uA): its VSG then stays within
+about 30 mV of amp2's load VSG (175 mV apart at
+fast_hot with 1u/4u), and so do the pair's drains} 150 -450 0 0 0.25 0.25 {}
 T {M9: two PMOS 8u/1u in parallel,
 diode, bulk on source (own well)} 150 -220 0 0 0.25 0.25 {}
 T {M8: two PMOS 8u/1u in parallel, gate and
@@ -17,8 +21,12 @@ drain at VSS, bulk on source (own well):
 equal to M9, so mid = VBE / 2} 150 -80 0 0 0.25 0.25 {}
 T {amp2: drives pb2 until st = vbe;
 tail biased from ng} 500 -80 0 0 0.25 0.25 {}
-T {Cc: cap_cmim 10u x 10u from pb2 to
-VDD, compensates the half-VBE loop} 1230 -260 0 0 0.25 0.25 {}
+T {Cc: cap_cmim 28u x 28u (1.2 pF) from pb2
+to VDD, compensates the half-VBE loop: with
+the wide M11 the loop's crossing moved up,
+and 20u x 20u left 46 deg of phase margin at
+slow_cold; 28u x 28u gives 63 deg or more,
+mux off and with the tester on each source} 1230 -260 0 0 0.25 0.25 {}
 N -20 -340 -40 -340 {lab=pb2}
 N 20 -370 20 -400 {lab=VDD}
 N 20 -340 80 -340 {lab=VDD}
@@ -58,9 +66,9 @@ C {devices/ipin.sym} -560 -300 0 0 {name=p3 lab=ng}
 C {devices/ipin.sym} -560 -260 0 0 {name=p4 lab=vbe}
 C {devices/opin.sym} -600 -220 0 0 {name=p5 lab=pb2}
 C {devices/opin.sym} -600 -180 0 0 {name=p6 lab=mid}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=M11
-l=4u
-w=1u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -340 0 0 {name=M11[1:0]
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -96,8 +104,8 @@ C {devices/lab_pin.sym} 600 -360 1 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 560 -140 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -140 3 0 {name=l18 sig_type=std_logic lab=ng}
 C {sg13g2_pr/cap_cmim.sym} 1150 -240 0 0 {name=Cc
-w=10u
-l=10u
+w=28u
+l=28u
 m=1
 model=cap_cmim
 spiceprefix=X

@@ -7,19 +7,21 @@ E {}
 T {Output stage. M10 (gate pb2, a copy of M11's current) feeds M7, whose gate and drain sit at VSS
 and whose n-well is on vbe: that sets x. M3 (gate pg) feeds s; M4, a follower with its gate on x,
 holds s = x + VSG(M4), and the diode M5 with the trim segments that are switched in drops s to VREF:
-VREF = x + VSG(M4) - VSG(M5), and V3 = VREF - x. M6 draws a small fixed current from VREF through M5.
+VREF = x + VSG(M4) - VSG(M5), and V3 = VREF - x. M6 draws a small current I6 from VREF through M5.
 The code t4..t0 puts 2^k trim PMOS of segment k in parallel with M5. Cout holds VREF.
 NMOS bulks on VSS; PMOS bulks on VDD except M7 (on vbe) and the s-side devices (on s).} -760 -940 0 0 0.4 0.4 {}
-T {M10: PMOS 1u/4u, gate pb2: mirrors
-M11 of the half-VBE cell} 140 -510 0 0 0.25 0.25 {}
+T {M10: two PMOS 16u/2u, gate pb2:
+mirrors M11 of the half-VBE cell
+(the same devices)} 140 -530 0 0 0.25 0.25 {}
 T {M7: eight PMOS 2u/0.2u, n-well on vbe: the
 reverse body bias gives V3 its non-PTAT
 intercept (design condition 2); short L for
 the reverse short-channel effect} 140 -320 0 0 0.25 0.25 {}
 T {M3: PMOS 8u/16u from pg, the tail
 of the output stage (as the core's
-mirror: long L, output resistance)} 740 -670 0 0 0.25 0.25 {}
-T {M4: PMOS 4.0u/4u, gate x,
+mirror); its drain d3 sits under the
+cascode M3c (right of the sheet)} 740 -690 0 0 0.25 0.25 {}
+T {M4: PMOS 3.7u/4u, gate x,
 bulk on s: its size sets
 zero slope at the nominal
 code} 440 -300 0 0 0.25 0.25 {}
@@ -45,14 +47,18 @@ T {segment 3: 8 x PMOS 6u/1u
 T {segment 4: 16 x PMOS 6u/1u
 (MT4[15:0]); switches SN4, SP4
 0.5u/0.13u} 2960 70 0 0 0.25 0.25 {}
-T {M6c: PMOS 4u/16u from pg,
-feeds the M6 path} 3500 -680 0 0 0.25 0.25 {}
-T {Mq: PMOS 2u/4u diode: puts M6c at
-M3's VSD, so the supply errors of
-the two mirrors cancel} 3500 -500 0 0 0.25 0.25 {}
-T {MD: five NMOS 1u/4u diodes; M6: NMOS
-1u/4u, a fifth of the M6c current:
-sinks about 0.12 uA at VREF} 3300 -150 0 0 0.25 0.25 {}
+T {M6c: PMOS 4u/16u from pg, M3's density:
+feeds the M6 path; its drain d6 sits under
+the cascode M6cc (right of the sheet)} 3500 -700 0 0 0.25 0.25 {}
+T {Mq: PMOS 2.1u/4u, gate on x: a copy of M4
+at M4's density (I6c/I4 = 0.57 of its W), so
+q = x + VSG(M4) = s at any supply and trim
+code, and M6c sits at M3's VSD: I6c moves
+with the supply as I3 does} 3500 -520 0 0 0.25 0.25 {}
+T {MD: two NMOS 1u/4u diodes; M6: NMOS
+1u/4u, half the MD current: sinks about
+0.14 uA at VREF. MD takes I6c less the
+stiff I_sub (right of the sheet)} 3300 -150 0 0 0.25 0.25 {}
 T {Cout: cap_cmim 50u x 50u
 (3.75 pF) on VREF} 4230 -280 0 0 0.25 0.25 {}
 N -20 -460 -40 -460 {lab=pb2}
@@ -69,7 +75,6 @@ N 620 -650 620 -680 {lab=VDD}
 N 620 -620 680 -620 {lab=VDD}
 N 620 -370 620 -340 {lab=VSS}
 N 580 -400 560 -400 {lab=x}
-N 620 -590 620 -540 {lab=s}
 N 620 -540 620 -450 {lab=s}
 N 620 -450 620 -430 {lab=s}
 N 620 -400 660 -400 {lab=s}
@@ -197,12 +202,8 @@ N 3420 -620 3440 -620 {lab=pg}
 N 3380 -650 3380 -680 {lab=VDD}
 N 3380 -620 3320 -620 {lab=VDD}
 N 3380 -460 3320 -460 {lab=q}
-N 3380 -590 3380 -540 {lab=q}
 N 3380 -540 3380 -490 {lab=q}
 N 3380 -540 3300 -540 {lab=q}
-N 3420 -460 3440 -460 {lab=nd}
-N 3440 -460 3440 -400 {lab=nd}
-N 3440 -400 3380 -400 {lab=nd}
 N 3380 -230 3380 -200 {lab=VSS}
 N 3380 -260 3320 -260 {lab=VSS}
 N 3380 -430 3380 -400 {lab=nd}
@@ -229,9 +230,9 @@ C {devices/ipin.sym} -680 -340 0 0 {name=p9 lab=t3}
 C {devices/ipin.sym} -680 -300 0 0 {name=p10 lab=t4}
 C {devices/opin.sym} -720 -260 0 0 {name=p11 lab=VREF}
 C {devices/iopin.sym} -720 -220 0 0 {name=p12 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=M10
-l=4u
-w=1u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -460 0 0 {name=M10[1:0]
+l=2u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -265,7 +266,7 @@ C {devices/lab_pin.sym} 620 -680 1 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 680 -620 2 0 {name=l22 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=M4
 l=4u
-w=4.0u
+w=3.7u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -451,7 +452,7 @@ C {devices/lab_pin.sym} 3380 -680 1 0 {name=l63 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3320 -620 0 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -460 0 1 {name=Mq
 l=4u
-w=2u
+w=2.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -459,7 +460,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3320 -460 0 0 {name=l65 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 3300 -540 0 0 {name=l66 sig_type=std_logic lab=q}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -260 0 1 {name=MD[4:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -260 0 1 {name=MD[1:0]
 l=4u
 w=1u
 ng=1
@@ -490,3 +491,118 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 4150 -320 1 0 {name=l73 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 4150 -200 3 0 {name=l74 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -590 3 0 {name=l75 sig_type=std_logic lab=d3}
+C {devices/lab_pin.sym} 3380 -590 3 0 {name=l76 sig_type=std_logic lab=d6}
+C {devices/lab_pin.sym} 3420 -460 2 0 {name=l77 sig_type=std_logic lab=x}
+T {Supply compensation of V3 (connected by label)} 4600 -820 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -620 0 0 {name=M3c
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4720 -650 4720 -690 {lab=d3}
+C {devices/lab_pin.sym} 4720 -690 1 0 {name=l78 sig_type=std_logic lab=d3}
+N 4680 -620 4640 -620 {lab=pg}
+C {devices/lab_pin.sym} 4640 -620 0 0 {name=l79 sig_type=std_logic lab=pg}
+N 4720 -590 4720 -550 {lab=s}
+C {devices/lab_pin.sym} 4720 -550 3 0 {name=l80 sig_type=std_logic lab=s}
+N 4720 -620 4760 -620 {lab=VDD}
+C {devices/lab_pin.sym} 4760 -620 2 0 {name=l81 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5200 -620 0 0 {name=M6cc
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 5220 -650 5220 -690 {lab=d6}
+C {devices/lab_pin.sym} 5220 -690 1 0 {name=l82 sig_type=std_logic lab=d6}
+N 5180 -620 5140 -620 {lab=pg}
+C {devices/lab_pin.sym} 5140 -620 0 0 {name=l83 sig_type=std_logic lab=pg}
+N 5220 -590 5220 -550 {lab=q}
+C {devices/lab_pin.sym} 5220 -550 3 0 {name=l84 sig_type=std_logic lab=q}
+N 5220 -620 5260 -620 {lab=VDD}
+C {devices/lab_pin.sym} 5260 -620 2 0 {name=l85 sig_type=std_logic lab=VDD}
+T {M3c: PMOS 16u/1u, M6cc: PMOS 8u/1u, cascodes
+with gates on pg (weak inversion, about 0.2 V of
+VSG below M3, M6c): they hold M3 and M6c at a
+fixed VSD where the headroom allows (typical,
+fast_hot); at slow_cold, 1.08 V, both run out of
+it together, since q = s, so I3 and I6c still
+move alike} 4600 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -200 0 0 {name=M6s
+l=16u
+w=2.1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4720 -230 4720 -270 {lab=VDD}
+C {devices/lab_pin.sym} 4720 -270 1 0 {name=l86 sig_type=std_logic lab=VDD}
+N 4680 -200 4640 -200 {lab=pg}
+C {devices/lab_pin.sym} 4640 -200 0 0 {name=l87 sig_type=std_logic lab=pg}
+N 4720 -170 4720 -130 {lab=ds}
+C {devices/lab_pin.sym} 4720 -130 3 0 {name=l88 sig_type=std_logic lab=ds}
+N 4720 -200 4760 -200 {lab=VDD}
+C {devices/lab_pin.sym} 4760 -200 2 0 {name=l89 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -40 0 0 {name=M6sc
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 4720 -70 4720 -110 {lab=ds}
+C {devices/lab_pin.sym} 4720 -110 1 0 {name=l90 sig_type=std_logic lab=ds}
+N 4680 -40 4640 -40 {lab=pg}
+C {devices/lab_pin.sym} 4640 -40 0 0 {name=l91 sig_type=std_logic lab=pg}
+N 4720 -10 4720 30 {lab=nsd}
+C {devices/lab_pin.sym} 4720 30 3 0 {name=l92 sig_type=std_logic lab=nsd}
+N 4720 -40 4760 -40 {lab=VDD}
+C {devices/lab_pin.sym} 4760 -40 2 0 {name=l93 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5100 -40 0 0 {name=MSD[1:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5120 -70 5120 -110 {lab=nsd}
+C {devices/lab_pin.sym} 5120 -110 1 0 {name=l94 sig_type=std_logic lab=nsd}
+N 5080 -40 5040 -40 {lab=nsd}
+C {devices/lab_pin.sym} 5040 -40 0 0 {name=l95 sig_type=std_logic lab=nsd}
+N 5120 -10 5120 30 {lab=VSS}
+C {devices/lab_pin.sym} 5120 30 3 0 {name=l96 sig_type=std_logic lab=VSS}
+N 5120 -40 5160 -40 {lab=VSS}
+C {devices/lab_pin.sym} 5160 -40 2 0 {name=l97 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -40 0 0 {name=MSB[1:0]
+l=4u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 5420 -70 5420 -110 {lab=nd}
+C {devices/lab_pin.sym} 5420 -110 1 0 {name=l98 sig_type=std_logic lab=nd}
+N 5380 -40 5340 -40 {lab=nsd}
+C {devices/lab_pin.sym} 5340 -40 0 0 {name=l99 sig_type=std_logic lab=nsd}
+N 5420 -10 5420 30 {lab=VSS}
+C {devices/lab_pin.sym} 5420 30 3 0 {name=l100 sig_type=std_logic lab=VSS}
+N 5420 -40 5460 -40 {lab=VSS}
+C {devices/lab_pin.sym} 5460 -40 2 0 {name=l101 sig_type=std_logic lab=VSS}
+T {M6s: PMOS 2.4u/16u from pg with the cascode M6sc (16u/1u, gate pg):
+I_sub, about 0.29 uA, stiff against the supply; MSD, MSB (two NMOS 1u/4u each, MD's
+density) sink it from nd. MD then carries I6c - I_sub (0.23 uA), so I6 moves about twice
+as much as I3 in per cent. With M4 in moderate inversion (I/gm about 83 mV against 35 mV
+for M5 at typical) V3 = VSG4(I3 - I6) - VSG5(I6) holds still when dI6/I6 = 2.25 dI3/I3
+(2.26 at slow_cold, 3.3 at fast_hot), whatever moves I3: M3's channel-length modulation
+near its headroom (0.17 V at slow_cold, 1.08 V) or the mirror. V3's line sensitivity:
+0.21 mV/V at typical, 0.01 at slow_cold, 0.95 at fast_hot (2.5, 6.5, 4.3 without)} 4600 100 0 0 0.25 0.25 {}

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg) gives each branch I_P. The NMOS sinks on ng
-take 2 I_N in the reference branch (MNR1 + MNR2 under the cascode MNC) and I_N from each of v1 and v2,
+T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg, each under a cascode MPRc, MPAc, MPBc whose
+gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 2 I_N in the reference branch
+(MNR1 + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,
 so I_P = 2 I_N: Q1 and M1 each carry I_N, and so do Q2 and M2. amp1 drives ng until v1 = v2, that is
 VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 one unit against Q2 eight (N = 8) and M1 one device
 against M2 three (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
@@ -13,11 +14,13 @@ NMOS bulks on VSS; the mirror's PMOS bulks on VDD; M1 and M2 each in its own wel
 The npn instances carry selft=0 (their format line adds it): at microamps the HBT self-heating is
 millikelvin, and its thermal node stalled the operating point at -20 C.} -700 -960 0 0 0.4 0.4 {}
 T {MPR, MPA, MPB: PMOS 8u/16u, the mirror
-from pg; long L for output resistance
-(low line sensitivity)} 120 -650 0 0 0.25 0.25 {}
-T {MNC: NMOS cascode 1u/4u, gate on e1, on the
-reference branch: cuts the line sensitivity
-from about 29 to 3.4 mV/V} 120 -390 0 0 0.25 0.25 {}
+from pg; long L for matching; their drains
+dr, da, db sit under the cascodes MPRc,
+MPAc, MPBc (below the sheet)} 120 -650 0 0 0.25 0.25 {}
+T {MNC: NMOS cascode 2u/8u, gate on e1, on the
+reference branch: r = e1 - VGS(MNC) follows
+v1 over temperature (the sinks are in triode
+at 120 C); its drain y sits under MNCt} 120 -390 0 0 0.25 0.25 {}
 T {MNR1, MNR2: NMOS sinks 4u/16u on ng, two in
 parallel: I_P = 2 I_N. Large area because the
 sinks' mismatch dominated VREF's untrimmed
@@ -57,9 +60,7 @@ N 60 -500 60 -440 {lab=pg}
 N 60 -440 -20 -440 {lab=pg}
 N 20 -340 40 -340 {lab=e1}
 N -20 -340 -80 -340 {lab=VSS}
-N -20 -470 -20 -440 {lab=pg}
 N -20 -440 -20 -400 {lab=pg}
-N -20 -400 -20 -370 {lab=pg}
 N -20 -400 -120 -400 {lab=pg}
 N 20 -220 40 -220 {lab=ng}
 N -20 -190 -20 -160 {lab=VSS}
@@ -72,7 +73,6 @@ N -20 -270 -20 -250 {lab=r}
 N -20 -270 -140 -270 {lab=r}
 N -140 -270 -260 -270 {lab=r}
 N -260 -270 -260 -250 {lab=r}
-N 520 -470 520 -430 {lab=e1}
 N 520 -430 520 -390 {lab=e1}
 N 520 -300 520 -270 {lab=VSS}
 N 520 -330 540 -330 {lab=VSS}
@@ -98,7 +98,6 @@ N 930 -170 910 -170 {lab=ng}
 N 970 -140 970 -110 {lab=VSS}
 N 970 -170 1030 -170 {lab=VSS}
 N 970 -200 970 -200 {lab=v1}
-N 1570 -470 1570 -430 {lab=vbe}
 N 1570 -430 1570 -390 {lab=vbe}
 N 1570 -300 1570 -270 {lab=VSS}
 N 1570 -330 1590 -330 {lab=VSS}
@@ -169,8 +168,8 @@ C {devices/lab_pin.sym} 1510 -500 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1570 -560 1 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1630 -500 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNC
-l=4u
-w=1u
+l=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -276,3 +275,86 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 3300 -360 1 0 {name=l43 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 3300 -240 3 0 {name=l44 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -470 3 0 {name=l45 sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 520 -470 3 0 {name=l46 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 1570 -470 3 0 {name=l47 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} -20 -370 1 0 {name=l48 sig_type=std_logic lab=y}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPRc
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 230 20 190 {lab=dr}
+C {devices/lab_pin.sym} 20 190 1 0 {name=l49 sig_type=std_logic lab=dr}
+N -20 260 -60 260 {lab=pg}
+C {devices/lab_pin.sym} -60 260 0 0 {name=l50 sig_type=std_logic lab=pg}
+N 20 290 20 330 {lab=pg}
+C {devices/lab_pin.sym} 20 330 3 0 {name=l51 sig_type=std_logic lab=pg}
+N 20 260 60 260 {lab=VDD}
+C {devices/lab_pin.sym} 60 260 2 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MPAc
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 520 230 520 190 {lab=da}
+C {devices/lab_pin.sym} 520 190 1 0 {name=l53 sig_type=std_logic lab=da}
+N 480 260 440 260 {lab=pg}
+C {devices/lab_pin.sym} 440 260 0 0 {name=l54 sig_type=std_logic lab=pg}
+N 520 290 520 330 {lab=e1}
+C {devices/lab_pin.sym} 520 330 3 0 {name=l55 sig_type=std_logic lab=e1}
+N 520 260 560 260 {lab=VDD}
+C {devices/lab_pin.sym} 560 260 2 0 {name=l56 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1550 260 0 0 {name=MPBc
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1570 230 1570 190 {lab=db}
+C {devices/lab_pin.sym} 1570 190 1 0 {name=l57 sig_type=std_logic lab=db}
+N 1530 260 1490 260 {lab=pg}
+C {devices/lab_pin.sym} 1490 260 0 0 {name=l58 sig_type=std_logic lab=pg}
+N 1570 290 1570 330 {lab=vbe}
+C {devices/lab_pin.sym} 1570 330 3 0 {name=l59 sig_type=std_logic lab=vbe}
+N 1570 260 1610 260 {lab=VDD}
+C {devices/lab_pin.sym} 1610 260 2 0 {name=l60 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 0 {name=MNCt
+l=2u
+w=16u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N -380 230 -380 190 {lab=pg}
+C {devices/lab_pin.sym} -380 190 1 0 {name=l61 sig_type=std_logic lab=pg}
+N -420 260 -460 260 {lab=e1}
+C {devices/lab_pin.sym} -460 260 0 0 {name=l62 sig_type=std_logic lab=e1}
+N -380 290 -380 330 {lab=y}
+C {devices/lab_pin.sym} -380 330 3 0 {name=l63 sig_type=std_logic lab=y}
+N -380 260 -340 260 {lab=VSS}
+C {devices/lab_pin.sym} -340 260 2 0 {name=l64 sig_type=std_logic lab=VSS}
+T {Cascodes for line sensitivity (the lines above connect by label)} -700 80 0 0 0.3 0.3 {}
+T {MPRc, MPAc, MPBc: PMOS 16u/1u cascodes,
+gates on pg: wide and short, so they run in
+weak inversion about 0.2 V of VSG below the
+mirror devices, which all sit at that same
+VSD at any supply. Without them the outputs
+MPA, MPB followed VDD while the diode MPR
+did not: 1.2 %/V more I_P than 2 I_N, so
+vbe moved 1.15 mV/V. They need about 0.3 V
+above e1 (0.36 V at slow_cold, 1.08 V)} 120 200 0 0 0.25 0.25 {}
+T {MNCt: NMOS 16u/2u, gate on e1, over MNC:
+wide and short, it takes the swing of pg, so r
+moves about 2 mV/V (MNC alone: 20 mV/V, which
+the sinks, in triode at 120 C, turned into
+1.5 %/V of reference current)} -700 380 0 0 0.25 0.25 {}
