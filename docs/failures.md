@@ -82,6 +82,9 @@ ngspice runs of the reference netlists at the typical corner unless named.
   output stage 2.2, stack 0.5 mV. (2) N = 24 to enlarge the excess: 6.2 mV sigma, but V1 fell to
   about 0.08 V at 120 C and the box TC rose to 107 to 468 ppm/C with K = 3 or 4; rejected.
   (3) amp1 pair 8u/8u, loads 2u/16u: 11.4 mV sigma (24 samples), amp1 group 3.6 mV.
+- After the line-sensitivity round, the sign-off run of commit 6260f8b (30 samples, all the kit's
+  mismatch) gave an untrimmed spread of mean +- 3 sigma = -40.7 / +41.4 mV from the target, and
+  5 of 30 samples more than 3 mV off after trim.
 - Status: open. The npn array (10 % Is sigma a unit) dominates; the next step is more units in
   Q1 at the same current density (Q1 = 2 or 3 units, N = 8) with the core scaled, which the
   drawn core's array must then hold. Listed in signoff/pending.
