@@ -32,6 +32,11 @@ estimate, the test port's flow and the datasheet are not built yet (signoff/pend
 | vref (top) | cells/vref.spice | hand-written top: the five leaves and the ammeters the benches read |
 | testport | rtl/testport.sv | 9-bit shift register and control register on tp_clk; trim = ovr ? code : trim_in ^ NOMINAL (NOMINAL = 12) |
 
+Two ports differ from the architecture's table, each for a reason written in
+docs/failures.md or beside the device: startup takes ng as well as pg (injection into pg alone
+latched at slow_cold), and outstage takes vbe (M7's n-well, the non-PTAT intercept of design
+condition 2) and not ng, which none of its devices uses.
+
 The fuse word the tester burns is code ^ NOMINAL, not the code: at power-up the override is off
 and trim = trim_in ^ NOMINAL. `make trim` prints both.
 
