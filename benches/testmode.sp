@@ -49,12 +49,22 @@ SDRV TP tpdrv rel 0 tester_driver
 * an ideal bench switch for the tester's driver, not a device of the kit
 .model tester_driver sw vt=0.5 vh=0.1 ron=100 roff=1e14
 .control
-save v(VREF)
+save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
 * VREF with test mode off: every source off, the pin floating
 op
 let vbase = v(VREF)
+let ic_op = i(v.xd.vcore)
+let isu_op = abs(i(v.xd.vsu))
+let isp_op = abs(i(v.xd.vsp))
 set bplot = $curplot
 echo "vref_off_v = $&vbase"
+* working state (R4): a dead reference would read no shift at all, so without it no figure
+set working = 0
+if vbase > 0.5 & vbase < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  set working = 1
+else
+  echo "testmode: not in the working state: VREF $&vbase V, core $&ic_op A, start-up $&isu_op A and $&isp_op A; no figure"
+end
 set shift_max = 0
 set rec_max = 0
 alterparam drv=1
@@ -95,7 +105,9 @@ foreach s 1 2 3 4 5
     end
   end
 end
-echo "recovery_us = $rec_max"
-echo "shift_mv = $shift_max"
+if $working = 1
+  echo "recovery_us = $rec_max"
+  echo "shift_mv = $shift_max"
+end
 .endc
 .end
