@@ -598,7 +598,7 @@ N 5420 -10 5420 30 {lab=VSS}
 C {devices/lab_pin.sym} 5420 30 3 0 {name=l100 sig_type=std_logic lab=VSS}
 N 5420 -40 5460 -40 {lab=VSS}
 C {devices/lab_pin.sym} 5460 -40 2 0 {name=l101 sig_type=std_logic lab=VSS}
-T {M6s: PMOS 2.4u/16u from pg with the cascode M6sc (16u/1u, gate pg):
+T {M6s: PMOS 2.1u/16u from pg with the cascode M6sc (16u/1u, gate pg):
 I_sub, about 0.29 uA, stiff against the supply; MSD, MSB (two NMOS 1u/4u each, MD's
 density) sink it from nd. MD then carries I6c - I_sub (0.23 uA), so I6 moves about twice
 as much as I3 in per cent. With M4 in moderate inversion (I/gm about 83 mV against 35 mV
