@@ -65,6 +65,16 @@ ngspice runs of the reference netlists at the typical corner unless named.
   the line stays under 0.92 mV/V). fast_hot line (1.29) is M4 in strong inversion at 120 C,
   which needs 3.3 times I3's change in I6 against 2.25 at typ.
 
+## Operating point not found by Newton at the slow corners
+- Seen (lead's .op runs of 2026-12-25 and the trim and target benches): at the ss process,
+  27 C, gmin and source stepping often failed and ngspice's transient fallback took over; at
+  slow_cold (-20 C, 1.08 V) every .op came from the fallback, and one trim probe failed outright.
+- Cause: a poorly conditioned start for Newton: all nodes at 0 V is far from the working point
+  of the PTAT loop and its two cascoded mirrors.
+- Fix: .nodeset hints at the working point in the top (cells/vref.spice), the gates pg and pb2
+  relative to VDD; a hint only, every bench still checks the working state. A supply ramp in
+  the fallback was tried and dropped: ngspice 45 then left VDD at 0 V after a fallback.
+
 ## Hot droop of VREF from triode sinks and amp1 offset
 - Seen: VREF fell by a few mV above about 90 C.
 - Cause: V1 = VBE1 - VSG1 falls about 1 mV/C, so the sinks MN1 and MN2 approach their saturation
