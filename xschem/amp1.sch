@@ -11,14 +11,14 @@ the pair's bulks on the tail.} -640 -520 0 0 0.4 0.4 {}
 T {MT: PMOS tail 4u/16u, gate pb = pg: a copy
 of the core's mirror current; long L for output
 resistance (common-mode and supply rejection)} 120 -270 0 0 0.25 0.25 {}
-T {MP1, MP2: PMOS pair 8u/8u, bulks on
+T {MP1, MP2: PMOS pair 16u/8u, bulks on
 the tail (no body effect on the pair);
-large area: amp1's offset moves VREF
-about 2.7 mV a mV (7.0 mV sigma at 4u/4u)} 320 -110 0 0 0.25 0.25 {}
-T {ML1, ML2: NMOS mirror loads 2u/16u; the
+128 um2: amp1's offset moves VREF
+4.5 mV a mV (its share: 2.0 mV sigma)} 320 -110 0 0 0.25 0.25 {}
+T {ML1, ML2: NMOS mirror loads 4u/32u; the
 long loads cut amp1's systematic offset
-when hot, the area its random offset
-(3.6 mV sigma of VREF with the pair)} 320 60 0 0 0.25 0.25 {}
+when hot and their gm, the area (128 um2)
+their random offset} 320 60 0 0 0.25 0.25 {}
 N -40 -220 -60 -220 {lab=pb}
 N 0 -250 0 -280 {lab=VDD}
 N 0 -220 60 -220 {lab=VDD}
@@ -64,7 +64,7 @@ C {devices/lab_pin.sym} 0 -280 1 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 60 -220 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -70 0 0 {name=MP1
 l=8u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} -240 -70 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -120 -70 2 0 {name=l11 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 0 1 {name=MP2
 l=8u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -84,8 +84,8 @@ C {devices/lab_pin.sym} 240 -70 2 0 {name=l12 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} -90 -140 1 0 {name=l14 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 80 0 1 {name=ML1
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -94,8 +94,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} -180 140 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -240 80 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=ML2
-l=16u
-w=2u
+l=32u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos

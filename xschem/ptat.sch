@@ -5,43 +5,47 @@ V {}
 S {}
 E {}
 T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg, each under a cascode MPRc, MPAc, MPBc whose
-gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 2 I_N in the reference branch
-(MNR1 + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,
-so I_P = 2 I_N: Q1 and M1 each carry I_N, and so do Q2 and M2. amp1 drives ng until v1 = v2, that is
-VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 one unit against Q2 eight (N = 8) and M1 one device
-against M2 three (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
+gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 3 I_N in the reference branch
+(MNR1[1:0] + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,
+so I_P = 3 I_N: M1 and M2 each carry I_N, Q1 and Q2 each 2 I_N. amp1 drives ng until v1 = v2, that is
+VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 eight units against Q2 sixty-four (N = 8) and M1 one
+device against M2 three (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
 NMOS bulks on VSS; the mirror's PMOS bulks on VDD; M1 and M2 each in its own well (bulk on source).
 The npn instances carry selft=0 (their format line adds it): at microamps the HBT self-heating is
 millikelvin, and its thermal node stalled the operating point at -20 C.} -700 -960 0 0 0.4 0.4 {}
-T {MPR, MPA, MPB: PMOS 8u/16u, the mirror
-from pg; long L for matching; their drains
+T {MPR, MPA, MPB: PMOS 12u/16u, the mirror
+from pg, 1.5 uA each (I_P = 3 I_N): 8u/16u
+per uA, as every pg copy; long L for matching; their drains
 dr, da, db sit under the cascodes MPRc,
 MPAc, MPBc (below the sheet)} 120 -650 0 0 0.25 0.25 {}
-T {MNC: NMOS cascode 2u/8u, gate on e1, on the
+T {MNC: NMOS cascode 3u/8u, gate on e1, on the
 reference branch: r = e1 - VGS(MNC) follows
 v1 over temperature (the sinks are in triode
 at 120 C); its drain y sits under MNCt} 120 -390 0 0 0.25 0.25 {}
-T {MNR1, MNR2: NMOS sinks 4u/16u on ng, two in
-parallel: I_P = 2 I_N. Large area because the
-sinks' mismatch dominated VREF's untrimmed
-spread} 120 -260 0 0 0.25 0.25 {}
-T {Q1: one npn13G2 unit (Nx = 1), the 1 of
-N = 8. selft=0 (in its format): at microamps
-the self-heating is millikelvin, and the
-thermal node stalled the op point at -20 C} 600 -380 0 0 0.25 0.25 {}
-T {M1: PMOS 6u/4u, bulk on source
-(own well); the 1 of K = 3} 1110 -380 0 0 0.25 0.25 {}
-T {MN1: NMOS sink 4u/16u on ng, I_N;
+T {MNR1[1:0], MNR2: NMOS sinks 8u/32u on ng,
+three in parallel: I_P = 3 I_N, so Q1 and Q2
+carry 2 I_N. 256 um2 each: the sinks' share
+of the mismatch budget (1.8 mV of VREF)} 120 -260 0 0 0.25 0.25 {}
+T {Q1: eight npn13G2 units (Nx = 1 each), the
+1 of N = 8, each its own Is draw: the npn
+share of the mismatch budget. selft=0 (in its
+format): at microamps the self-heating is
+millikelvin, and the thermal node stalled the
+op point at -20 C} 600 -380 0 0 0.25 0.25 {}
+T {M1: PMOS 12u/8u, bulk on source
+(own well); the 1 of K = 3; 96 um2
+for the M1/M2 share of the budget} 1110 -380 0 0 0.25 0.25 {}
+T {MN1: NMOS sink 8u/32u on ng, I_N;
 sized as MNR1, MNR2 (mismatch)} 1110 -180 0 0 0.25 0.25 {}
-T {Q2: eight npn13G2 units (Nx = 1 each),
+T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
 mismatch draw. selft=0 (in its format), as
 for Q1: self-heating is millikelvin here} 1650 -380 0 0 0.25 0.25 {}
-T {M2: three PMOS 6u/4u in parallel, each
+T {M2: three PMOS 12u/8u in parallel, each
 bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
-T {MN2: NMOS sink 4u/16u on ng, I_N;
+T {MN2: NMOS sink 8u/32u on ng, I_N;
 sized as MNR1, MNR2 (mismatch)} 2160 -180 0 0 0.25 0.25 {}
 T {amp1: drives ng until v1 = v2; its
 tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
@@ -138,7 +142,7 @@ C {devices/iopin.sym} -660 -400 0 0 {name=p4 lab=ng}
 C {devices/iopin.sym} -660 -360 0 0 {name=p5 lab=vbe}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 1 {name=MPR
 l=16u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -148,7 +152,7 @@ C {devices/lab_pin.sym} -20 -560 1 0 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 -500 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPA
 l=16u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -158,7 +162,7 @@ C {devices/lab_pin.sym} 520 -560 1 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 -500 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -500 0 0 {name=MPB
 l=16u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -169,7 +173,7 @@ C {devices/lab_pin.sym} 1570 -560 1 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1630 -500 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNC
 l=8u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -178,9 +182,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -80 -340 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 1 {name=MNR1
-l=16u
-w=4u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 1 {name=MNR1[1:0]
+l=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -190,8 +194,8 @@ C {devices/lab_pin.sym} 40 -220 2 0 {name=l16 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -20 -160 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -220 0 1 {name=MNR2
-l=16u
-w=4u
+l=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -201,7 +205,7 @@ C {devices/lab_pin.sym} -200 -220 2 0 {name=l19 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -260 -160 3 0 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -320 -220 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -140 -270 1 0 {name=l22 sig_type=std_logic lab=r}
-C {sg13g2_pr/npn13G2.sym} 500 -330 0 0 {name=Q1
+C {sg13g2_pr/npn13G2.sym} 500 -330 0 0 {name=Q1[7:0]
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -211,8 +215,8 @@ C {devices/lab_pin.sym} 520 -270 3 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -330 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -430 1 0 {name=l25 sig_type=std_logic lab=e1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 -330 0 0 {name=M1
-l=4u
-w=6u
+l=8u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -220,8 +224,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 -230 2 0 {name=l26 sig_type=std_logic lab=v1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 -170 0 0 {name=MN1
-l=16u
-w=4u
+l=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -230,7 +234,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 910 -170 0 0 {name=l27 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 970 -110 3 0 {name=l28 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1030 -170 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1550 -330 0 0 {name=Q2[7:0]
+C {sg13g2_pr/npn13G2.sym} 1550 -330 0 0 {name=Q2[63:0]
 Nx=1
 model=npn13G2
 spiceprefix=X
@@ -240,8 +244,8 @@ C {devices/lab_pin.sym} 1570 -270 3 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1590 -330 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1670 -430 1 0 {name=l32 sig_type=std_logic lab=vbe}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -330 0 0 {name=M2[2:0]
-l=4u
-w=6u
+l=8u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -249,8 +253,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 -230 2 0 {name=l33 sig_type=std_logic lab=v2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -170 0 0 {name=MN2
-l=16u
-w=4u
+l=32u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -281,7 +285,7 @@ C {devices/lab_pin.sym} 1570 -470 3 0 {name=l47 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} -20 -370 1 0 {name=l48 sig_type=std_logic lab=y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPRc
 l=1u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -297,7 +301,7 @@ N 20 260 60 260 {lab=VDD}
 C {devices/lab_pin.sym} 60 260 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MPAc
 l=1u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -313,7 +317,7 @@ N 520 260 560 260 {lab=VDD}
 C {devices/lab_pin.sym} 560 260 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 260 0 0 {name=MPBc
 l=1u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -329,7 +333,7 @@ N 1570 260 1610 260 {lab=VDD}
 C {devices/lab_pin.sym} 1610 260 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 0 {name=MNCt
 l=2u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -344,7 +348,7 @@ C {devices/lab_pin.sym} -380 330 3 0 {name=l63 sig_type=std_logic lab=y}
 N -380 260 -340 260 {lab=VSS}
 C {devices/lab_pin.sym} -340 260 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {Cascodes for line sensitivity (the lines above connect by label)} -700 80 0 0 0.3 0.3 {}
-T {MPRc, MPAc, MPBc: PMOS 16u/1u cascodes,
+T {MPRc, MPAc, MPBc: PMOS 24u/1u cascodes,
 gates on pg: wide and short, so they run in
 weak inversion about 0.2 V of VSG below the
 mirror devices, which all sit at that same
@@ -353,7 +357,7 @@ MPA, MPB followed VDD while the diode MPR
 did not: 1.2 %/V more I_P than 2 I_N, so
 vbe moved 1.15 mV/V. They need about 0.3 V
 above e1 (0.36 V at slow_cold, 1.08 V)} 120 200 0 0 0.25 0.25 {}
-T {MNCt: NMOS 16u/2u, gate on e1, over MNC:
+T {MNCt: NMOS 24u/2u, gate on e1, over MNC:
 wide and short, it takes the swing of pg, so r
 moves about 2 mV/V (MNC alone: 20 mV/V, which
 the sinks, in triode at 120 C, turned into
