@@ -28,7 +28,7 @@ sim: corner-ok
 	$(SIGNOFF) sim signoff/murex-vref.toml sim --corner $(CORNER) --at temp=$(TEMP)
 
 trim: corner-ok
-	tclsh scripts/trim.tcl --corner $(CORNER)
+	$(SIGNOFF) sim signoff/murex-vref.toml trim --corner $(CORNER) --samples 0
 
 check:
 	sh scripts/netlist.sh build/cells

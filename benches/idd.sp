@@ -3,7 +3,8 @@
 * supply and temperature, mux off, trim at the nominal code; not from .op. The figure is
 * printed only if the reference is in its working state at the end of the run.
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 VDD VDD 0 {vdd}
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}

@@ -4,7 +4,8 @@
 * reference is in its working state over the whole sweep (VREF 0.5..0.7 V, core current
 * at least 0.3 uA, start-up currents under 10 nA), so a false operating point fails the row.
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 VDD VDD 0 {vdd}
 * trim bits at the nominal code, from {vdd} as in the supply-current bench; a high bit that
 * followed VDD through the sweep moves the figure by 0.002 mV/V (typ), so it stays put

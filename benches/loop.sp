@@ -27,7 +27,7 @@
 * creeps home, a ring figure near 0.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
-.param code=12
+.param code={code_nominal}
 .csparam vdd_c = {vdd}
 VDD VDD 0 {vdd}
 * trim bits at the nominal code, from {vdd} as in the supply-current bench
@@ -94,6 +94,9 @@ foreach k 0 1 2 3 4 5
   let isp_op = abs(i(v.xd.vsp))
   * working state (R4) at the operating point every AC run of this case linearises about
   if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+    * no transient fallback from here on: an analysis (or a later case's op) that
+    * fails Newton stops the run with an error, and no figure (Design condition 13)
+    optran 1 1 1 0 0 0
     * the holds' sources at the operating point
     alter vh1a dc = v(xd.xpt.v1)
     alter vh1b dc = v(xd.xpt.v2)

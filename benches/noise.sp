@@ -5,7 +5,8 @@
 * operating point is the working state (VREF 0.5..0.7 V, core current at least 0.3 uA,
 * start-up currents under 10 nA). The direct solver must stay the default: KLU breaks .noise.
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 * the noise input is the supply; its gain is not used
 VDD VDD 0 DC {vdd} AC 1
 * trim bits at the nominal code, from {vdd} as in the supply-current bench
@@ -26,6 +27,9 @@ let isu_op = abs(i(v.xd.vsu))
 let isp_op = abs(i(v.xd.vsp))
 * working state (R4) at the operating point the noise analysis linearises about
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  * no transient fallback from here: an analysis whose own op fails Newton
+  * stops the run with an error, and no figure (Design condition 13)
+  optran 1 1 1 0 0 0
   * 20 points a decade from 0.1 Hz: point 20 is 1 Hz
   * the noise plots hold only what is saved
   save onoise_spectrum inoise_spectrum onoise_total inoise_total

@@ -4,7 +4,8 @@
 * code. The figure is printed only if the operating point is the working state (VREF
 * 0.5..0.7 V, core current at least 0.3 uA, start-up currents under 10 nA).
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 VDD VDD 0 DC {vdd} AC 1
 * trim bits at the nominal code, from {vdd} as in the supply-current bench; with the bits
 * carrying the ripple too the figure moves by 0.004 dB (typ, fast_hot)
@@ -25,6 +26,9 @@ let isu_op = abs(i(v.xd.vsu))
 let isp_op = abs(i(v.xd.vsp))
 * working state (R4) at the operating point the AC analysis linearises about
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  * no transient fallback from here: an analysis whose own op fails Newton
+  * stops the run with an error, and no figure (Design condition 13)
+  optran 1 1 1 0 0 0
   ac dec 10 1 1meg
   meas ac vdb_100 find vdb(VREF) at=100
   meas ac vdb_10k find vdb(VREF) at=10k

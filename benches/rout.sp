@@ -6,7 +6,8 @@
 * only if the operating point is the working state (VREF 0.5..0.7 V, core current at least
 * 0.3 uA, start-up currents under 10 nA).
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 VDD VDD 0 {vdd}
 * trim bits at the nominal code, from {vdd} as in the supply-current bench
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
@@ -28,6 +29,9 @@ let isu_op = abs(i(v.xd.vsu))
 let isp_op = abs(i(v.xd.vsp))
 * working state (R4) at the operating point the AC analysis linearises about
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
+  * no transient fallback from here: an analysis whose own op fails Newton
+  * stops the run with an error, and no figure (Design condition 13)
+  optran 1 1 1 0 0 0
   ac dec 10 1 10meg
   meas ac zout_10 find vm(VREF) at=10
   meas ac zout_1m find vm(VREF) at=1meg

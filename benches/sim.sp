@@ -3,7 +3,8 @@
 * test mode off. The supply current comes from a transient (as the supply_current row
 * reads it), the nodes from the operating point that follows it.
 .include $ROOT/cells/vref.spice
-.param code=12
+.include $ROOT/benches/tester.inc
+.param code={code_nominal}
 VDD VDD 0 {vdd}
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}

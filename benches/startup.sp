@@ -10,10 +10,8 @@
 * cut), while a core that has not started sits three decades or more below it (0.1..10 nA).
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
-* trim target, V: must equal the constant in scripts/trim.tcl (variable target)
-.param trim_target=0.6083
 .csparam trim_target = {trim_target}
-.param code=12 t_ramp=10u t_run=150u
+.param code={code_nominal} t_ramp=10u t_run=150u
 .csparam t_ramp = {t_ramp}
 .csparam t_end = {t_ramp+t_run}
 .csparam t_avg = {t_ramp+t_run-10u}

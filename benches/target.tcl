@@ -1,21 +1,21 @@
 #!/usr/bin/env tclsh
-# murex-vref bench target: the trim target (row trim_target), the VREF at which the typical
-# schematic has zero slope at 27 C and 1.2 V.
+#------------------------------------------------------------------------------
+# target.tcl - bench: trim target, zero-slope VREF at 27 C
+#------------------------------------------------------------------------------
+# Row trim_target (target_mv): the VREF at which the typical schematic has zero
+# slope at 27 C and 1.2 V. At codes 0, 4, ..., 28 and 31, test mode off,
+# operating points at 27, 26 and 28 C give VREF and its slope (V(28) - V(26))
+# / 2 K; a quadratic through the three codes nearest the sign change gives the
+# zero-slope code and VREF there. (No dc temperature sweep: where the solution
+# is poorly conditioned, as at ss, continuation lands up to 0.4 mV off a solve
+# from scratch.) The target is defined on the schematic, so the bench reads the
+# leaf schematics' netlists (the cells scripts/netlist.sh writes), with the
+# tool's models, whatever layout a cell has.
 #
-# At codes 0, 4, ..., 28 and 31, test mode off, operating points at 27, 26 and 28 C give VREF at
-# 27 C and its slope (V(28) - V(26)) / 2 K. (A dc temperature sweep is not used: where the
-# solution is poorly conditioned, as at ss, its continuation points land up to 0.4 mV off a
-# solve from scratch.) The slope rises with the code (the trim adds only PTAT); a quadratic
-# through the three codes nearest its sign change gives the code of zero slope and VREF there.
-# The target is defined on the schematic, so the bench simulates the schematics of the
-# configuration's leaf cells (cells/) with the tool's models, whatever layout a cell has.
-#
-# Prints target_mv and target_code (the fractional code of zero slope), and as a design check
-# of Design condition 2 the same figure with the slow and fast process (target_ss_mv with mos_ss,
-# hbt and cap wcs; target_ff_mv with mos_ff, hbt and cap bcs), each at 27 C and 1.2 V in its own
-# ngspice run, with model lines written from the tool's header, and their distances from the
-# typical figure, ss_dev_mv and ff_dev_mv (Design condition 2 asks for 4 mV at most). Only
-# target_mv is bound by the specification.
+# Design check of Design condition 2 (rows target_slow_cold, target_fast_hot):
+# the same figure at the ss process (mos_ss, hbt and cap wcs) and the ff
+# process (mos_ff, hbt and cap bcs), each at 27 C and 1.2 V, and their
+# distances from typ, ss_dev_mv and ff_dev_mv (4 mV at most).
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
@@ -104,6 +104,16 @@ proc zero_slope {where name} {
     return [dict create code $code vref [lagrange $pc $pv $code] slopes $s vrefs $v]
 }
 
+# The leaf schematics' netlists, in the order scripts/netlist.sh writes them.
+proc schematics {} {
+    set root $::trim::root
+    set script [::trim::read_file [file join $root scripts netlist.sh]]
+    if {![regexp -line {^cells="([^"]+)"} $script -> cells]} {error "no cells= line in scripts/netlist.sh"}
+    set text ""
+    foreach cell $cells {append text [::trim::read_file [file join $root cells $cell.spice]]}
+    return $text
+}
+
 proc lagrange {xs ys x} {
     set sum 0.0
     foreach xi $xs yi $ys {
@@ -118,12 +128,11 @@ proc lagrange {xs ys x} {
 
 proc main {} {
     global env codes
-    if {![info exists env(SIGNOFF_HEADER)]} {error "run under the sign-off tool (SIGNOFF_HEADER is not set)"}
-    set tool [::trim::setup {}]
+    set tool [::trim::setup]
     set dir [dict get $tool dir]
-    # the schematics of the leaf cells, whatever the tool's netlist holds once a cell is drawn
+    # the leaf schematics, whatever the tool's netlist holds once a cell is drawn
     set netlist [file join $dir target_cells.spice]
-    ::trim::write_file $netlist [::trim::cells_text]
+    ::trim::write_file $netlist [schematics]
     set text [::trim::read_file $env(SIGNOFF_HEADER)]
     set results {}
     foreach {name process pass} {typ {} {} ss ss wcs ff ff bcs} {

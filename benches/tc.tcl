@@ -1,15 +1,17 @@
 #!/usr/bin/env tclsh
-# murex-vref bench tc: box-method temperature coefficient after a 27 C trim (rows tc, tc_stretch).
-#
-# The trim of scripts/trim.tcl at 27 C and 1.2 V, then VREF at the written code, test mode off,
-# at the corner's supply from -20 to 120 C:
-#   tc_ppm = (max - min) / (VREF at 27 C x 140 C) x 1e6
-# A solve from scratch fails cold (at slow_cold already at 25 and 30 C), and the operating point
-# of one temperature does not seed the next, so both temperature sweeps start at 27 C, where the
-# trim's points converge, and run by continuation to the ends in equal steps of at most 5 C:
-# 27 -> 120 C in 19 steps, 27 -> -20 C in 10. One ngspice run, so a mismatch sample holds from the
-# trim to the last point. Every point, and with it 27 C and both ends, is checked for the working
-# state. The points are left in tc.csv in the run folder.
+#------------------------------------------------------------------------------
+# tc.tcl - bench: box-method TC after a 27 C trim
+#------------------------------------------------------------------------------
+# Rows tc and tc_stretch. The trim of scripts/trim.tcl at 27 C and 1.2 V, then
+# VREF at the written code, test mode off, at the corner's supply over -20 to
+# 120 C, with the test pin floating, held at 0 V and held at VDD (Design
+# condition 11):
+#   tc_ppm = (max - min) / (VREF at 27 C x 140 C) x 1e6, the worst pin state
+# A solve from scratch fails cold, and one temperature's operating point does
+# not seed the next, so both sweeps start at 27 C and continue to the ends in
+# equal steps of at most 5 C (19 to 120 C, 10 to -20 C). One ngspice run, so a
+# mismatch sample holds from the trim to the last point. Every point is
+# checked for the working state; the points are left in tc_PIN.csv.
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
@@ -34,37 +36,44 @@ proc sweep {file} {
 
 proc main {} {
     global env
-    if {![info exists env(SIGNOFF_HEADER)]} {error "run under the sign-off tool (SIGNOFF_HEADER is not set)"}
     if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {error "SIGNOFF_VDD is not a supply"}
-    set vdd $env(SIGNOFF_VDD)
-    set where [::trim::setup {}]
-    set dir [dict get $where dir]
+    set vdd   $env(SIGNOFF_VDD)
+    set where [::trim::setup]
+    set dir   [dict get $where dir]
+    set pins  {float {0 0} gnd {1 0} vdd {1 1}}
     set deck [::trim::circuit $where "murex-vref tc at [dict get $where corner]"]
     append deck [::trim::control_start $where] [::trim::control_search 0]
-    append deck "* the written code at the corner's supply, test mode off\n"
-    append deck "alterparam vdd=$vdd\n"
-    append deck [::trim::probe tc27 {$final} 0]
+    append deck "* the written code at the corner's supply, test mode off\nalterparam vdd=$vdd\n"
     set vectors "v(VREF) v(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)"
     set sweeps {}
-    foreach {name end} {hot 120 cold -20} {
-        set steps [expr {int(ceil(abs($end - 27) / 5.0))}]
-        set step [expr {($end - 27) / double($steps)}]
-        set file [file join $dir tc_$name.txt]
-        file delete $file
-        append deck "dc temp 27 $end [format %.15g $step]\nwrdata $file $vectors\n"
-        lappend sweeps $file $end [expr {$steps + 1}]
+    foreach {pin hold} $pins {
+        lassign $hold tph tpv
+        append deck "* pin $pin\nalterparam tph=$tph\nalterparam tpv=$tpv\n"
+        append deck [::trim::probe tc27_$pin {$final} 0]
+        foreach {name end} {hot 120 cold -20} {
+            set steps [expr {int(ceil(abs($end - 27) / 5.0))}]
+            set step  [expr {($end - 27) / double($steps)}]
+            set file  [file join $dir tc_${name}_$pin.txt]
+            file delete $file
+            append deck "dc temp 27 $end [format %.15g $step]\nwrdata $file $vectors\n"
+            lappend sweeps $pin $file $end [expr {$steps + 1}]
+        }
     }
     set recs [::trim::records [::trim::simulate $where tc $deck]]
-    set out [::trim::outcome $recs]
+    set out  [::trim::outcome $recs]
     set code [dict get $out code]
-    set mid [lsearch -inline -index 1 $recs tc27]
-    if {$mid eq {}} {error "no operating point at 27 C after the trim"}
-    ::trim::check $mid 27 $vdd
-    if {[dict get $mid code] != $code} {error "the point at 27 C ran at code [dict get $mid code], not the trimmed $code"}
-    set v27 [dict get $mid vr]
-    set points [dict create 27.0 $v27]
-    foreach {file end count} $sweeps {
-        set rows [sweep $file]
+    set v27 {}
+    set points {}
+    foreach {pin hold} $pins {
+        set mid [lsearch -inline -index 1 $recs tc27_$pin]
+        if {$mid eq {}} {error "no operating point at 27 C after the trim, pin $pin"}
+        ::trim::check $mid 27 $vdd
+        if {[dict get $mid code] != $code} {error "pin $pin: the point at 27 C ran at code [dict get $mid code], not $code"}
+        dict set v27 $pin [dict get $mid vr]
+        dict set points $pin [dict create 27.000 [dict get $mid vr]]
+    }
+    foreach {pin file end count} $sweeps {
+        set rows  [sweep $file]
         set temps [lmap row $rows {dict get $row temp-sweep}]
         if {[llength $rows] != $count || abs([lindex $temps 0] - 27) > 1e-9 || abs([lindex $temps end] - $end) > 1e-6} {
             error "[file tail $file]: [llength $rows] points from [lindex $temps 0] to [lindex $temps end] C, not $count from 27 to $end C"
@@ -72,31 +81,38 @@ proc main {} {
         foreach row $rows {
             set t [dict get $row temp-sweep]
             if {abs([dict get $row v(vdd)] - $vdd) > 1e-9} {error "the sweep ran at [dict get $row v(vdd)] V"}
-            ::trim::state "the sweep at [format %.1f $t] C" [dict get $row v(vref)] [dict get $row i(v.xd.vcore)] \
+            ::trim::state "pin $pin, sweep at [format %.1f $t] C" [dict get $row v(vref)] [dict get $row i(v.xd.vcore)] \
                 [dict get $row i(v.xd.vsu)] [dict get $row i(v.xd.vsp)]
-            dict set points [format %.3f $t] [dict get $row v(vref)]
+            dict set points $pin [format %.3f $t] [dict get $row v(vref)]
         }
         set first [dict get [lindex $rows 0] v(vref)]
-        if {abs($first - $v27) > 10e-6} {
-            puts stderr "note: the sweep's solve at 27 C differs from the trim's by [format %.1f [expr {1e6 * ($first - $v27)}]] uV"
+        if {abs($first - [dict get $v27 $pin]) > 10e-6} {
+            puts stderr "note: pin $pin: the sweep's solve at 27 C differs from the trim's by [format %.1f [expr {1e6 * ($first - [dict get $v27 $pin])}]] uV"
         }
     }
-    set got [lsort -real [dict keys $points]]
-    set csv "temp_c,vref_v\n"
-    foreach t $got {append csv "$t,[dict get $points $t]\n"}
-    ::trim::write_file [file join $dir tc.csv] $csv
-    set values [dict values $points]
-    set vmax [tcl::mathfunc::max {*}$values]
-    set vmin [tcl::mathfunc::min {*}$values]
-    set tc [expr {($vmax - $vmin) / ($v27 * 140.0) * 1e6}]
-    puts "tc_ppm = [format %.2f $tc]"
+    set worst 0.0
+    foreach {pin hold} $pins {
+        set p   [dict get $points $pin]
+        set got [lsort -real [dict keys $p]]
+        set csv "temp_c,vref_v\n"
+        foreach t $got {append csv "$t,[dict get $p $t]\n"}
+        ::trim::write_file [file join $dir tc_$pin.csv] $csv
+        set values [dict values $p]
+        set vmax [tcl::mathfunc::max {*}$values]
+        set vmin [tcl::mathfunc::min {*}$values]
+        set tc [expr {($vmax - $vmin) / ([dict get $v27 $pin] * 140.0) * 1e6}]
+        if {$tc > $worst} {set worst $tc}
+        puts "tc_${pin}_ppm = [format %.2f $tc]"
+        puts "vref_27_${pin}_mv = [::trim::mv [dict get $v27 $pin]]"
+        puts "vref_cold_${pin}_mv = [::trim::mv [dict get $p -20.000]]"
+        puts "vref_hot_${pin}_mv = [::trim::mv [dict get $p 120.000]]"
+    }
+    foreach pin {gnd vdd} {
+        set d [expr {[dict get $points $pin 120.000] - [dict get $points float 120.000]}]
+        puts "pin_${pin}_shift_hot_mv = [format %.4f [expr {1e3 * $d}]]"
+    }
     puts "code = $code"
-    puts "vref_27_mv = [::trim::mv $v27]"
-    puts "vref_min_mv = [::trim::mv $vmin]"
-    puts "vref_max_mv = [::trim::mv $vmax]"
-    puts "vref_cold_mv = [::trim::mv [dict get $points -20.000]]"
-    puts "vref_hot_mv = [::trim::mv [dict get $points 120.000]]"
-    puts "points: [llength $got] from -20 to 120 C at $vdd V, in [file join $dir tc.csv]"
+    puts "tc_ppm = [format %.2f $worst]"
 }
 
 if {[catch main message]} {

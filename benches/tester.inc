@@ -1,9 +1,18 @@
-* murex-vref: the production tester's constants, shared by the testmode bench and the
-* trim procedure (scripts/trim.tcl reads t_wait from this file).
-* c_tester  load of the tester on the test pin TP
-* t_wait    wait after a change of mux source before the tester reads TP; at least five
-*           times the worst recovery that the testmode bench measures (Architecture, Test port):
-*           59.2 us at typ, pin precharged to VDD and dumped onto VREF (testmode bench, stand-in
-*           runs of 2026-12-25), so 300 us
-.param c_tester=10p
-.param t_wait=300u
+*------------------------------------------------------------------------------
+* tester.inc - production tester constants of murex-vref
+*------------------------------------------------------------------------------
+* Read by the decks (.include) and by scripts/trim.tcl (the same lines).
+*
+* trim_target   V, zero-slope VREF of the typical schematic at 27 C: the
+*               target bench's figure, fixed here once (one 27 C trim sets
+*               level and slope); run of 2026-12-25 on the first cut
+* code_nominal  trim code of blank fuses; must equal NOMINAL of the test
+*               port's RTL (scripts/trim.tcl stops if they differ)
+* c_tester      tester load on the test pin TP
+* t_wait        wait after a change of mux source, before the read: at
+*               least five times the worst recovery of the testmode bench
+*               (59.2 us at typ, pin precharged to VDD, dumped onto VREF)
+.param trim_target  = 0.6083
+.param code_nominal = 12
+.param c_tester     = 10p
+.param t_wait       = 300u

@@ -12,7 +12,7 @@
 * nominal code.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
-.param code=12
+.param code={code_nominal}
 * sel: the mux source switched on (1 v3p, 2 v3n, 3 mid, 4 vbe, 5 vref; 0 none); pre: the
 * pin precharged to 0 V (0) or to VDD (1); drv: the tester drives the pin until t_rel (1)
 * or never (0)

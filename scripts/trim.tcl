@@ -1,76 +1,37 @@
-#!/usr/bin/env tclsh
-# murex-vref: the production trim procedure, in simulation.
+#------------------------------------------------------------------------------
+# trim.tcl - production trim procedure of murex-vref
+#------------------------------------------------------------------------------
+# The tester powers the part at 27 C and 1.2 V, reads the five mux sources, and
+# finds the code by a binary search on VREF through the mux (en5, pin TP): MSB
+# first, a probe at or below the trim target keeps its bit, and the last step
+# takes the nearer of the two codes that bracket the target (six probes at
+# most). It burns the fuse word code ^ NOMINAL (at power-up the override is off
+# and trim = trim_in ^ NOMINAL) and reads VREF again with test mode off. Before
+# each read it waits t_wait; the .op search states that wait.
 #
-# The tester powers the macro at 27 C and 1.2 V, reads the nodes of the test mux, and finds the
-# 5-bit code by a binary search on VREF read through the mux (en5 on, pin TP): MSB first, a probe
-# that reads at or below the trim target keeps its bit, and the last step picks the nearer of the
-# two codes that bracket the target. VREF rises with the code (each segment widens M5 and raises
-# V3). The search takes at most six codes. The tester then burns the fuse word code ^ NOMINAL,
-# since at power-up the override is off and the test port gives trim = trim_in ^ NOMINAL, and
-# reads VREF again with test mode off. Before each read the tester waits t_wait (the tester's
-# constants); the .op search states that wait and does not simulate it.
+# The search is one ngspice run (alterparam, reset, op a probe), so a mismatch
+# sample holds throughout. Every point must be in the working state (VREF 0.5
+# to 0.7 V, core current >= 0.3 uA, start-up under 10 nA), or the run stops.
 #
-# The whole search is one ngspice run: alterparam, reset and op for each probe, so a mismatch
-# sample holds from the first probe to the last. Every operating point is checked for the working
-# state (VREF 0.5 to 0.7 V, core current at least 0.3 uA, start-up under 10 nA); a failed point,
-# an ngspice error or a search that did not go as planned stops the procedure with a non-zero exit.
-#
-#   tclsh scripts/trim.tcl --corner typ     (typ, slow_cold or fast_hot; the make trim entry)
-#
-# Under the sign-off tool ($SIGNOFF_HEADER set) it takes the tool's models and cells; otherwise it
-# writes its own header for the named corner. The command benches trim, tc and target source this
-# file for the same procedure.
+# A library of the command benches trim, tc and target, which run under
+# signoff: models, corner, sample and cells come from $SIGNOFF_HEADER and
+# $SIGNOFF_NETLIST; `make trim` is `signoff sim ... trim`.
+
+# ---- Constants ---------------------------------------------------------------
 
 namespace eval ::trim {
-    # Trim target, V: the output at which the typical schematic has zero slope at 27 C. The
-    # target bench's figure sets it (608.32 mV: signoff sim ... target --corner typ, run of
-    # 2026-12-25 on the cells of that day); it is fixed here once, so one 27 C trim sets level
-    # and slope.
-    variable target 0.6083
-
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable temp 27.0   ;# C, the tester's trim temperature
-    variable vdd 1.2     ;# V, the tester's trim supply
+    variable temp       27.0    ;# C, trim temperature
+    variable vdd        1.2     ;# V, trim supply
 
-    # Working state (Design condition 8): every operating point must hold it.
-    variable vref_min 0.5
-    variable vref_max 0.7
-    variable icore_min 0.3e-6
+    # working state (Design condition 8)
+    variable vref_min   0.5
+    variable vref_max   0.7
+    variable icore_min  0.3e-6
     variable istart_max 10e-9
 
-    # Test-mux sources, en1..en5, as the tester reads them.
+    # mux sources, en1..en5
     variable sources {v3p v3n mid vbe vref}
-
-}
-
-# ---- The project's constants, read where they are defined -----------------------------------
-
-# NOMINAL, the trim code of blank fuses, from the test port's RTL.
-proc ::trim::nominal {} {
-    variable root
-    set text [read_file [file join $root rtl testport.sv]]
-    if {![regexp {localparam\s+logic\s*\[4:0\]\s*NOMINAL\s*=\s*(\d+)'([bdhBDH])([0-9a-fA-F_]+)} \
-            $text -> width base digits]} {
-        error "no NOMINAL localparam in rtl/testport.sv"
-    }
-    set digits [string map {_ {}} $digits]
-    switch -nocase $base {
-        b {set value 0; foreach d [split $digits {}] {set value [expr {2 * $value + $d}]}}
-        d {set value [scan $digits %d]}
-        h {set value [scan $digits %x]}
-    }
-    if {$width != 5 || $value < 0 || $value > 31} {error "NOMINAL in rtl/testport.sv is not a 5-bit code"}
-    return $value
-}
-
-# A .param of the tester's constants (c_tester, t_wait), as written there.
-proc ::trim::tester {name} {
-    variable root
-    set text [read_file [file join $root benches tester.inc]]
-    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
-        error "no .param $name in benches/tester.inc"
-    }
-    return $value
 }
 
 proc ::trim::read_file {path} {
@@ -86,113 +47,61 @@ proc ::trim::write_file {path text} {
     close $f
 }
 
-# ---- Models and cells ------------------------------------------------------------------------
+# A .param of the tester's constants, as written there.
+proc ::trim::tester {name} {
+    variable root
+    set text [read_file [file join $root benches tester.inc]]
+    if {![regexp -line "^\\.param\\s+$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "no .param $name in benches/tester.inc"
+    }
+    return $value
+}
 
-# Where to simulate: the tool's header, cells and folder, or our own for a named corner.
-proc ::trim::setup {corner} {
+# NOMINAL of the test port's RTL, which must equal the tester's code_nominal.
+proc ::trim::nominal {} {
+    variable root
+    set text [read_file [file join $root rtl testport.sv]]
+    if {![regexp {localparam\s+logic\s*\[4:0\]\s*NOMINAL\s*=\s*(\d+)'([bdhBDH])([0-9a-fA-F_]+)} \
+            $text -> width base digits]} {
+        error "no NOMINAL localparam in rtl/testport.sv"
+    }
+    set digits [string map {_ {}} $digits]
+    switch -nocase $base {
+        b {set value 0; foreach d [split $digits {}] {set value [expr {2 * $value + $d}]}}
+        d {set value [scan $digits %d]}
+        h {set value [scan $digits %x]}
+    }
+    if {$width != 5 || $value < 0 || $value > 31} {error "NOMINAL in rtl/testport.sv is not a 5-bit code"}
+    set deck [tester code_nominal]
+    if {![string is integer -strict $deck] || $deck != $value} {
+        error "code_nominal $deck in benches/tester.inc differs from NOMINAL $value of rtl/testport.sv"
+    }
+    return $value
+}
+
+# Trim target, V: the one constant, in the tester's constants.
+proc ::trim::target {} {
+    set value [tester trim_target]
+    if {![string is double -strict $value]} {error "trim_target '$value' in benches/tester.inc is not a number"}
+    return $value
+}
+
+# Where the tool runs the bench: header, cells, run folder, corner.
+proc ::trim::setup {} {
     global env
-    variable root; variable temp; variable vdd
-    if {[info exists env(SIGNOFF_HEADER)]} {
-        foreach name {HEADER NETLIST DIR} {
-            if {![info exists env(SIGNOFF_$name)]} {error "SIGNOFF_HEADER is set but SIGNOFF_$name is not"}
-        }
-        set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
-        return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
-                    dir $env(SIGNOFF_DIR) corner $corner]
+    foreach name {HEADER NETLIST DIR} {
+        if {![info exists env(SIGNOFF_$name)]} {error "run under signoff: SIGNOFF_$name is not set"}
     }
-    set dir [file join $root build trim $corner]
-    file mkdir $dir
-    set header [file join $dir header.spice]
-    write_file $header [corner_header $corner $temp $vdd]
-    set netlist [file join $dir cells.spice]
-    write_file $netlist [cells_text]
-    # ngspice finds the kit's start-up file (OSDI models, search path) beside the deck.
-    file copy -force [file join [pdk] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
-    set env(PDK) ihp-sg13g2
-    return [dict create header $header netlist $netlist dir $dir corner $corner]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+    return [dict create header $env(SIGNOFF_HEADER) netlist $env(SIGNOFF_NETLIST) \
+                dir $env(SIGNOFF_DIR) corner $corner]
 }
 
-proc ::trim::pdk {} {
-    global env
-    if {![info exists env(PDK_ROOT)]} {error "PDK_ROOT is not set"}
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2]
-    if {![file isdirectory $kit]} {error "no IHP SG13G2 kit under $env(PDK_ROOT)"}
-    return $kit
-}
+# ---- Deck --------------------------------------------------------------------
 
-# Model lines for a corner, as the sign-off tool writes them, with its spice options.
-proc ::trim::corner_header {corner temp vdd} {
-    set corners [corners]
-    if {![dict exists $corners $corner]} {
-        error "unknown corner '$corner': one of [join [dict keys $corners] {, }]"
-    }
-    dict with corners $corner {}
-    set models [file join [pdk] libs.tech ngspice models]
-    set dio [expr {$process in {ss ff} ? "dio_$process" : "dio_tt"}]
-    set lines [list "* $corner: models, at the tester's temperature and supply, for a run outside the sign-off tool"]
-    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_$res CAP cap_$cap \
-                                HBT hbt_$hbt DIO $dio] {
-        lappend lines ".lib [file join $models corner$file.lib] $section"
-    }
-    lappend lines ".include [file join $models sg13g2_bondpad.lib]"
-    lappend lines ".option seed=1 [spice_options]" ".temp $temp" ".param vdd=$vdd"
-    return "[join $lines \n]\n"
-}
-
-# The process corners of the specification's sign-off limits: name -> process res cap hbt.
-proc ::trim::corners {} {
-    variable root
-    set found {}
-    set entry {}
-    foreach line [split [read_file [file join $root signoff murex-vref.limits.toml]] \n] {
-        if {[regexp {^\s*\[} $line]} {
-            if {[dict exists $entry name]} {dict set found [dict get $entry name] [dict remove $entry name]}
-            set entry {}
-            if {[regexp {^\s*\[\[corner\]\]} $line]} {set entry [dict create process tt res typ cap typ hbt typ]}
-        } elseif {$entry ne {} && [regexp {^\s*(name|process|res|cap|hbt)\s*=\s*"([^"]*)"} $line -> key value]} {
-            dict set entry $key $value
-        }
-    }
-    if {[dict exists $entry name]} {dict set found [dict get $entry name] [dict remove $entry name]}
-    if {![dict size $found]} {error "no \[\[corner\]\] in signoff/murex-vref.limits.toml"}
-    return $found
-}
-
-# The [spice] options and the leaf cells of the sign-off configuration, so that a run outside the
-# tool simulates what sign-off simulates.
-proc ::trim::config {} {
-    variable root
-    return [read_file [file join $root signoff murex-vref.toml]]
-}
-
-proc ::trim::spice_options {} {
-    if {[regexp -line {^options\s*=\s*"([^"]*)"} [config] -> options]} {return $options}
-    return ""
-}
-
-proc ::trim::spice_init {} {
-    if {[regexp {(?n)^init\s*=\s*\[([^\]]*)\]} [config] -> list]} {
-        return [lmap {all one} [regexp -all -inline {"([^"]*)"} $list] {set one}]
-    }
-    return {}
-}
-
-proc ::trim::cells_text {} {
-    variable root
-    set config [config]
-    if {![regexp -line {^cells\s*=\s*\[([^\]]*)\]} $config -> list]} {
-        error "no \[library\] cells in signoff/murex-vref.toml"
-    }
-    set text ""
-    foreach cell [regexp -all -inline {[A-Za-z_]\w*} $list] {
-        append text [read_file [file join $root cells $cell.spice]]
-    }
-    return $text
-}
-
-# ---- The deck -------------------------------------------------------------------------------
-
-# The macro on the tester: trim bits from the code, mux enables, the tester's load on TP.
+# The macro on the tester: trim bits from the code, mux enables, the tester's
+# load on TP, and the pin's state with test mode off: floating (tph 0), or
+# held at 0 V (tph 1, tpv 0) or at VDD (tph 1, tpv 1) through 1 ohm.
 proc ::trim::circuit {where title} {
     variable root
     set header [dict get $where header]
@@ -204,37 +113,32 @@ proc ::trim::circuit {where title} {
 .include @NETLIST@
 .include @ROOT@/cells/vref.spice
 .include @ROOT@/benches/tester.inc
-* code: the trim code at the core's t0..t4 (the override's, or the fuses' ^ NOMINAL)
-.param code=@NOMINAL@ en1v=0 en2v=0 en3v=0 en4v=0 en5v=0
-VDD VDD 0 {vdd}
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Ve1 en1 0 {vdd*en1v}
-Ve2 en2 0 {vdd*en2v}
-Ve3 en3 0 {vdd*en3v}
-Ve4 en4 0 {vdd*en4v}
-Ve5 en5 0 {vdd*en5v}
-xd VDD 0 VREF TP t0 t1 t2 t3 t4 en1 en2 en3 en4 en5 vref
-* the tester's pin load
-CTP TP 0 {c_tester}
+* code at t0..t4 (override, or fuses ^ NOMINAL)
+.param code=@NOMINAL@ en1v=0 en2v=0 en3v=0 en4v=0 en5v=0 tph=0 tpv=0
+VDD   VDD  0    {vdd}
+Vt0   t0   0    {vdd*(floor(code/1)-2*floor(code/2))}
+Vt1   t1   0    {vdd*(floor(code/2)-2*floor(code/4))}
+Vt2   t2   0    {vdd*(floor(code/4)-2*floor(code/8))}
+Vt3   t3   0    {vdd*(floor(code/8)-2*floor(code/16))}
+Vt4   t4   0    {vdd*(floor(code/16)-2*floor(code/32))}
+Ve1   en1  0    {vdd*en1v}
+Ve2   en2  0    {vdd*en2v}
+Ve3   en3  0    {vdd*en3v}
+Ve4   en4  0    {vdd*en4v}
+Ve5   en5  0    {vdd*en5v}
+xd    VDD  0    VREF TP t0 t1 t2 t3 t4 en1 en2 en3 en4 en5 vref
+* tester load and pin state
+CTP   TP   0    {c_tester}
+VTPH  tpd  0    {vdd*tpv}
+RTPH  TP   tpd  {tph > 0.5 ? 1 : 1e15}
 }]
 }
 
-# Control lines that start every run: one thread, full digits, the tester's supply.
+# Control lines that start every run (the tool's start-up file sets the
+# thread count and the operating-point fallback).
 proc ::trim::control_start {where} {
     variable vdd
-    set lines [list ".control" "set num_threads=1" "set numdgt=10" "set wr_singlescale" "set wr_vecnames"]
-    # The configuration's start-up lines, which the tool also puts in its .spiceinit: the same
-    # settings under the tool, under a stand-in and outside. A failed operating point must not
-    # become ngspice's default 10 us transient from zero, which can read a half-started reference
-    # (Design condition 8): the fallback is long unless the configuration sets it.
-    set init [spice_init]
-    if {![llength [lsearch -all -regexp $init {^optran\M}]]} {lappend init "optran 1 1 1 100n 200u 0"}
-    foreach line $init {lappend lines $line}
-    lappend lines "alterparam vdd=$vdd"
+    set lines [list ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames" "alterparam vdd=$vdd"]
     return "[join $lines \n]\n"
 }
 
@@ -262,8 +166,7 @@ proc ::trim::probe {tag code en {at {}} {fresh 1}} {
 # (blank fuses give NOMINAL), the binary search through the mux, the written code read back with
 # test mode off. It leaves the written code in the ngspice variable $final.
 proc ::trim::control_search {{nodes 0}} {
-    variable target
-    set t [format %.9g $target]
+    set t [format %.9g [target]]
     set text ""
     if {$nodes} {
         set nominal [nominal]
@@ -298,7 +201,7 @@ end
     return $text
 }
 
-# ---- Running ngspice ------------------------------------------------------------------------
+# ---- Running ngspice ---------------------------------------------------------
 
 # Lines of an ngspice log that void its results (the sign-off tool's list, and a missing vector).
 variable ::trim::error_re {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|Message: .*(failed to|cannot open|mismatched)|^Too (few|many) parameters for subcircuit|is not available|no such vector}
@@ -372,7 +275,7 @@ proc ::trim::state {what vr ic isu isp} {
 # The outcome of the procedure from its records, after checking every point and the search
 # itself against its plan: dict with code, fuse, vref (written, test mode off), probes, nodes.
 proc ::trim::outcome {recs} {
-    variable target
+    set target [target]
     set nominal [nominal]
     set search {}
     set nodes {}
@@ -433,53 +336,3 @@ proc ::trim::bits {value} {
 }
 
 proc ::trim::mv {volts} {return [format %.3f [expr {1e3 * $volts}]]}
-
-# ---- make trim ------------------------------------------------------------------------------
-
-proc ::trim::main {argv} {
-    variable target; variable temp; variable vdd
-    set corner typ
-    foreach {key value} $argv {
-        switch -- $key {
-            --corner {set corner $value}
-            default {error "usage: tclsh scripts/trim.tcl --corner typ|slow_cold|fast_hot"}
-        }
-    }
-    if {[llength $argv] % 2} {error "usage: tclsh scripts/trim.tcl --corner typ|slow_cold|fast_hot"}
-    if {![info exists ::env(SIGNOFF_HEADER)] && ![dict exists [corners] $corner]} {
-        error "unknown corner '$corner': one of [join [dict keys [corners]] {, }]"
-    }
-    set where [setup $corner]
-    set wait [tester t_wait]
-    set deck [circuit $where "murex-vref trim at $corner"]
-    append deck [control_start $where] [control_search 1]
-    set out [outcome [records [simulate $where trim $deck]]]
-    set nominal [dict get $out nominal]
-    puts "trim at [dict get $where corner], $temp C and $vdd V; target [mv $target] mV"
-    puts "the tester waits t_wait $wait after each change of mux source or code, before it reads TP"
-    puts "nodes through the mux at the power-up code $nominal (blank fuses), in mV:"
-    foreach source $::trim::sources {
-        puts [format "  %-4s %s" $source [mv [dict get $out nodes $source]]]
-    }
-    puts [format "  V3 = v3p - v3n = %s" [mv [expr {[dict get $out nodes v3p] - [dict get $out nodes v3n]}]]]
-    puts "search, VREF through the mux (en5), in mV:"
-    foreach rec [dict get $out probes] {
-        puts [format "  code %2d  %s  %s" [dict get $rec code] [mv [dict get $rec tp]] \
-                  [expr {[dict get $rec tp] <= $target ? "at or below" : "above"}]]
-    }
-    set code [dict get $out code]
-    set fuse [dict get $out fuse]
-    puts "code = $code"
-    puts "fuse = $fuse"
-    puts "burn fuse word [bits $fuse] (code [bits $code] ^ NOMINAL [bits $nominal])"
-    puts "vref_trimmed_mv = [mv [dict get $out vref]]"
-    puts "err_mv = [format %.3f [expr {1e3 * abs([dict get $out vref] - $target)}]]"
-    puts "run folder: [dict get $where dir]"
-}
-
-if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::trim::main $::argv} message]} {
-        puts stderr "trim: $message"
-        exit 1
-    }
-}
