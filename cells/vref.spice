@@ -15,7 +15,7 @@ xsu VDD VSS pgsu ngsu startup
 xpt vddc VSS pg ng vbe ptat
 xhv VDD VSS ng vbe pb2 mid halfvbe
 xos VDD VSS pg pb2 vbe t0 t1 t2 t3 t4 VREF x outstage
-xmx VDD VSS VREF x mid vbe VREF en1 en2 en3 en4 en5 TP testmux
+xmx VDD VSS VREF x mid vbe en1 en2 en3 en4 en5 TP testmux
 * Convergence aid: the working point, roughly (values of the ss process at -20 C, 1.08 V;
 * the mirror gates pg and pb2 follow VDD). Newton from scratch failed at slow_cold (gmin and
 * source stepping failed, the transient fallback took over) and often at ss 27 C; with these

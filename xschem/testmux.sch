@@ -4,178 +4,132 @@ K {}
 V {}
 S {}
 E {}
-T {Test mux: five transmission gates onto TP. enK high connects the K-th node to TP;
-all enables low = test mode off. Signals 0.2 to 0.75 V, VDD 1.08 to 1.32 V.
-NMOS bulks on VSS, PMOS bulks on VDD.} -320 -720 0 0 0.4 0.4 {}
-T {inverter of gate 1: N 0.5u/0.13u,
-P 1u/0.13u (2x N for equal edges);
-drives only the two switch gates} 170 -480 0 0 0.25 0.25 {}
-T {switch 1, v3p to TP: N 1u/0.3u, P 2u/0.3u (2x N for
-holes); R_on tens of kOhm into the 10 pF tester load
-settles well under 1 us; L above minimum cuts off-state
-leakage into nA-level nodes at 120 C; small gates keep
-charge injection small next to 10 pF} 0 160 0 0 0.25 0.25 {}
-T {inverter of gate 2: N 0.5u/0.13u,
-P 1u/0.13u (2x N for equal edges);
-drives only the two switch gates} 650 -480 0 0 0.25 0.25 {}
-T {switch 2, v3n to TP: N 1u/0.3u, P 2u/0.3u (2x N for
-holes); R_on tens of kOhm into the 10 pF tester load
-settles well under 1 us; L above minimum cuts off-state
-leakage into nA-level nodes at 120 C; small gates keep
-charge injection small next to 10 pF} 480 160 0 0 0.25 0.25 {}
-T {inverter of gate 3: N 0.5u/0.13u,
-P 1u/0.13u (2x N for equal edges);
-drives only the two switch gates} 1130 -480 0 0 0.25 0.25 {}
-T {switch 3, mid to TP: N 1u/0.3u, P 2u/0.3u (2x N for
-holes); R_on tens of kOhm into the 10 pF tester load
-settles well under 1 us; L above minimum cuts off-state
-leakage into nA-level nodes at 120 C; small gates keep
-charge injection small next to 10 pF} 960 160 0 0 0.25 0.25 {}
-T {inverter of gate 4: N 0.5u/0.13u,
-P 1u/0.13u (2x N for equal edges);
-drives only the two switch gates} 1610 -480 0 0 0.25 0.25 {}
-T {switch 4, vbe to TP: N 1u/0.3u, P 2u/0.3u (2x N for
-holes); R_on tens of kOhm into the 10 pF tester load
-settles well under 1 us; L above minimum cuts off-state
-leakage into nA-level nodes at 120 C; small gates keep
-charge injection small next to 10 pF} 1440 160 0 0 0.25 0.25 {}
-T {inverter of gate 5: N 0.5u/0.13u,
-P 1u/0.13u (2x N for equal edges);
-drives only the two switch gates} 2090 -480 0 0 0.25 0.25 {}
-T {switch 5, vref to TP: N 1u/0.3u, P 2u/0.3u (2x N for
-holes); R_on tens of kOhm into the 10 pF tester load
-settles well under 1 us; L above minimum cuts off-state
-leakage into nA-level nodes at 120 C; small gates keep
-charge injection small next to 10 pF} 1920 160 0 0 0.25 0.25 {}
-N 40 -420 40 -360 {lab=en1}
-N 40 -360 40 -300 {lab=en1}
-N 0 -360 40 -360 {lab=en1}
-N 80 -390 80 -360 {lab=en1_b}
-N 80 -360 80 -330 {lab=en1_b}
-N 80 -360 160 -360 {lab=en1_b}
-N 80 -450 80 -480 {lab=VDD}
-N 80 -270 80 -240 {lab=VSS}
+L 4 -440 -1000 2600 -1000 {}
+T {testmux: low-leakage test taps onto the test pin} -440 -990 0 0 0.5 0.5 {}
+L 4 -440 -950 2600 -950 {}
+T {enK high puts its node on TP; all low is test mode off. Taps: VREF (en1 or en5, one net since
+V3 = VREF - x), x (en2), mid (en3), vbe (en4). Each tap is a T-switch: an inner and an outer
+switch in series, their middle tied off while the tap is off, so the inner switch, whose one
+side is the tapped node, is reverse-biased whatever TP does (Architecture, design condition 11).
+NMOS path: middle nK held high by an NMOS tie, inner VGS = -V(node). PMOS path: middle pK
+held low by a PMOS tie, inner VSG = V(node) - VDD. Each tie is of the type that the node itself
+reverse-biases when the tap is on (an NMOS at VGS = 0 leaks nA when hot, whatever its W). Nodes 0.2 to 0.7 V, VDD 1.08 to 1.32 V; bulks on VSS and VDD.} -440 -930 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -400 -640 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -400 -600 0 0 {name=p2 lab=VSS}
+C {devices/iopin.sym} -400 -560 0 0 {name=p3 lab=vref}
+C {devices/iopin.sym} -400 -520 0 0 {name=p4 lab=v3n}
+C {devices/iopin.sym} -400 -480 0 0 {name=p5 lab=mid}
+C {devices/iopin.sym} -400 -440 0 0 {name=p6 lab=vbe}
+C {devices/ipin.sym} -360 -400 0 0 {name=p7 lab=en1}
+C {devices/ipin.sym} -360 -360 0 0 {name=p8 lab=en2}
+C {devices/ipin.sym} -360 -320 0 0 {name=p9 lab=en3}
+C {devices/ipin.sym} -360 -280 0 0 {name=p10 lab=en4}
+C {devices/ipin.sym} -360 -240 0 0 {name=p11 lab=en5}
+C {devices/iopin.sym} -400 -200 0 0 {name=p12 lab=TP}
+T {v3n is node x} -330 -530 0 0 0.2 0.2 {}
+T {tap 1: VREF, selected by en1 or en5} 0 -680 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -560 0 0 {name=MO1a
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 80 -590 80 -620 {lab=VDD}
+C {devices/lab_pin.sym} 80 -620 3 0 {name=l1 sig_type=std_logic lab=VDD}
+N 80 -530 80 -500 {lab=o1a}
+C {devices/lab_pin.sym} 80 -500 1 0 {name=l2 sig_type=std_logic lab=o1a}
+N 40 -560 0 -560 {lab=en1}
+C {devices/lab_pin.sym} 0 -560 0 0 {name=l3 sig_type=std_logic lab=en1}
+N 80 -560 120 -560 {lab=VDD}
+C {devices/lab_pin.sym} 120 -560 2 0 {name=l4 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MO1b
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 80 -450 80 -480 {lab=o1a}
+C {devices/lab_pin.sym} 80 -480 3 0 {name=l5 sig_type=std_logic lab=o1a}
+N 80 -390 80 -360 {lab=e1b}
+C {devices/lab_pin.sym} 80 -360 1 0 {name=l6 sig_type=std_logic lab=e1b}
+N 40 -420 0 -420 {lab=en5}
+C {devices/lab_pin.sym} 0 -420 0 0 {name=l7 sig_type=std_logic lab=en5}
 N 80 -420 120 -420 {lab=VDD}
-N 80 -300 120 -300 {lab=VSS}
-N 80 -30 80 -80 {lab=v3p}
-N 320 -30 320 -80 {lab=v3p}
-N 80 -80 200 -80 {lab=v3p}
-N 200 -80 320 -80 {lab=v3p}
-N 200 -80 200 -120 {lab=v3p}
-N 80 30 80 80 {lab=TP}
-N 320 30 320 80 {lab=TP}
-N 80 80 200 80 {lab=TP}
-N 200 80 320 80 {lab=TP}
-N 200 80 200 120 {lab=TP}
-N 0 0 40 0 {lab=en1_b}
-N 240 0 280 0 {lab=en1}
-N 80 0 120 0 {lab=VDD}
-N 320 0 360 0 {lab=VSS}
-N 520 -420 520 -360 {lab=en2}
-N 520 -360 520 -300 {lab=en2}
-N 480 -360 520 -360 {lab=en2}
-N 560 -390 560 -360 {lab=en2_b}
-N 560 -360 560 -330 {lab=en2_b}
-N 560 -360 640 -360 {lab=en2_b}
-N 560 -450 560 -480 {lab=VDD}
-N 560 -270 560 -240 {lab=VSS}
-N 560 -420 600 -420 {lab=VDD}
-N 560 -300 600 -300 {lab=VSS}
-N 560 -30 560 -80 {lab=v3n}
-N 800 -30 800 -80 {lab=v3n}
-N 560 -80 680 -80 {lab=v3n}
-N 680 -80 800 -80 {lab=v3n}
-N 680 -80 680 -120 {lab=v3n}
-N 560 30 560 80 {lab=TP}
-N 800 30 800 80 {lab=TP}
-N 560 80 680 80 {lab=TP}
-N 680 80 800 80 {lab=TP}
-N 680 80 680 120 {lab=TP}
-N 480 0 520 0 {lab=en2_b}
-N 720 0 760 0 {lab=en2}
-N 560 0 600 0 {lab=VDD}
-N 800 0 840 0 {lab=VSS}
-N 1000 -420 1000 -360 {lab=en3}
-N 1000 -360 1000 -300 {lab=en3}
-N 960 -360 1000 -360 {lab=en3}
-N 1040 -390 1040 -360 {lab=en3_b}
-N 1040 -360 1040 -330 {lab=en3_b}
-N 1040 -360 1120 -360 {lab=en3_b}
-N 1040 -450 1040 -480 {lab=VDD}
-N 1040 -270 1040 -240 {lab=VSS}
-N 1040 -420 1080 -420 {lab=VDD}
-N 1040 -300 1080 -300 {lab=VSS}
-N 1040 -30 1040 -80 {lab=mid}
-N 1280 -30 1280 -80 {lab=mid}
-N 1040 -80 1160 -80 {lab=mid}
-N 1160 -80 1280 -80 {lab=mid}
-N 1160 -80 1160 -120 {lab=mid}
-N 1040 30 1040 80 {lab=TP}
-N 1280 30 1280 80 {lab=TP}
-N 1040 80 1160 80 {lab=TP}
-N 1160 80 1280 80 {lab=TP}
-N 1160 80 1160 120 {lab=TP}
-N 960 0 1000 0 {lab=en3_b}
-N 1200 0 1240 0 {lab=en3}
-N 1040 0 1080 0 {lab=VDD}
-N 1280 0 1320 0 {lab=VSS}
-N 1480 -420 1480 -360 {lab=en4}
-N 1480 -360 1480 -300 {lab=en4}
-N 1440 -360 1480 -360 {lab=en4}
-N 1520 -390 1520 -360 {lab=en4_b}
-N 1520 -360 1520 -330 {lab=en4_b}
-N 1520 -360 1600 -360 {lab=en4_b}
-N 1520 -450 1520 -480 {lab=VDD}
-N 1520 -270 1520 -240 {lab=VSS}
-N 1520 -420 1560 -420 {lab=VDD}
-N 1520 -300 1560 -300 {lab=VSS}
-N 1520 -30 1520 -80 {lab=vbe}
-N 1760 -30 1760 -80 {lab=vbe}
-N 1520 -80 1640 -80 {lab=vbe}
-N 1640 -80 1760 -80 {lab=vbe}
-N 1640 -80 1640 -120 {lab=vbe}
-N 1520 30 1520 80 {lab=TP}
-N 1760 30 1760 80 {lab=TP}
-N 1520 80 1640 80 {lab=TP}
-N 1640 80 1760 80 {lab=TP}
-N 1640 80 1640 120 {lab=TP}
-N 1440 0 1480 0 {lab=en4_b}
-N 1680 0 1720 0 {lab=en4}
-N 1520 0 1560 0 {lab=VDD}
-N 1760 0 1800 0 {lab=VSS}
-N 1960 -420 1960 -360 {lab=en5}
-N 1960 -360 1960 -300 {lab=en5}
-N 1920 -360 1960 -360 {lab=en5}
-N 2000 -390 2000 -360 {lab=en5_b}
-N 2000 -360 2000 -330 {lab=en5_b}
-N 2000 -360 2080 -360 {lab=en5_b}
-N 2000 -450 2000 -480 {lab=VDD}
-N 2000 -270 2000 -240 {lab=VSS}
-N 2000 -420 2040 -420 {lab=VDD}
-N 2000 -300 2040 -300 {lab=VSS}
-N 2000 -30 2000 -80 {lab=vref}
-N 2240 -30 2240 -80 {lab=vref}
-N 2000 -80 2120 -80 {lab=vref}
-N 2120 -80 2240 -80 {lab=vref}
-N 2120 -80 2120 -120 {lab=vref}
-N 2000 30 2000 80 {lab=TP}
-N 2240 30 2240 80 {lab=TP}
-N 2000 80 2120 80 {lab=TP}
-N 2120 80 2240 80 {lab=TP}
-N 2120 80 2120 120 {lab=TP}
-N 1920 0 1960 0 {lab=en5_b}
-N 2160 0 2200 0 {lab=en5}
-N 2000 0 2040 0 {lab=VDD}
-N 2240 0 2280 0 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 -420 0 0 {name=MPI1
+C {devices/lab_pin.sym} 120 -420 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 -280 0 0 {name=MO1c
 l=0.13u
-w=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 80 -310 80 -340 {lab=e1b}
+C {devices/lab_pin.sym} 80 -340 3 0 {name=l9 sig_type=std_logic lab=e1b}
+N 80 -250 80 -220 {lab=VSS}
+C {devices/lab_pin.sym} 80 -220 1 0 {name=l10 sig_type=std_logic lab=VSS}
+N 40 -280 0 -280 {lab=en1}
+C {devices/lab_pin.sym} 0 -280 0 0 {name=l11 sig_type=std_logic lab=en1}
+N 80 -280 120 -280 {lab=VSS}
+C {devices/lab_pin.sym} 120 -280 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 -280 0 0 {name=MO1d
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 280 -310 280 -340 {lab=e1b}
+C {devices/lab_pin.sym} 280 -340 3 0 {name=l13 sig_type=std_logic lab=e1b}
+N 280 -250 280 -220 {lab=VSS}
+C {devices/lab_pin.sym} 280 -220 1 0 {name=l14 sig_type=std_logic lab=VSS}
+N 240 -280 200 -280 {lab=en5}
+C {devices/lab_pin.sym} 200 -280 0 0 {name=l15 sig_type=std_logic lab=en5}
+N 280 -280 320 -280 {lab=VSS}
+C {devices/lab_pin.sym} 320 -280 2 0 {name=l16 sig_type=std_logic lab=VSS}
+T {NOR of en1, en5: e1b
+P 1u/0.5u in series,
+N 0.3u/0.13u} 200 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -560 0 0 {name=MI1p
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 -300 0 0 {name=MNI1
+N 480 -590 480 -620 {lab=VDD}
+C {devices/lab_pin.sym} 480 -620 3 0 {name=l17 sig_type=std_logic lab=VDD}
+N 480 -530 480 -500 {lab=e1}
+C {devices/lab_pin.sym} 480 -500 1 0 {name=l18 sig_type=std_logic lab=e1}
+N 440 -560 400 -560 {lab=e1b}
+C {devices/lab_pin.sym} 400 -560 0 0 {name=l19 sig_type=std_logic lab=e1b}
+N 480 -560 520 -560 {lab=VDD}
+C {devices/lab_pin.sym} 520 -560 2 0 {name=l20 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -420 0 0 {name=MI1n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 480 -450 480 -480 {lab=e1}
+C {devices/lab_pin.sym} 480 -480 3 0 {name=l21 sig_type=std_logic lab=e1}
+N 480 -390 480 -360 {lab=VSS}
+C {devices/lab_pin.sym} 480 -360 1 0 {name=l22 sig_type=std_logic lab=VSS}
+N 440 -420 400 -420 {lab=e1b}
+C {devices/lab_pin.sym} 400 -420 0 0 {name=l23 sig_type=std_logic lab=e1b}
+N 480 -420 520 -420 {lab=VSS}
+C {devices/lab_pin.sym} 520 -420 2 0 {name=l24 sig_type=std_logic lab=VSS}
+T {inverter: e1
+P 0.6u/0.5u, N 0.3u/0.13u} 560 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 0 0 0 {name=MN1i
 l=0.13u
 w=0.5u
 ng=1
@@ -183,13 +137,47 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 0 -360 0 0 {name=l1 sig_type=std_logic lab=en1}
-C {devices/lab_pin.sym} 160 -360 2 0 {name=l2 sig_type=std_logic lab=en1_b}
-C {devices/lab_pin.sym} 80 -480 3 0 {name=l3 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 80 -240 1 0 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 120 -420 2 0 {name=l5 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 120 -300 2 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 60 0 0 0 {name=MP1
+N 80 -30 80 -60 {lab=n1}
+C {devices/lab_pin.sym} 80 -60 3 0 {name=l25 sig_type=std_logic lab=n1}
+N 80 30 80 60 {lab=vref}
+C {devices/lab_pin.sym} 80 60 1 0 {name=l26 sig_type=std_logic lab=vref}
+N 40 0 0 0 {lab=e1}
+C {devices/lab_pin.sym} 0 0 0 0 {name=l27 sig_type=std_logic lab=e1}
+N 80 0 120 0 {lab=VSS}
+C {devices/lab_pin.sym} 120 0 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 200 0 0 {name=MN1o
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 80 170 80 140 {lab=n1}
+C {devices/lab_pin.sym} 80 140 3 0 {name=l29 sig_type=std_logic lab=n1}
+N 80 230 80 260 {lab=TP}
+C {devices/lab_pin.sym} 80 260 1 0 {name=l30 sig_type=std_logic lab=TP}
+N 40 200 0 200 {lab=e1}
+C {devices/lab_pin.sym} 0 200 0 0 {name=l31 sig_type=std_logic lab=e1}
+N 80 200 120 200 {lab=VSS}
+C {devices/lab_pin.sym} 120 200 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 100 0 0 {name=MU1
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 280 70 280 40 {lab=VDD}
+C {devices/lab_pin.sym} 280 40 3 0 {name=l33 sig_type=std_logic lab=VDD}
+N 280 130 280 160 {lab=n1}
+C {devices/lab_pin.sym} 280 160 1 0 {name=l34 sig_type=std_logic lab=n1}
+N 240 100 200 100 {lab=e1b}
+C {devices/lab_pin.sym} 200 100 0 0 {name=l35 sig_type=std_logic lab=e1b}
+N 280 100 320 100 {lab=VSS}
+C {devices/lab_pin.sym} 320 100 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=MP1i
 l=0.3u
 w=2u
 ng=1
@@ -197,29 +185,82 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
+N 480 -30 480 -60 {lab=vref}
+C {devices/lab_pin.sym} 480 -60 3 0 {name=l37 sig_type=std_logic lab=vref}
+N 480 30 480 60 {lab=p1}
+C {devices/lab_pin.sym} 480 60 1 0 {name=l38 sig_type=std_logic lab=p1}
+N 440 0 400 0 {lab=e1b}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l39 sig_type=std_logic lab=e1b}
+N 480 0 520 0 {lab=VDD}
+C {devices/lab_pin.sym} 520 0 2 0 {name=l40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 200 0 0 {name=MP1o
 l=0.3u
-w=1u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 200 -120 3 0 {name=l7 sig_type=std_logic lab=v3p}
-C {devices/lab_pin.sym} 200 120 1 0 {name=l8 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 0 0 0 0 {name=l9 sig_type=std_logic lab=en1_b}
-C {devices/lab_pin.sym} 240 0 0 0 {name=l10 sig_type=std_logic lab=en1}
-C {devices/lab_pin.sym} 120 0 2 0 {name=l11 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 360 0 2 0 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -420 0 0 {name=MPI2
-l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 -300 0 0 {name=MNI2
+N 480 170 480 140 {lab=p1}
+C {devices/lab_pin.sym} 480 140 3 0 {name=l41 sig_type=std_logic lab=p1}
+N 480 230 480 260 {lab=TP}
+C {devices/lab_pin.sym} 480 260 1 0 {name=l42 sig_type=std_logic lab=TP}
+N 440 200 400 200 {lab=e1b}
+C {devices/lab_pin.sym} 400 200 0 0 {name=l43 sig_type=std_logic lab=e1b}
+N 480 200 520 200 {lab=VDD}
+C {devices/lab_pin.sym} 520 200 2 0 {name=l44 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 100 0 0 {name=MD1
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 680 70 680 40 {lab=VSS}
+C {devices/lab_pin.sym} 680 40 3 0 {name=l45 sig_type=std_logic lab=VSS}
+N 680 130 680 160 {lab=p1}
+C {devices/lab_pin.sym} 680 160 1 0 {name=l46 sig_type=std_logic lab=p1}
+N 640 100 600 100 {lab=e1}
+C {devices/lab_pin.sym} 600 100 0 0 {name=l47 sig_type=std_logic lab=e1}
+N 680 100 720 100 {lab=VDD}
+C {devices/lab_pin.sym} 720 100 2 0 {name=l48 sig_type=std_logic lab=VDD}
+T {tap 2: x, selected by en2; NMOS only} 1000 -680 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 -560 0 0 {name=MI2p
+l=0.5u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1080 -590 1080 -620 {lab=VDD}
+C {devices/lab_pin.sym} 1080 -620 3 0 {name=l49 sig_type=std_logic lab=VDD}
+N 1080 -530 1080 -500 {lab=e2b}
+C {devices/lab_pin.sym} 1080 -500 1 0 {name=l50 sig_type=std_logic lab=e2b}
+N 1040 -560 1000 -560 {lab=en2}
+C {devices/lab_pin.sym} 1000 -560 0 0 {name=l51 sig_type=std_logic lab=en2}
+N 1080 -560 1120 -560 {lab=VDD}
+C {devices/lab_pin.sym} 1120 -560 2 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 -420 0 0 {name=MI2n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1080 -450 1080 -480 {lab=e2b}
+C {devices/lab_pin.sym} 1080 -480 3 0 {name=l53 sig_type=std_logic lab=e2b}
+N 1080 -390 1080 -360 {lab=VSS}
+C {devices/lab_pin.sym} 1080 -360 1 0 {name=l54 sig_type=std_logic lab=VSS}
+N 1040 -420 1000 -420 {lab=en2}
+C {devices/lab_pin.sym} 1000 -420 0 0 {name=l55 sig_type=std_logic lab=en2}
+N 1080 -420 1120 -420 {lab=VSS}
+C {devices/lab_pin.sym} 1120 -420 2 0 {name=l56 sig_type=std_logic lab=VSS}
+T {inverter: e2b
+P 0.6u/0.5u, N 0.3u/0.13u} 1160 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 0 0 0 {name=MN2i
 l=0.13u
 w=0.5u
 ng=1
@@ -227,87 +268,82 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 480 -360 0 0 {name=l13 sig_type=std_logic lab=en2}
-C {devices/lab_pin.sym} 640 -360 2 0 {name=l14 sig_type=std_logic lab=en2_b}
-C {devices/lab_pin.sym} 560 -480 3 0 {name=l15 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 560 -240 1 0 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 600 -420 2 0 {name=l17 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 600 -300 2 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 0 0 0 {name=MP2
-l=0.3u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MN2
-l=0.3u
+N 1080 -30 1080 -60 {lab=n2}
+C {devices/lab_pin.sym} 1080 -60 3 0 {name=l57 sig_type=std_logic lab=n2}
+N 1080 30 1080 60 {lab=v3n}
+C {devices/lab_pin.sym} 1080 60 1 0 {name=l58 sig_type=std_logic lab=v3n}
+N 1040 0 1000 0 {lab=en2}
+C {devices/lab_pin.sym} 1000 0 0 0 {name=l59 sig_type=std_logic lab=en2}
+N 1080 0 1120 0 {lab=VSS}
+C {devices/lab_pin.sym} 1120 0 2 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 200 0 0 {name=MN2o
+l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 680 -120 3 0 {name=l19 sig_type=std_logic lab=v3n}
-C {devices/lab_pin.sym} 680 120 1 0 {name=l20 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l21 sig_type=std_logic lab=en2_b}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l22 sig_type=std_logic lab=en2}
-C {devices/lab_pin.sym} 600 0 2 0 {name=l23 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 840 0 2 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -420 0 0 {name=MPI3
+N 1080 170 1080 140 {lab=n2}
+C {devices/lab_pin.sym} 1080 140 3 0 {name=l61 sig_type=std_logic lab=n2}
+N 1080 230 1080 260 {lab=TP}
+C {devices/lab_pin.sym} 1080 260 1 0 {name=l62 sig_type=std_logic lab=TP}
+N 1040 200 1000 200 {lab=en2}
+C {devices/lab_pin.sym} 1000 200 0 0 {name=l63 sig_type=std_logic lab=en2}
+N 1080 200 1120 200 {lab=VSS}
+C {devices/lab_pin.sym} 1120 200 2 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 100 0 0 {name=MU2
 l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -300 0 0 {name=MNI3
-l=0.13u
-w=0.5u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 960 -360 0 0 {name=l25 sig_type=std_logic lab=en3}
-C {devices/lab_pin.sym} 1120 -360 2 0 {name=l26 sig_type=std_logic lab=en3_b}
-C {devices/lab_pin.sym} 1040 -480 3 0 {name=l27 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1040 -240 1 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1080 -420 2 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1080 -300 2 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=MP3
-l=0.3u
-w=2u
+N 1280 70 1280 40 {lab=VDD}
+C {devices/lab_pin.sym} 1280 40 3 0 {name=l65 sig_type=std_logic lab=VDD}
+N 1280 130 1280 160 {lab=n2}
+C {devices/lab_pin.sym} 1280 160 1 0 {name=l66 sig_type=std_logic lab=n2}
+N 1240 100 1200 100 {lab=e2b}
+C {devices/lab_pin.sym} 1200 100 0 0 {name=l67 sig_type=std_logic lab=e2b}
+N 1280 100 1320 100 {lab=VSS}
+C {devices/lab_pin.sym} 1320 100 2 0 {name=l68 sig_type=std_logic lab=VSS}
+T {tap 3: mid, selected by en3; NMOS only} 1400 -680 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 -560 0 0 {name=MI3p
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MN3
-l=0.3u
-w=1u
+N 1480 -590 1480 -620 {lab=VDD}
+C {devices/lab_pin.sym} 1480 -620 3 0 {name=l69 sig_type=std_logic lab=VDD}
+N 1480 -530 1480 -500 {lab=e3b}
+C {devices/lab_pin.sym} 1480 -500 1 0 {name=l70 sig_type=std_logic lab=e3b}
+N 1440 -560 1400 -560 {lab=en3}
+C {devices/lab_pin.sym} 1400 -560 0 0 {name=l71 sig_type=std_logic lab=en3}
+N 1480 -560 1520 -560 {lab=VDD}
+C {devices/lab_pin.sym} 1520 -560 2 0 {name=l72 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 -420 0 0 {name=MI3n
+l=0.13u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1160 -120 3 0 {name=l31 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1160 120 1 0 {name=l32 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 960 0 0 0 {name=l33 sig_type=std_logic lab=en3_b}
-C {devices/lab_pin.sym} 1200 0 0 0 {name=l34 sig_type=std_logic lab=en3}
-C {devices/lab_pin.sym} 1080 0 2 0 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1320 0 2 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -420 0 0 {name=MPI4
-l=0.13u
-w=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MNI4
+N 1480 -450 1480 -480 {lab=e3b}
+C {devices/lab_pin.sym} 1480 -480 3 0 {name=l73 sig_type=std_logic lab=e3b}
+N 1480 -390 1480 -360 {lab=VSS}
+C {devices/lab_pin.sym} 1480 -360 1 0 {name=l74 sig_type=std_logic lab=VSS}
+N 1440 -420 1400 -420 {lab=en3}
+C {devices/lab_pin.sym} 1400 -420 0 0 {name=l75 sig_type=std_logic lab=en3}
+N 1480 -420 1520 -420 {lab=VSS}
+C {devices/lab_pin.sym} 1520 -420 2 0 {name=l76 sig_type=std_logic lab=VSS}
+T {inverter: e3b
+P 0.6u/0.5u, N 0.3u/0.13u} 1560 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 0 0 0 {name=MN3i
 l=0.13u
 w=0.5u
 ng=1
@@ -315,43 +351,82 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1440 -360 0 0 {name=l37 sig_type=std_logic lab=en4}
-C {devices/lab_pin.sym} 1600 -360 2 0 {name=l38 sig_type=std_logic lab=en4_b}
-C {devices/lab_pin.sym} 1520 -480 3 0 {name=l39 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1520 -240 1 0 {name=l40 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1560 -420 2 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1560 -300 2 0 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 0 0 0 {name=MP4
-l=0.3u
-w=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1740 0 0 0 {name=MN4
-l=0.3u
+N 1480 -30 1480 -60 {lab=n3}
+C {devices/lab_pin.sym} 1480 -60 3 0 {name=l77 sig_type=std_logic lab=n3}
+N 1480 30 1480 60 {lab=mid}
+C {devices/lab_pin.sym} 1480 60 1 0 {name=l78 sig_type=std_logic lab=mid}
+N 1440 0 1400 0 {lab=en3}
+C {devices/lab_pin.sym} 1400 0 0 0 {name=l79 sig_type=std_logic lab=en3}
+N 1480 0 1520 0 {lab=VSS}
+C {devices/lab_pin.sym} 1520 0 2 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 200 0 0 {name=MN3o
+l=0.13u
 w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1640 -120 3 0 {name=l43 sig_type=std_logic lab=vbe}
-C {devices/lab_pin.sym} 1640 120 1 0 {name=l44 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 1440 0 0 0 {name=l45 sig_type=std_logic lab=en4_b}
-C {devices/lab_pin.sym} 1680 0 0 0 {name=l46 sig_type=std_logic lab=en4}
-C {devices/lab_pin.sym} 1560 0 2 0 {name=l47 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1800 0 2 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 -420 0 0 {name=MPI5
+N 1480 170 1480 140 {lab=n3}
+C {devices/lab_pin.sym} 1480 140 3 0 {name=l81 sig_type=std_logic lab=n3}
+N 1480 230 1480 260 {lab=TP}
+C {devices/lab_pin.sym} 1480 260 1 0 {name=l82 sig_type=std_logic lab=TP}
+N 1440 200 1400 200 {lab=en3}
+C {devices/lab_pin.sym} 1400 200 0 0 {name=l83 sig_type=std_logic lab=en3}
+N 1480 200 1520 200 {lab=VSS}
+C {devices/lab_pin.sym} 1520 200 2 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 100 0 0 {name=MU3
 l=0.13u
-w=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1680 70 1680 40 {lab=VDD}
+C {devices/lab_pin.sym} 1680 40 3 0 {name=l85 sig_type=std_logic lab=VDD}
+N 1680 130 1680 160 {lab=n3}
+C {devices/lab_pin.sym} 1680 160 1 0 {name=l86 sig_type=std_logic lab=n3}
+N 1640 100 1600 100 {lab=e3b}
+C {devices/lab_pin.sym} 1600 100 0 0 {name=l87 sig_type=std_logic lab=e3b}
+N 1680 100 1720 100 {lab=VSS}
+C {devices/lab_pin.sym} 1720 100 2 0 {name=l88 sig_type=std_logic lab=VSS}
+T {tap 4: vbe, selected by en4} 1800 -680 0 0 0.35 0.35 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -560 0 0 {name=MI4p
+l=0.5u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 -300 0 0 {name=MNI5
+N 2280 -590 2280 -620 {lab=VDD}
+C {devices/lab_pin.sym} 2280 -620 3 0 {name=l89 sig_type=std_logic lab=VDD}
+N 2280 -530 2280 -500 {lab=e4b}
+C {devices/lab_pin.sym} 2280 -500 1 0 {name=l90 sig_type=std_logic lab=e4b}
+N 2240 -560 2200 -560 {lab=en4}
+C {devices/lab_pin.sym} 2200 -560 0 0 {name=l91 sig_type=std_logic lab=en4}
+N 2280 -560 2320 -560 {lab=VDD}
+C {devices/lab_pin.sym} 2320 -560 2 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2260 -420 0 0 {name=MI4n
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2280 -450 2280 -480 {lab=e4b}
+C {devices/lab_pin.sym} 2280 -480 3 0 {name=l93 sig_type=std_logic lab=e4b}
+N 2280 -390 2280 -360 {lab=VSS}
+C {devices/lab_pin.sym} 2280 -360 1 0 {name=l94 sig_type=std_logic lab=VSS}
+N 2240 -420 2200 -420 {lab=en4}
+C {devices/lab_pin.sym} 2200 -420 0 0 {name=l95 sig_type=std_logic lab=en4}
+N 2280 -420 2320 -420 {lab=VSS}
+C {devices/lab_pin.sym} 2320 -420 2 0 {name=l96 sig_type=std_logic lab=VSS}
+T {inverter: e4b
+P 0.6u/0.5u, N 0.3u/0.13u} 2360 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 0 0 0 {name=MN4i
 l=0.13u
 w=0.5u
 ng=1
@@ -359,13 +434,47 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1920 -360 0 0 {name=l49 sig_type=std_logic lab=en5}
-C {devices/lab_pin.sym} 2080 -360 2 0 {name=l50 sig_type=std_logic lab=en5_b}
-C {devices/lab_pin.sym} 2000 -480 3 0 {name=l51 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2000 -240 1 0 {name=l52 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2040 -420 2 0 {name=l53 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2040 -300 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1980 0 0 0 {name=MP5
+N 1880 -30 1880 -60 {lab=n4}
+C {devices/lab_pin.sym} 1880 -60 3 0 {name=l97 sig_type=std_logic lab=n4}
+N 1880 30 1880 60 {lab=vbe}
+C {devices/lab_pin.sym} 1880 60 1 0 {name=l98 sig_type=std_logic lab=vbe}
+N 1840 0 1800 0 {lab=en4}
+C {devices/lab_pin.sym} 1800 0 0 0 {name=l99 sig_type=std_logic lab=en4}
+N 1880 0 1920 0 {lab=VSS}
+C {devices/lab_pin.sym} 1920 0 2 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1860 200 0 0 {name=MN4o
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1880 170 1880 140 {lab=n4}
+C {devices/lab_pin.sym} 1880 140 3 0 {name=l101 sig_type=std_logic lab=n4}
+N 1880 230 1880 260 {lab=TP}
+C {devices/lab_pin.sym} 1880 260 1 0 {name=l102 sig_type=std_logic lab=TP}
+N 1840 200 1800 200 {lab=en4}
+C {devices/lab_pin.sym} 1800 200 0 0 {name=l103 sig_type=std_logic lab=en4}
+N 1880 200 1920 200 {lab=VSS}
+C {devices/lab_pin.sym} 1920 200 2 0 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 100 0 0 {name=MU4
+l=0.13u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 2080 70 2080 40 {lab=VDD}
+C {devices/lab_pin.sym} 2080 40 3 0 {name=l105 sig_type=std_logic lab=VDD}
+N 2080 130 2080 160 {lab=n4}
+C {devices/lab_pin.sym} 2080 160 1 0 {name=l106 sig_type=std_logic lab=n4}
+N 2040 100 2000 100 {lab=e4b}
+C {devices/lab_pin.sym} 2000 100 0 0 {name=l107 sig_type=std_logic lab=e4b}
+N 2080 100 2120 100 {lab=VSS}
+C {devices/lab_pin.sym} 2120 100 2 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 0 0 0 {name=MP4i
 l=0.3u
 w=2u
 ng=1
@@ -373,31 +482,60 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2220 0 0 0 {name=MN5
+N 2280 -30 2280 -60 {lab=vbe}
+C {devices/lab_pin.sym} 2280 -60 3 0 {name=l109 sig_type=std_logic lab=vbe}
+N 2280 30 2280 60 {lab=p4}
+C {devices/lab_pin.sym} 2280 60 1 0 {name=l110 sig_type=std_logic lab=p4}
+N 2240 0 2200 0 {lab=e4b}
+C {devices/lab_pin.sym} 2200 0 0 0 {name=l111 sig_type=std_logic lab=e4b}
+N 2280 0 2320 0 {lab=VDD}
+C {devices/lab_pin.sym} 2320 0 2 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2260 200 0 0 {name=MP4o
 l=0.3u
-w=1u
+w=2u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -120 3 0 {name=l55 sig_type=std_logic lab=vref}
-C {devices/lab_pin.sym} 2120 120 1 0 {name=l56 sig_type=std_logic lab=TP}
-C {devices/lab_pin.sym} 1920 0 0 0 {name=l57 sig_type=std_logic lab=en5_b}
-C {devices/lab_pin.sym} 2160 0 0 0 {name=l58 sig_type=std_logic lab=en5}
-C {devices/lab_pin.sym} 2040 0 2 0 {name=l59 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2280 0 2 0 {name=l60 sig_type=std_logic lab=VSS}
-C {devices/iopin.sym} -300 -480 0 0 {name=p1 lab=VDD}
-C {devices/iopin.sym} -300 -440 0 0 {name=p2 lab=VSS}
-C {devices/iopin.sym} -300 -400 0 0 {name=p3 lab=v3p}
-C {devices/iopin.sym} -300 -360 0 0 {name=p4 lab=v3n}
-C {devices/iopin.sym} -300 -320 0 0 {name=p5 lab=mid}
-C {devices/iopin.sym} -300 -280 0 0 {name=p6 lab=vbe}
-C {devices/iopin.sym} -300 -240 0 0 {name=p7 lab=vref}
-C {devices/ipin.sym} -260 -200 0 0 {name=p8 lab=en1}
-C {devices/ipin.sym} -260 -160 0 0 {name=p9 lab=en2}
-C {devices/ipin.sym} -260 -120 0 0 {name=p10 lab=en3}
-C {devices/ipin.sym} -260 -80 0 0 {name=p11 lab=en4}
-C {devices/ipin.sym} -260 -40 0 0 {name=p12 lab=en5}
-C {devices/iopin.sym} -300 0 0 0 {name=p13 lab=TP}
-C {devices/title.sym} -160 400 0 0 {name=l0 author="murex-vref"}
+N 2280 170 2280 140 {lab=p4}
+C {devices/lab_pin.sym} 2280 140 3 0 {name=l113 sig_type=std_logic lab=p4}
+N 2280 230 2280 260 {lab=TP}
+C {devices/lab_pin.sym} 2280 260 1 0 {name=l114 sig_type=std_logic lab=TP}
+N 2240 200 2200 200 {lab=e4b}
+C {devices/lab_pin.sym} 2200 200 0 0 {name=l115 sig_type=std_logic lab=e4b}
+N 2280 200 2320 200 {lab=VDD}
+C {devices/lab_pin.sym} 2320 200 2 0 {name=l116 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 100 0 0 {name=MD4
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2480 70 2480 40 {lab=VSS}
+C {devices/lab_pin.sym} 2480 40 3 0 {name=l117 sig_type=std_logic lab=VSS}
+N 2480 130 2480 160 {lab=p4}
+C {devices/lab_pin.sym} 2480 160 1 0 {name=l118 sig_type=std_logic lab=p4}
+N 2440 100 2400 100 {lab=en4}
+C {devices/lab_pin.sym} 2400 100 0 0 {name=l119 sig_type=std_logic lab=en4}
+N 2480 100 2520 100 {lab=VDD}
+C {devices/lab_pin.sym} 2520 100 2 0 {name=l120 sig_type=std_logic lab=VDD}
+T {Sizes (same in every tap)
+MNKi  NMOS 0.5u/0.13u  inner, on the node
+MNKo  NMOS 1u/0.13u    outer, on TP: its leakage goes to nK
+MUK   NMOS 0.3u/0.13u  tie of nK to VDD - VT, gate eKb;
+                       sources MNKo's leakage to a grounded TP
+MPKi  PMOS 2u/0.3u     inner: wide for VREF and vbe near 0.6 V
+                       at ss, 1.08 V (VSG 0.6 V, body at VDD)
+MPKo  PMOS 2u/0.3u     outer, as MPKi
+MDK   PMOS 0.3u/1u     tie of pK to about VT, gate eK;
+                       sinks MPKo's leakage from TP at VDD
+logic NMOS 0.3u/0.13u, PMOS 0.6u/0.5u (NOR: 1u/0.5u in series)
+Every NMOS at minimum L: the kit's halo makes the shortest NMOS
+leak least (ff, 120 C, VGS = 0, 1u wide: 6 nA at L = 0.13u,
+40 nA at 0.5u), and its leakage hardly falls with W below 0.5u.
+x and mid (0.2 to 0.38 V) need no PMOS path: the NMOS
+passes them with VGS 0.7 V or more.} 0 400 0 0 0.3 0.3 {}
+C {devices/title.sym} -160 1100 0 0 {name=l0 author="murex-vref"}
