@@ -11,8 +11,10 @@
 * c_tester      tester load on the test pin TP
 * t_wait        wait after a change of mux source, before the read: at
 *               least five times the worst recovery of the testmode bench
-*               (59.2 us at typ, pin precharged to VDD, dumped onto VREF)
+*               (Architecture, Test port); worst 77 us, ss, -20 C, 1.08 V,
+*               x selected, pin precharged to 0 V; the recovery is the
+*               output stage's, not the switch's
 .param trim_target  = 0.6083
 .param code_nominal = 12
 .param c_tester     = 10p
-.param t_wait       = 300u
+.param t_wait       = 400u

@@ -15,7 +15,7 @@ xsu VDD VSS pgsu ngsu startup
 xpt vddc VSS pg ng vbe ptat
 xhv VDD VSS ng vbe pb2 mid halfvbe
 xos VDD VSS pg pb2 vbe t0 t1 t2 t3 t4 VREF x outstage
-xmx VDD VSS VREF x mid vbe VREF en1 en2 en3 en4 en5 TP testmux
+xmx VDD VSS VREF x mid vbe en1 en2 en3 en4 en5 TP testmux
 * ---- Operating-point hints ---------------------------------------------------
 * Newton from all nodes at 0 V fails at slow_cold, and the benches turn the
 * transient fallback off after their checked op (Design condition 13), so
