@@ -39,10 +39,10 @@ let vr_op = v(VREF)
 let ic_op = i(v.xd.vcore)
 set vr_op = "$&vr_op"
 set ic_op = "$&ic_op"
-* the ramp, from all nodes at 0 V, steps of at most 0.1 us
+* the ramp, from all nodes at 0 V, steps of at most 0.5 us
 alterparam ramp=1
 reset
-tran 0.1u $&t_end 0 0.1u uic
+tran 0.1u $&t_end 0 0.5u uic
 meas tran vr_fin avg v(VREF) from=$&t_avg to=$&t_end
 meas tran vr_end find v(VREF) at=$&t_end
 meas tran ic_end find i(v.xd.vcore) at=$&t_end

@@ -112,3 +112,22 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1150 -300 1 0 {name=l19 sig_type=std_logic lab=pb2}
 C {devices/lab_pin.sym} 1150 -180 3 0 {name=l20 sig_type=std_logic lab=VDD}
+T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 1450 -480 0 0 0.3 0.3 {}
+C {devices/capa.sym} 1450 -400 0 0 {name=CWVDD m=1 value=7.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1450 -430 0 0 {name=lw0a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1450 -370 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1570 -400 0 0 {name=CWpb2 m=1 value=7.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1570 -430 0 0 {name=lw1a sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 1570 -370 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1690 -400 0 0 {name=CWst m=1 value=5.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1690 -430 0 0 {name=lw2a sig_type=std_logic lab=st}
+C {devices/lab_pin.sym} 1690 -370 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1810 -400 0 0 {name=CWmid m=1 value=3.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1810 -430 0 0 {name=lw3a sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 1810 -370 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1930 -400 0 0 {name=CWng m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1930 -430 0 0 {name=lw4a sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1930 -370 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2050 -400 0 0 {name=CWvbe m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2050 -430 0 0 {name=lw5a sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 2050 -370 0 0 {name=lw5b sig_type=std_logic lab=VSS}

@@ -362,3 +362,40 @@ wide and short, it takes the swing of pg, so r
 moves about 2 mV/V (MNC alone: 20 mV/V, which
 the sinks, in triode at 120 C, turned into
 1.5 %/V of reference current)} -700 380 0 0 0.25 0.25 {}
+T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 3600 -640 0 0 0.3 0.3 {}
+C {devices/capa.sym} 3600 -560 0 0 {name=CWVDD m=1 value=11.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3600 -590 0 0 {name=lw0a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3600 -530 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3720 -560 0 0 {name=CWdr m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3720 -590 0 0 {name=lw1a sig_type=std_logic lab=dr}
+C {devices/lab_pin.sym} 3720 -530 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3840 -560 0 0 {name=CWpg m=1 value=13.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3840 -590 0 0 {name=lw2a sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 3840 -530 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3960 -560 0 0 {name=CWda m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3960 -590 0 0 {name=lw3a sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 3960 -530 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4080 -560 0 0 {name=CWdb m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4080 -590 0 0 {name=lw4a sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 4080 -530 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4200 -560 0 0 {name=CWe1 m=1 value=21.1f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4200 -590 0 0 {name=lw5a sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 4200 -530 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4320 -560 0 0 {name=CWr m=1 value=3.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4320 -590 0 0 {name=lw6a sig_type=std_logic lab=r}
+C {devices/lab_pin.sym} 4320 -530 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4440 -560 0 0 {name=CWy m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 4440 -590 0 0 {name=lw7a sig_type=std_logic lab=y}
+C {devices/lab_pin.sym} 4440 -530 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3600 -400 0 0 {name=CWng m=1 value=12.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw8a sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3720 -400 0 0 {name=CWv1 m=1 value=9.3f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3720 -430 0 0 {name=lw9a sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 3720 -370 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3840 -400 0 0 {name=CWvbe m=1 value=52.4f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3840 -430 0 0 {name=lw10a sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 3840 -370 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3960 -400 0 0 {name=CWv2 m=1 value=9.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3960 -430 0 0 {name=lw11a sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 3960 -370 0 0 {name=lw11b sig_type=std_logic lab=VSS}

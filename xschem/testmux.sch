@@ -539,3 +539,73 @@ leak least (ff, 120 C, VGS = 0, 1u wide: 6 nA at L = 0.13u,
 x and mid (0.2 to 0.38 V) need no PMOS path: the NMOS
 passes them with VGS 0.7 V or more.} 0 400 0 0 0.3 0.3 {}
 C {devices/title.sym} -160 1100 0 0 {name=l0 author="murex-vref"}
+T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 2820 -720 0 0 0.3 0.3 {}
+C {devices/capa.sym} 2820 -640 0 0 {name=CWVDD m=1 value=11.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2820 -670 0 0 {name=lw0a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2820 -610 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2940 -640 0 0 {name=CWen1 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 -670 0 0 {name=lw1a sig_type=std_logic lab=en1}
+C {devices/lab_pin.sym} 2940 -610 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3060 -640 0 0 {name=CWo1a m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3060 -670 0 0 {name=lw2a sig_type=std_logic lab=o1a}
+C {devices/lab_pin.sym} 3060 -610 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3180 -640 0 0 {name=CWe1b m=1 value=4.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3180 -670 0 0 {name=lw3a sig_type=std_logic lab=e1b}
+C {devices/lab_pin.sym} 3180 -610 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3300 -640 0 0 {name=CWen5 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3300 -670 0 0 {name=lw4a sig_type=std_logic lab=en5}
+C {devices/lab_pin.sym} 3300 -610 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3420 -640 0 0 {name=CWe1 m=1 value=2.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3420 -670 0 0 {name=lw5a sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 3420 -610 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3540 -640 0 0 {name=CWn1 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3540 -670 0 0 {name=lw6a sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 3540 -610 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3660 -640 0 0 {name=CWvref m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3660 -670 0 0 {name=lw7a sig_type=std_logic lab=vref}
+C {devices/lab_pin.sym} 3660 -610 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2820 -480 0 0 {name=CWTP m=1 value=6.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2820 -510 0 0 {name=lw8a sig_type=std_logic lab=TP}
+C {devices/lab_pin.sym} 2820 -450 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2940 -480 0 0 {name=CWp1 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 -510 0 0 {name=lw9a sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 2940 -450 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3060 -480 0 0 {name=CWe2b m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3060 -510 0 0 {name=lw10a sig_type=std_logic lab=e2b}
+C {devices/lab_pin.sym} 3060 -450 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3180 -480 0 0 {name=CWen2 m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3180 -510 0 0 {name=lw11a sig_type=std_logic lab=en2}
+C {devices/lab_pin.sym} 3180 -450 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3300 -480 0 0 {name=CWn2 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3300 -510 0 0 {name=lw12a sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 3300 -450 0 0 {name=lw12b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3420 -480 0 0 {name=CWv3n m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3420 -510 0 0 {name=lw13a sig_type=std_logic lab=v3n}
+C {devices/lab_pin.sym} 3420 -450 0 0 {name=lw13b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3540 -480 0 0 {name=CWe3b m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3540 -510 0 0 {name=lw14a sig_type=std_logic lab=e3b}
+C {devices/lab_pin.sym} 3540 -450 0 0 {name=lw14b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3660 -480 0 0 {name=CWen3 m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3660 -510 0 0 {name=lw15a sig_type=std_logic lab=en3}
+C {devices/lab_pin.sym} 3660 -450 0 0 {name=lw15b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2820 -320 0 0 {name=CWmid m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2820 -350 0 0 {name=lw16a sig_type=std_logic lab=mid}
+C {devices/lab_pin.sym} 2820 -290 0 0 {name=lw16b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2940 -320 0 0 {name=CWn3 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 2940 -350 0 0 {name=lw17a sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 2940 -290 0 0 {name=lw17b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3060 -320 0 0 {name=CWe4b m=1 value=2.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3060 -350 0 0 {name=lw18a sig_type=std_logic lab=e4b}
+C {devices/lab_pin.sym} 3060 -290 0 0 {name=lw18b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3180 -320 0 0 {name=CWen4 m=1 value=2.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3180 -350 0 0 {name=lw19a sig_type=std_logic lab=en4}
+C {devices/lab_pin.sym} 3180 -290 0 0 {name=lw19b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3300 -320 0 0 {name=CWn4 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3300 -350 0 0 {name=lw20a sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 3300 -290 0 0 {name=lw20b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3420 -320 0 0 {name=CWvbe m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3420 -350 0 0 {name=lw21a sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 3420 -290 0 0 {name=lw21b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 3540 -320 0 0 {name=CWp4 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 3540 -350 0 0 {name=lw22a sig_type=std_logic lab=p4}
+C {devices/lab_pin.sym} 3540 -290 0 0 {name=lw22b sig_type=std_logic lab=VSS}
