@@ -4,6 +4,7 @@
 * printed only if the reference is in its working state at the end of the run.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 {vdd}
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}

@@ -5,6 +5,7 @@
 * at least 0.3 uA, start-up currents under 10 nA), so a false operating point fails the row.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 {vdd}
 * trim bits at the nominal code, from {vdd} as in the supply-current bench; a high bit that

@@ -27,6 +27,7 @@
 * creeps home, a ring figure near 0.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 .csparam vdd_c = {vdd}
 VDD VDD 0 {vdd}

@@ -6,6 +6,7 @@
 * start-up currents under 10 nA). The direct solver must stay the default: KLU breaks .noise.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 * the noise input is the supply; its gain is not used
 VDD VDD 0 DC {vdd} AC 1

@@ -5,6 +5,7 @@
 * 0.5..0.7 V, core current at least 0.3 uA, start-up currents under 10 nA).
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 DC {vdd} AC 1
 * trim bits at the nominal code, from {vdd} as in the supply-current bench; with the bits

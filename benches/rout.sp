@@ -7,6 +7,7 @@
 * 0.3 uA, start-up currents under 10 nA).
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 {vdd}
 * trim bits at the nominal code, from {vdd} as in the supply-current bench

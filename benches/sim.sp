@@ -4,6 +4,7 @@
 * reads it), the nodes from the operating point that follows it.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 {vdd}
 Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}

@@ -1,48 +1,57 @@
-* murex-vref start-up: settling of VREF after a 10 us supply ramp
-* Row startup: the supply ramps from 0 to the corner's VDD in 10 us, every node starting at
-* 0 V (uic), and the run goes on 150 us past the ramp (R3). settle_us is the time from the
-* end of the ramp after which VREF stays within 1 % of its settled value, the mean of the
-* last 10 us. A run that ends outside the working state prints the run length, 150, as
-* settle_us, so a reference that never starts fails the row: at the end VREF must lie
-* within 50 mV of the trim target, the core current within 10 % of its .op value, and the
-* start-up currents under 10 nA. Why 10 %: 150 us after the ramp a started core runs at its
-* .op current within 0.12 % (all 27 supply and temperature runs of the three corners, first
-* cut), while a core that has not started sits three decades or more below it (0.1..10 nA).
+*------------------------------------------------------------------------------
+* startup.sp - settling of VREF after a 10 us supply ramp
+*------------------------------------------------------------------------------
+* row        startup (settle_us), and startup_mismatch over the samples
+* ramp       VDD from 0 to the corner's supply in t_ramp; the run goes on
+*            t_run past it (R3)
+* t = 0      the DC solution with VDD at 0 V, so every node starts at 0 V
+*            (no uic: ngspice would take the operating-point hints as the
+*            t = 0 state)
+* settle_us  time from the end of the ramp after which VREF stays within
+*            1 % of its settled value (the mean of the last 10 us)
+* end state  VREF within 50 mV of the trim target, core current within 10 %
+*            of its .op value, start-up currents under 10 nA; a run that
+*            ends outside it prints the run length, 150, as settle_us, so a
+*            reference that never starts fails the row
+* Why 10 %: 150 us after the ramp a started core runs at its .op current
+* within 0.12 % (all 27 supply and temperature runs of the three corners,
+* first cut); a core that has not started sits three decades below it.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 .csparam trim_target = {trim_target}
 .param code={code_nominal} t_ramp=10u t_run=150u
 .csparam t_ramp = {t_ramp}
 .csparam t_end = {t_ramp+t_run}
 .csparam t_avg = {t_ramp+t_run-10u}
-* the supply: flat at the corner's VDD for the .op that the core current is judged by
-* (ramp=0; a PWL that starts at 0 would hand ngspice's transient fallback a dead supply),
-* then ramped from 0 in t_ramp (ramp=1)
+* supply: flat at VDD for the reference .op (ramp 0), ramped from 0 V (ramp 1)
 .param ramp=0
 VDD VDD 0 PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
-* trim bits: unprogrammed fuses read the nominal code (R7), driven by the test-port logic,
-* which runs from VDD, so a high bit follows the ramp (a VCVS of gain 1 or 0 on VDD)
+* trim bits: blank fuses give the nominal code (R7); the logic runs from VDD,
+* so a high bit follows the ramp
 Et0 t0 0 VDD 0 {floor(code/1)-2*floor(code/2)}
 Et1 t1 0 VDD 0 {floor(code/2)-2*floor(code/4)}
 Et2 t2 0 VDD 0 {floor(code/4)-2*floor(code/8)}
 Et3 t3 0 VDD 0 {floor(code/8)-2*floor(code/16)}
 Et4 t4 0 VDD 0 {floor(code/16)-2*floor(code/32)}
-* mux off: rst_n, low during the ramp, clears the test port (en1..en5 low); the tester pin
-* parked with the tester's load on it
+* mux off: rst_n, low during the ramp, clears the test port; pin parked
 xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 CTP TP 0 {c_tester}
 .control
-save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
-* the core current of the working state, at the corner's VDD
+save v(VREF) v(xd.pg) v(xd.ng) v(xd.vbe) v(xd.xsu.k) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+* reference .op: core current of the working state
 op
 let vr_op = v(VREF)
 let ic_op = i(v.xd.vcore)
 set vr_op = "$&vr_op"
 set ic_op = "$&ic_op"
-* the ramp, from all nodes at 0 V, steps of at most 0.5 us
+* the ramp from the DC solution at VDD = 0, steps of at most 0.5 us
 alterparam ramp=1
 reset
-tran 0.1u $&t_end 0 0.5u uic
+tran 0.1u $&t_end 0 0.5u
+* the start: every node at 0 V
+let v_start = max(max(abs(v(VREF)[0]), abs(v(xd.pg)[0])), max(max(abs(v(xd.ng)[0]), abs(v(xd.vbe)[0])), abs(v(xd.xsu.k)[0])))
+echo "start_v = $&v_start"
 meas tran vr_fin avg v(VREF) from=$&t_avg to=$&t_end
 meas tran vr_end find v(VREF) at=$&t_end
 meas tran ic_end find i(v.xd.vcore) at=$&t_end
@@ -63,9 +72,8 @@ let vr_op = $vr_op
 let ic_op = $ic_op
 let ic_dev = abs(ic_end - ic_op)/abs(ic_op)
 let vr_err = abs(vr_end - trim_target)
-* working state at the end of the run (R3), judged against a .op that is itself in the
-* working state (VREF 0.5..0.7 V, core current at least 0.3 uA)
-if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & vr_err <= 0.05 & ic_end >= 0.3e-6 & ic_dev <= 0.1 & abs(isu_end) < 10e-9 & abs(isp_end) < 10e-9
+* end state (R3), against a reference .op in the working state
+if v_start < 1e-3 & vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & vr_err <= 0.05 & ic_end >= 0.3e-6 & ic_dev <= 0.1 & abs(isu_end) < 10e-9 & abs(isp_end) < 10e-9
   if t_out < t_end - 0.1u
     echo "vref_settled_v = $&vr_fin"
     let ic_dev_pct = ic_dev*100

@@ -13,6 +13,7 @@
 * under 10 nA, at the reference, at each parked .op and at the start of each transient.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
+.include $ROOT/benches/hints.inc
 
 * ---- parameters --------------------------------------------------------------------------
 * sel  source switched on: 1 v3p, 2 v3n, 3 mid, 4 vbe, 5 vref (en1 and en5 are one tap)

@@ -42,18 +42,4 @@ CWe2  en2  VSS 10f
 CWe3  en3  VSS 10f
 CWe4  en4  VSS 10f
 CWe5  en5  VSS 10f
-* ---- Operating-point hints ---------------------------------------------------
-* Newton from all nodes at 0 V fails at slow_cold, and the benches turn the
-* transient fallback off after their checked op (Design condition 13), so
-* every op must converge by Newton: hints at the working point of ss, -20 C,
-* 1.08 V (gates and drains near VDD relative to it). A hint only: every bench
-* still checks the working state; the startup bench (uic) ignores them.
-.nodeset v(ng)=0.28       v(pg)={vdd-0.61}   v(vbe)=0.64        v(VREF)=0.605
-+ v(x)=0.361              v(mid)=0.32        v(pb2)={vdd-0.32}
-+ v(xpt.e1)=0.686         v(xpt.v1)=0.22     v(xpt.v2)=0.22     v(xpt.r)=0.273
-+ v(xpt.y)=0.42           v(xpt.dr)={vdd-0.12} v(xpt.da)={vdd-0.12} v(xpt.db)={vdd-0.12}
-+ v(xpt.xa1.tail)={vdd-0.43} v(xpt.xa1.dn)=0.307
-+ v(xhv.st)=0.64          v(xhv.xa2.tail)=0.354 v(xhv.xa2.dn)={vdd-0.33}
-+ v(xos.s)={vdd-0.19}     v(xos.nd)=0.30     v(xos.q)={vdd-0.19} v(xos.d3)={vdd-0.15}
-+ v(xsu.sn)=0.1
 .ends

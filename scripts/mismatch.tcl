@@ -111,6 +111,7 @@ foreach name $names {
 .param vdd=$vdd
 .include cells.spice
 .include [pwd]/cells/vref.spice
+.include [pwd]/benches/hints.inc
 VDD VDD 0 {vdd}
 xd VDD 0 VREF TP $bits 0 0 0 0 0 vref
 CTP TP 0 10p

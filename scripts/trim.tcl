@@ -113,6 +113,7 @@ proc ::trim::circuit {where title} {
 .include @NETLIST@
 .include @ROOT@/cells/vref.spice
 .include @ROOT@/benches/tester.inc
+.include @ROOT@/benches/hints.inc
 * code at t0..t4 (override, or fuses ^ NOMINAL)
 .param code=@NOMINAL@ en1v=0 en2v=0 en3v=0 en4v=0 en5v=0 tph=0 tpv=0
 VDD   VDD  0    {vdd}

@@ -22,10 +22,12 @@ T {MNC: NMOS cascode 3u/8u, gate on e1, on the
 reference branch: r = e1 - VGS(MNC) follows
 v1 over temperature (the sinks are in triode
 at 120 C); its drain y sits under MNCt} 120 -390 0 0 0.25 0.25 {}
-T {MNR1[1:0], MNR2: NMOS sinks 8u/32u on ng,
+T {MNR1[1:0], MNR2: NMOS sinks 5u/20u on ng,
 three in parallel: I_P = 3 I_N, so Q1 and Q2
-carry 2 I_N. 256 um2 each: the sinks' share
-of the mismatch budget (1.8 mV of VREF)} 120 -260 0 0 0.25 0.25 {}
+carry 2 I_N. 100 um2 each: the sinks' share
+of the mismatch budget against their gate
+capacitance on ng, which amp1 slews at
+start-up (8u/32u: 66 us to settle hot)} 120 -260 0 0 0.25 0.25 {}
 T {Q1: eight npn13G2 units (Nx = 1 each), the
 1 of N = 8, each its own Is draw: the npn
 share of the mismatch budget. selft=0 (in its
@@ -35,7 +37,7 @@ op point at -20 C} 600 -380 0 0 0.25 0.25 {}
 T {M1: PMOS 12u/8u, bulk on source
 (own well); the 1 of K = 3; 96 um2
 for the M1/M2 share of the budget} 1110 -380 0 0 0.25 0.25 {}
-T {MN1: NMOS sink 8u/32u on ng, I_N;
+T {MN1: NMOS sink 5u/20u on ng, I_N;
 sized as MNR1, MNR2 (mismatch)} 1110 -180 0 0 0.25 0.25 {}
 T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
@@ -45,7 +47,7 @@ T {M2: three PMOS 12u/8u in parallel, each
 bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
-T {MN2: NMOS sink 8u/32u on ng, I_N;
+T {MN2: NMOS sink 5u/20u on ng, I_N;
 sized as MNR1, MNR2 (mismatch)} 2160 -180 0 0 0.25 0.25 {}
 T {amp1: drives ng until v1 = v2; its
 tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
@@ -183,8 +185,8 @@ C {devices/lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} -80 -340 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 1 {name=MNR1[1:0]
-l=32u
-w=8u
+l=20u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -194,8 +196,8 @@ C {devices/lab_pin.sym} 40 -220 2 0 {name=l16 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} -20 -160 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -220 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -240 -220 0 1 {name=MNR2
-l=32u
-w=8u
+l=20u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -224,8 +226,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 -230 2 0 {name=l26 sig_type=std_logic lab=v1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 -170 0 0 {name=MN1
-l=32u
-w=8u
+l=20u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -253,8 +255,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 -230 2 0 {name=l33 sig_type=std_logic lab=v2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -170 0 0 {name=MN2
-l=32u
-w=8u
+l=20u
+w=5u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -30,11 +30,6 @@ once the core runs (30 pA at ff, 120 C)} 660 -430 0 0 0.25 0.25 {}
 T {MK: PMOS 0.15u/4u (pg to VSS, gate k):
 pulls pg down while k is low; reverse
 VGS once the core runs} 660 -180 0 0 0.25 0.25 {}
-T {NODESET: a hint for the operating point (k 20 mV
-under the bench's vdd, core running). Without it the
-.op of two of 30 samples at ss, -20 C, 1.32 V failed
-(timestep too small in the transient fallback), and
-one with k at vdd exactly} -320 -60 0 0 0.25 0.25 {}
 N 80 -360 40 -360 {lab=pg}
 N 120 -390 120 -420 {lab=VDD}
 N 120 -330 120 -300 {lab=k}
@@ -103,4 +98,37 @@ C {devices/lab_pin.sym} 440 -110 0 0 {name=l13 sig_type=std_logic lab=k}
 C {devices/lab_pin.sym} 520 -170 3 0 {name=l14 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 520 -50 1 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 560 -110 2 0 {name=l16 sig_type=std_logic lab=VDD}
-C {devices/code_shown.sym} -300 -100 0 0 {name=NODESET only_toplevel=false value=".nodeset v(k)=\{vdd-0.02\}"}
+T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 860 -500 0 0 0.3 0.3 {}
+C {devices/capa.sym} 860 -420 0 0 {name=CWVDD m=1 value=5.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 860 -450 0 0 {name=lw0a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 860 -390 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 980 -420 0 0 {name=CWk m=1 value=2.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 980 -450 0 0 {name=lw1a sig_type=std_logic lab=k}
+C {devices/lab_pin.sym} 980 -390 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1100 -420 0 0 {name=CWpg m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1100 -450 0 0 {name=lw2a sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1100 -390 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1220 -420 0 0 {name=CWd_6_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1220 -450 0 0 {name=lw3a sig_type=std_logic lab=d[6]}
+C {devices/lab_pin.sym} 1220 -390 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1340 -420 0 0 {name=CWd_5_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1340 -450 0 0 {name=lw4a sig_type=std_logic lab=d[5]}
+C {devices/lab_pin.sym} 1340 -390 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1460 -420 0 0 {name=CWd_4_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1460 -450 0 0 {name=lw5a sig_type=std_logic lab=d[4]}
+C {devices/lab_pin.sym} 1460 -390 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1580 -420 0 0 {name=CWd_3_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1580 -450 0 0 {name=lw6a sig_type=std_logic lab=d[3]}
+C {devices/lab_pin.sym} 1580 -390 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1700 -420 0 0 {name=CWd_2_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1700 -450 0 0 {name=lw7a sig_type=std_logic lab=d[2]}
+C {devices/lab_pin.sym} 1700 -390 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 860 -260 0 0 {name=CWd_1_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 860 -290 0 0 {name=lw8a sig_type=std_logic lab=d[1]}
+C {devices/lab_pin.sym} 860 -230 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 980 -260 0 0 {name=CWd_0_ m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 980 -290 0 0 {name=lw9a sig_type=std_logic lab=d[0]}
+C {devices/lab_pin.sym} 980 -230 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1100 -260 0 0 {name=CWng m=1 value=0.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 1100 -290 0 0 {name=lw10a sig_type=std_logic lab=ng}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=lw10b sig_type=std_logic lab=VSS}
