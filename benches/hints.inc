@@ -11,12 +11,12 @@
 * runs a transient with uic (the startup bench starts from a DC solution at
 * VDD = 0 instead).
 .nodeset v(xd.ng)=0.28            v(xd.pg)={vdd-0.61}      v(xd.vbe)=0.64
-+ v(xd.VREF)=0.605                v(xd.x)=0.361            v(xd.mid)=0.32
++ v(VREF)=0.605                   v(xd.x)=0.361            v(xd.mid)=0.32
 + v(xd.pb2)={vdd-0.32}
 + v(xd.xpt.e1)=0.686              v(xd.xpt.v1)=0.22        v(xd.xpt.v2)=0.22
 + v(xd.xpt.r)=0.273               v(xd.xpt.y)=0.42
 + v(xd.xpt.dr)={vdd-0.12}         v(xd.xpt.da)={vdd-0.12}  v(xd.xpt.db)={vdd-0.12}
-+ v(xd.xpt.xa1.tail)={vdd-0.43}   v(xd.xpt.xa1.dn)=0.307
++ v(xd.xpt.xa1.tail)=0.65         v(xd.xpt.xa1.dn)=0.307
 + v(xd.xhv.st)=0.64               v(xd.xhv.xa2.tail)=0.354 v(xd.xhv.xa2.dn)={vdd-0.33}
-+ v(xd.xos.s)={vdd-0.19}          v(xd.xos.nd)=0.30        v(xd.xos.q)={vdd-0.19}
-+ v(xd.xos.d3)={vdd-0.15}         v(xd.xsu.k)={vdd-0.02}
++ v(xd.xos.s)=0.89                v(xd.xos.nd)=0.30        v(xd.xos.q)=0.89
++ v(xd.xos.d3)={vdd-0.15}
