@@ -11,7 +11,7 @@
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 * trim target, V: must equal the constant in scripts/trim.tcl (variable target)
-.param trim_target=0.5969
+.param trim_target=0.6069
 .csparam trim_target = {trim_target}
 .param code=12 t_ramp=10u t_run=150u
 .csparam t_ramp = {t_ramp}

@@ -22,5 +22,5 @@ xmx VDD VSS VREF x mid vbe VREF en1 en2 en3 en4 en5 TP testmux
 * hints the .op converged directly at typ, slow_cold and fast_hot. A hint only: every bench
 * still checks the working state, and the startup bench (uic) ignores it.
 .nodeset v(ng)=0.31 v(pg)={vdd-0.59} v(vbe)=0.67 v(VREF)=0.616 v(x)=0.38 v(mid)=0.336
-+ v(pb2)={vdd-0.456} v(xpt.e1)=0.717 v(xpt.v1)=0.25 v(xpt.v2)=0.25 v(xos.s)=0.85 v(xos.d5)=0.18 v(xos.n4)=0.30
++ v(pb2)={vdd-0.456} v(xpt.e1)=0.717 v(xpt.v1)=0.25 v(xpt.v2)=0.25 v(xos.s)=0.89 v(xos.d5)=0.16 v(xos.n4)=0.30
 .ends

@@ -26,7 +26,7 @@ namespace eval ::trim {
     # target bench's figure sets it (608.32 mV: signoff sim ... target --corner typ, run of
     # 2026-12-25 on the cells of that day); it is fixed here once, so one 27 C trim sets level
     # and slope.
-    variable target 0.5969
+    variable target 0.6069
 
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable temp 27.0   ;# C, the tester's trim temperature
