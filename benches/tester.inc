@@ -14,7 +14,7 @@
 *               (Architecture, Test port); worst 77 us, ss, -20 C, 1.08 V,
 *               x selected, pin precharged to 0 V; the recovery is the
 *               output stage's, not the switch's
-.param trim_target  = 0.6083
+.param trim_target  = 0.6069
 .param code_nominal = 12
 .param c_tester     = 10p
 .param t_wait       = 400u
