@@ -97,7 +97,7 @@ foreach k 0 1 2 3 4 5
   if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
     * no transient fallback from here on: an analysis (or a later case's op) that
     * fails Newton stops the run with an error, and no figure (Design condition 13)
-    optran 1 1 1 0 0 0
+    optran 0 1 1 0 0 0
     * the holds' sources at the operating point
     alter vh1a dc = v(xd.xpt.v1)
     alter vh1b dc = v(xd.xpt.v2)

@@ -30,7 +30,7 @@ let isp_op = abs(i(v.xd.vsp))
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
   * no transient fallback from here: an analysis whose own op fails Newton
   * stops the run with an error, and no figure (Design condition 13)
-  optran 1 1 1 0 0 0
+  optran 0 1 1 0 0 0
   * 20 points a decade from 0.1 Hz: point 20 is 1 Hz
   * the noise plots hold only what is saved
   save onoise_spectrum inoise_spectrum onoise_total inoise_total

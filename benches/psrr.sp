@@ -29,7 +29,7 @@ let isp_op = abs(i(v.xd.vsp))
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
   * no transient fallback from here: an analysis whose own op fails Newton
   * stops the run with an error, and no figure (Design condition 13)
-  optran 1 1 1 0 0 0
+  optran 0 1 1 0 0 0
   ac dec 10 1 1meg
   meas ac vdb_100 find vdb(VREF) at=100
   meas ac vdb_10k find vdb(VREF) at=10k

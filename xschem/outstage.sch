@@ -118,8 +118,8 @@ N 80 -1060 60 -1060 {lab=pg}
 C {devices/lab_pin.sym} 60 -1060 0 0 {name=l17 sig_type=std_logic lab=pg}
 N 120 -1090 120 -1120 {lab=VDD}
 C {devices/lab_pin.sym} 120 -1120 1 0 {name=l18 sig_type=std_logic lab=VDD}
-N 120 -1030 120 -1000 {lab=nb}
-C {devices/lab_pin.sym} 120 -1000 3 0 {name=l19 sig_type=std_logic lab=nb}
+N 120 -1030 120 -1000 {lab=mbc}
+C {devices/lab_pin.sym} 120 -1000 3 0 {name=l19 sig_type=std_logic lab=mbc}
 N 120 -1060 180 -1060 {lab=VDD}
 C {devices/lab_pin.sym} 180 -1060 2 0 {name=l20 sig_type=std_logic lab=VDD}
 T {MB: PMOS 2u/16u from pg, 0.25 uA:
@@ -151,8 +151,8 @@ spiceprefix=X
 }
 N 380 -860 360 -860 {lab=nb}
 C {devices/lab_pin.sym} 360 -860 0 0 {name=l25 sig_type=std_logic lab=nb}
-N 420 -890 420 -920 {lab=pt}
-C {devices/lab_pin.sym} 420 -920 1 0 {name=l26 sig_type=std_logic lab=pt}
+N 420 -890 420 -920 {lab=nbc}
+C {devices/lab_pin.sym} 420 -920 1 0 {name=l26 sig_type=std_logic lab=nbc}
 N 420 -830 420 -800 {lab=VSS}
 C {devices/lab_pin.sym} 420 -800 3 0 {name=l27 sig_type=std_logic lab=VSS}
 N 420 -860 480 -860 {lab=VSS}
@@ -236,7 +236,7 @@ wide, so d5 = V(n4) - VGS(MC)
 keeps M6 0.05 V in saturation} 1420 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -760 0 0 {name=MP
 l=32u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -309,7 +309,9 @@ T {Cout: cap_cmim 40u x 40u
 T {Trim segment k: 2^k PMOS 3.8u/1u, drain d5, source and bulk s;
 Wu/W0 = 0.047, so the first step is under 2 mV (design condition 5).
 tk high: SNk ties gk to VREF and the segment joins M5; tk low: SPk ties gk to VDD
-and it is off. SNk, SPk 0.5u/0.13u. The gates are switched, not the drains.} 2600 -560 0 0 0.25 0.25 {}
+and it is off. SNk 0.5u/0.13u; SPk 0.15u/1u: an off SPk's leakage runs through the on
+SNk into VREF (4.9 nA each at ff, 120 C with 0.5u/0.13u, +68 %/V: line 4.5 mV/V at
+fast_hot); the long SPk leaks 27 times less. The gates are switched, not the drains.} 2600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MT0
 l=1u
 w=3.8u
@@ -327,8 +329,8 @@ C {devices/lab_pin.sym} 2720 -240 3 0 {name=l61 sig_type=std_logic lab=d5}
 N 2720 -300 2780 -300 {lab=s}
 C {devices/lab_pin.sym} 2780 -300 2 0 {name=l62 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -60 0 0 {name=SP0
-l=0.13u
-w=0.5u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -377,8 +379,8 @@ C {devices/lab_pin.sym} 3320 -240 3 0 {name=l73 sig_type=std_logic lab=d5}
 N 3320 -300 3380 -300 {lab=s}
 C {devices/lab_pin.sym} 3380 -300 2 0 {name=l74 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -60 0 0 {name=SP1
-l=0.13u
-w=0.5u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -427,8 +429,8 @@ C {devices/lab_pin.sym} 3920 -240 3 0 {name=l85 sig_type=std_logic lab=d5}
 N 3920 -300 3980 -300 {lab=s}
 C {devices/lab_pin.sym} 3980 -300 2 0 {name=l86 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -60 0 0 {name=SP2
-l=0.13u
-w=0.5u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -477,8 +479,8 @@ C {devices/lab_pin.sym} 4520 -240 3 0 {name=l97 sig_type=std_logic lab=d5}
 N 4520 -300 4580 -300 {lab=s}
 C {devices/lab_pin.sym} 4580 -300 2 0 {name=l98 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -60 0 0 {name=SP3
-l=0.13u
-w=0.5u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -527,8 +529,8 @@ C {devices/lab_pin.sym} 5120 -240 3 0 {name=l109 sig_type=std_logic lab=d5}
 N 5120 -300 5180 -300 {lab=s}
 C {devices/lab_pin.sym} 5180 -300 2 0 {name=l110 sig_type=std_logic lab=s}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -60 0 0 {name=SP4
-l=0.13u
-w=0.5u
+l=1u
+w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -560,3 +562,129 @@ N 5120 180 5180 180 {lab=VSS}
 C {devices/lab_pin.sym} 5180 180 2 0 {name=l118 sig_type=std_logic lab=VSS}
 T {segment 4: 16 x PMOS 3.8u/1u
 switches SP4, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=MBc
+l=1u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 80 -1300 60 -1300 {lab=pg}
+C {devices/lab_pin.sym} 60 -1300 0 0 {name=l901 sig_type=std_logic lab=pg}
+N 120 -1330 120 -1360 {lab=mbc}
+C {devices/lab_pin.sym} 120 -1360 1 0 {name=l902 sig_type=std_logic lab=mbc}
+N 120 -1270 120 -1240 {lab=nb2}
+C {devices/lab_pin.sym} 120 -1240 3 0 {name=l903 sig_type=std_logic lab=nb2}
+N 120 -1300 180 -1300 {lab=VDD}
+C {devices/lab_pin.sym} 180 -1300 2 0 {name=l904 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -1500 0 0 {name=MNA2
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 80 -1500 60 -1500 {lab=nb2}
+C {devices/lab_pin.sym} 60 -1500 0 0 {name=l905 sig_type=std_logic lab=nb2}
+N 120 -1530 120 -1560 {lab=nb2}
+C {devices/lab_pin.sym} 120 -1560 1 0 {name=l906 sig_type=std_logic lab=nb2}
+N 120 -1470 120 -1440 {lab=nb}
+C {devices/lab_pin.sym} 120 -1440 3 0 {name=l907 sig_type=std_logic lab=nb}
+N 120 -1500 180 -1500 {lab=VSS}
+C {devices/lab_pin.sym} 180 -1500 2 0 {name=l908 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -1500 0 0 {name=MNBc
+l=4u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 380 -1500 360 -1500 {lab=nb2}
+C {devices/lab_pin.sym} 360 -1500 0 0 {name=l909 sig_type=std_logic lab=nb2}
+N 420 -1530 420 -1560 {lab=pt}
+C {devices/lab_pin.sym} 420 -1560 1 0 {name=l910 sig_type=std_logic lab=pt}
+N 420 -1470 420 -1440 {lab=nbc}
+C {devices/lab_pin.sym} 420 -1440 3 0 {name=l911 sig_type=std_logic lab=nbc}
+N 420 -1500 480 -1500 {lab=VSS}
+C {devices/lab_pin.sym} 480 -1500 2 0 {name=l912 sig_type=std_logic lab=VSS}
+T {Supply rejection of the tail's reference (F2): MBc, PMOS 8u/1u,
+gate on pg, cascodes MB (wide and short, weak inversion, as the
+core's mirror cascodes); MNA2, NMOS 4u/4u diode over MNA, gives the
+gate nb2 of MNBc, NMOS 4u/4u, which cascodes MNB. Without them MNB's
+drain followed VDD and I3 moved 17 %/V (line 10.6 mV/V at typ).} -300 -1620 0 0 0.25 0.25 {}
+T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 5480 -1640 0 0 0.3 0.3 {}
+C {devices/capa.sym} 5480 -1560 0 0 {name=CWVDD m=1 value=16.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5480 -1590 0 0 {name=lw0a sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5480 -1530 0 0 {name=lw0b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5600 -1560 0 0 {name=CWpb2 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5600 -1590 0 0 {name=lw1a sig_type=std_logic lab=pb2}
+C {devices/lab_pin.sym} 5600 -1530 0 0 {name=lw1b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5720 -1560 0 0 {name=CWx m=1 value=9.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5720 -1590 0 0 {name=lw2a sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 5720 -1530 0 0 {name=lw2b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5840 -1560 0 0 {name=CWvbe m=1 value=4.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5840 -1590 0 0 {name=lw3a sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 5840 -1530 0 0 {name=lw3b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5960 -1560 0 0 {name=CWpt m=1 value=7.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5960 -1590 0 0 {name=lw4a sig_type=std_logic lab=pt}
+C {devices/lab_pin.sym} 5960 -1530 0 0 {name=lw4b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6080 -1560 0 0 {name=CWs m=1 value=30.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6080 -1590 0 0 {name=lw5a sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 6080 -1530 0 0 {name=lw5b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6200 -1560 0 0 {name=CWmbc m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6200 -1590 0 0 {name=lw6a sig_type=std_logic lab=mbc}
+C {devices/lab_pin.sym} 6200 -1530 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6320 -1560 0 0 {name=CWpg m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6320 -1590 0 0 {name=lw7a sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 6320 -1530 0 0 {name=lw7b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5480 -1400 0 0 {name=CWnb m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5480 -1430 0 0 {name=lw8a sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 5480 -1370 0 0 {name=lw8b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5600 -1400 0 0 {name=CWnbc m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5600 -1430 0 0 {name=lw9a sig_type=std_logic lab=nbc}
+C {devices/lab_pin.sym} 5600 -1370 0 0 {name=lw9b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5720 -1400 0 0 {name=CWn4 m=1 value=8.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5720 -1430 0 0 {name=lw10a sig_type=std_logic lab=n4}
+C {devices/lab_pin.sym} 5720 -1370 0 0 {name=lw10b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5840 -1400 0 0 {name=CWd5 m=1 value=26.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5840 -1430 0 0 {name=lw11a sig_type=std_logic lab=d5}
+C {devices/lab_pin.sym} 5840 -1370 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5960 -1400 0 0 {name=CWVREF m=1 value=16.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5960 -1430 0 0 {name=lw12a sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 5960 -1370 0 0 {name=lw12b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6080 -1400 0 0 {name=CWg0 m=1 value=3.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6080 -1430 0 0 {name=lw13a sig_type=std_logic lab=g0}
+C {devices/lab_pin.sym} 6080 -1370 0 0 {name=lw13b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6200 -1400 0 0 {name=CWt0 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6200 -1430 0 0 {name=lw14a sig_type=std_logic lab=t0}
+C {devices/lab_pin.sym} 6200 -1370 0 0 {name=lw14b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6320 -1400 0 0 {name=CWg1 m=1 value=3.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6320 -1430 0 0 {name=lw15a sig_type=std_logic lab=g1}
+C {devices/lab_pin.sym} 6320 -1370 0 0 {name=lw15b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5480 -1240 0 0 {name=CWt1 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5480 -1270 0 0 {name=lw16a sig_type=std_logic lab=t1}
+C {devices/lab_pin.sym} 5480 -1210 0 0 {name=lw16b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5600 -1240 0 0 {name=CWg2 m=1 value=4.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5600 -1270 0 0 {name=lw17a sig_type=std_logic lab=g2}
+C {devices/lab_pin.sym} 5600 -1210 0 0 {name=lw17b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5720 -1240 0 0 {name=CWt2 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5720 -1270 0 0 {name=lw18a sig_type=std_logic lab=t2}
+C {devices/lab_pin.sym} 5720 -1210 0 0 {name=lw18b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5840 -1240 0 0 {name=CWg3 m=1 value=6.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5840 -1270 0 0 {name=lw19a sig_type=std_logic lab=g3}
+C {devices/lab_pin.sym} 5840 -1210 0 0 {name=lw19b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 5960 -1240 0 0 {name=CWt3 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 5960 -1270 0 0 {name=lw20a sig_type=std_logic lab=t3}
+C {devices/lab_pin.sym} 5960 -1210 0 0 {name=lw20b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6080 -1240 0 0 {name=CWg4 m=1 value=10.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6080 -1270 0 0 {name=lw21a sig_type=std_logic lab=g4}
+C {devices/lab_pin.sym} 6080 -1210 0 0 {name=lw21b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6200 -1240 0 0 {name=CWt4 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6200 -1270 0 0 {name=lw22a sig_type=std_logic lab=t4}
+C {devices/lab_pin.sym} 6200 -1210 0 0 {name=lw22b sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 6320 -1240 0 0 {name=CWnb2 m=1 value=1.5f footprint=1206 device="wire load"}
+C {devices/lab_pin.sym} 6320 -1270 0 0 {name=lw23a sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 6320 -1210 0 0 {name=lw23b sig_type=std_logic lab=VSS}
