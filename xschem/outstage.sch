@@ -161,7 +161,7 @@ T {MNA, MNB: NMOS 4u/16u, a 1:1 mirror
 that turns MB's current into MPT's} -300 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M4
 l=10u
-w=9.5u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,9 +175,9 @@ N 720 -470 720 -440 {lab=n4}
 C {devices/lab_pin.sym} 720 -440 3 0 {name=l31 sig_type=std_logic lab=n4}
 N 720 -500 780 -500 {lab=s}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l32 sig_type=std_logic lab=s}
-T {M4: PMOS 9.5u/10u, gate x, moderate
+T {M4: PMOS 12u/10u, gate x, moderate
 inversion: VSG4 sets V3 with M5
-(zero slope near code 12); 95 um2} 820 -540 0 0 0.25 0.25 {}
+(zero slope near code 13 at typ); 120 um2} 820 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MD[4:0]
 l=24u
 w=3u
@@ -250,9 +250,9 @@ N 1320 -730 1320 -700 {lab=VREF}
 C {devices/lab_pin.sym} 1320 -700 3 0 {name=l47 sig_type=std_logic lab=VREF}
 N 1320 -760 1380 -760 {lab=VDD}
 C {devices/lab_pin.sym} 1380 -760 2 0 {name=l48 sig_type=std_logic lab=VDD}
-T {MP: PMOS 1u/32u from pg, about
-0.08 uA into VREF: the fold current
-and VREF's pull-up} 1420 -800 0 0 0.25 0.25 {}
+T {MP: PMOS 2u/32u from pg, about
+0.15 uA into VREF: the fold current
+and VREF's pull-up; I5 = 0.21 - 0.15 uA} 1420 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[9:0]
 l=1u
 w=8u
