@@ -1,7 +1,10 @@
-* murex-vref supply current: average IDD late in a transient, test mode off
-* Row supply_current: the average supply current late in a transient at the corner's
-* supply and temperature, mux off, trim at the nominal code; not from .op. The figure is
-* printed only if the reference is in its working state at the end of the run.
+*------------------------------------------------------------------------------
+* idd.sp - bench: supply current late in a transient
+*------------------------------------------------------------------------------
+* row          supply_current (idd_ua)
+* reading      average IDD over 40..50 us, not from .op
+* trim         nominal code, test mode off
+* figure       only in the working state at the end of the run
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -1,8 +1,11 @@
-* murex-vref line sensitivity: VREF over VDD 1.08..1.32 V, test mode off
-* Row line: (max - min of VREF over 1.08..1.32 V)/0.24 V, in mV/V, at the corner's
-* temperature and process; trim at the nominal code. The figure is printed only if the
-* reference is in its working state over the whole sweep (VREF 0.5..0.7 V, core current
-* at least 0.3 uA, start-up currents under 10 nA), so a false operating point fails the row.
+*------------------------------------------------------------------------------
+* line.sp - bench: VREF over the supply range
+*------------------------------------------------------------------------------
+* row          line (ls_mv_per_v), and line_mismatch over the samples
+* reading      (max - min of VREF over 1.08..1.32 V) / 0.24 V
+* trim         nominal code, test mode off
+* figure       only in the working state over the whole sweep
+*              (VREF 0.5..0.7 V, core >= 0.3 uA, start-up < 10 nA)
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -1,9 +1,10 @@
-* murex-vref loop gain of the two amplifier loops, mux off and with the tester on each source
-* Design checks pm_amp1 and pm_amp2 (R6, Design condition 7): the loop gain T and its phase
-* margin for the PTAT loop (amp1, output ng) and the half-VBE loop (amp2, output pb2), with
-* the mux off and with c_tester on the test pin through each of the five mux sources;
-* pm_amp1_deg and pm_amp2_deg are the worst of the six load cases, each case and its
-* unity-gain frequency are printed too. Trim at the nominal code.
+*------------------------------------------------------------------------------
+* loop.sp - bench: loop gain of both amplifier loops
+*------------------------------------------------------------------------------
+* rows         pm_amp1, pm_amp2 (Design condition 7): worst of six loads
+* loads        mux off, and c_tester through each of the five sources
+* loop         amp1 (output ng), amp2 (output pb2)
+* trim         nominal code
 *
 * Method: both amplifiers sit inside their leaf cells (amp1 in ptat, amp2 in halfvbe), so a
 * plain deck cannot put a series probe at an amplifier's output. The loop is instead read

@@ -1,9 +1,11 @@
-* murex-vref output noise, 0.1..10 Hz, test mode off
-* Row noise (stretch): the rms noise at VREF integrated from 0.1 to 10 Hz by .noise, in uV,
-* at the corner's supply, temperature and process; trim at the nominal code. Also printed:
-* the spectral density at 1 Hz (budget 9 uV/rtHz). The figure is printed only if the
-* operating point is the working state (VREF 0.5..0.7 V, core current at least 0.3 uA,
-* start-up currents under 10 nA). The direct solver must stay the default: KLU breaks .noise.
+*------------------------------------------------------------------------------
+* noise.sp - bench: output noise from 0.1 to 10 Hz
+*------------------------------------------------------------------------------
+* row          noise (stretch): rms at VREF, 0.1..10 Hz, uV
+* also         spectral density at 1 Hz (budget 9 uV/rtHz)
+* trim         nominal code, test mode off
+* figure       only in the working state
+* Hazard: the direct solver must stay the default; KLU breaks .noise.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -1,8 +1,10 @@
-* murex-vref supply rejection at 100 Hz, test mode off
-* Row psrr: -20 log10 |vref/vdd| at 100 Hz, a positive number, from an AC analysis with
-* AC 1 on the supply at the corner's supply, temperature and process; trim at the nominal
-* code. The figure is printed only if the operating point is the working state (VREF
-* 0.5..0.7 V, core current at least 0.3 uA, start-up currents under 10 nA).
+*------------------------------------------------------------------------------
+* psrr.sp - bench: supply rejection at 100 Hz
+*------------------------------------------------------------------------------
+* row          psrr (psrr_db), and psrr_mismatch over the samples
+* reading      -20 log10 |vref/vdd| at 100 Hz, AC 1 on the supply
+* trim         nominal code, test mode off
+* figure       only in the working state
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -1,10 +1,11 @@
-* murex-vref output resistance of VREF at low frequency, test mode off
-* Design check rout (R10): |v(VREF)| for an AC current of 1 A into VREF at 10 Hz, in kOhm,
-* at the corner's supply, temperature and process; trim at the nominal code. The budget is
-* n VT (1/I4 + 1/I5), 150..250 kOhm; the load on VREF is to be gates only. 10 Hz lies
-* far below the pole of Cout with this resistance (hundreds of kHz). The figure is printed
-* only if the operating point is the working state (VREF 0.5..0.7 V, core current at least
-* 0.3 uA, start-up currents under 10 nA).
+*------------------------------------------------------------------------------
+* rout.sp - bench: output resistance of VREF at 10 Hz
+*------------------------------------------------------------------------------
+* row          rout (R10): |v(VREF)| for 1 A AC into VREF, kOhm
+* budget       n VT (1/I4 + 1/I5), 150..250 kOhm; load gates only
+* frequency    10 Hz, far below Cout's pole (hundreds of kHz)
+* trim         nominal code, test mode off
+* figure       only in the working state
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

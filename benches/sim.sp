@@ -1,7 +1,10 @@
-* murex-vref whole macro: VREF, supply current and the internal nodes at one corner
-* `make sim CORNER=typ TEMP=27` runs this deck; trim at the nominal code (blank fuses),
-* test mode off. The supply current comes from a transient (as the supply_current row
-* reads it), the nodes from the operating point that follows it.
+*------------------------------------------------------------------------------
+* sim.sp - bench: the whole macro at one corner
+*------------------------------------------------------------------------------
+* run by       make sim CORNER=typ TEMP=27
+* supply       average IDD late in a transient, as supply_current reads it
+* nodes        from the operating point after it
+* trim         nominal code (blank fuses), test mode off
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -1,6 +1,6 @@
-* ------------------------------------------------------------------------------------------
-* testmode: VREF with the test mux switched on or parked
-* ------------------------------------------------------------------------------------------
+*------------------------------------------------------------------------------
+* testmode.sp - bench: VREF with the test mux on or parked
+*------------------------------------------------------------------------------
 * row          test_mode: shift_mv
 * reference    .op, every source off, pin floating
 * parked       .op, every source off, pin held at 0 V and at VDD: hold_gnd_mv, hold_vdd_mv

@@ -1,8 +1,9 @@
 #!/bin/sh
-# Test port bench: compile and run tb/testport_tb.sv under Icarus Verilog.
-# Run from the project root. Prints the bench's "failures = N" line; exits
-# non-zero if the bench does not compile, does not run to its end, or prints
-# no such line, so a bench that cannot run never reads as 0 failures.
+#------------------------------------------------------------------------------
+# testport.sh - bench: test port logic under Icarus Verilog
+#------------------------------------------------------------------------------
+# prints     the bench's "failures = N" line
+# fails      no compile, no end of run, or no such line
 out=${SIGNOFF_DIR:-build/testport}
 mkdir -p "$out" || exit 1
 iverilog -g2012 -Wall -s testport_tb -o "$out/testport_tb.vvp" \

@@ -1,26 +1,14 @@
-// murex-vref test port.
-//
-// A three-wire serial port for the production tester. While tp_en is high,
-// tp_data shifts into sr[8:0] on each rising edge of tp_clk, MSB first:
-//
-//   sr[8:6] sel   analog test mux source, one-hot decoded into en[5:1]
-//   sr[5]   ovr   1: trim = code, 0: trim = trim_in ^ NOMINAL
-//   sr[4:0] code  override trim code
-//
-// The first rising edge with tp_en low after a shift loads sr into the
-// control register (the en flops, ovr, code); later edges with tp_en low do
-// nothing. rst_n (the SoC's power-on reset, asynchronous, active low) clears
-// the shift register, the control register and the shifted flag: test mux
-// off, override off, trim taken from the fuses.
-//
-// en[5:1] comes straight from flops, with sel decoded before them, so no
-// decoder glitch can ever close two mux switches at once. sel 0, 6 and 7
-// leave all of them open.
-//
-//   en[1] v3p source   en[2] v3n source   en[3] mid   en[4] vbe   en[5] vref
-//
-// Fuse coding: unprogrammed fuses (00000) give the nominal code NOMINAL; the
-// tester burns C ^ NOMINAL to make the trim code C.
+//-----------------------------------------------------------------------------
+// testport.sv - three-wire test port and trim register
+//-----------------------------------------------------------------------------
+// shift      tp_data into sr[8:0] on tp_clk rising, tp_en high, MSB first
+//   sr[8:6]  sel, one-hot into en[5:1] (0, 6, 7: all off)
+//   sr[5]    ovr: trim = code, else trim_in ^ NOMINAL
+//   sr[4:0]  code
+// load       first tp_clk rising with tp_en low after a shift
+// reset      rst_n (power-on, asynchronous, low): sr, ctrl, shifted flag
+// en[5:1]    v3p, v3n, mid, vbe, vref; straight from flops, no decoder glitch
+// fuses      blank (00000) give NOMINAL; burn C ^ NOMINAL for code C
 
 `timescale 1ns/1ps
 

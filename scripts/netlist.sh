@@ -1,11 +1,10 @@
 #!/bin/sh
-# Netlists the analog leaf cells from their xschem schematics into cells/NAME.spice.
-# Run from the project root (or anywhere: it moves there): sh scripts/netlist.sh [OUTDIR]
-# OUTDIR (project-relative, default cells) lets the sign-off rebuild them into build/cells
-# and compare them with the committed ones.
-# Needs xschem and PDK_ROOT (the IHP SG13G2 kit under it). Exits non-zero, and leaves
-# cells/ untouched, if any netlist fails, is empty, or lacks its .subckt or that of
-# a cell it instantiates, or has an empty one.
+#------------------------------------------------------------------------------
+# netlist.sh - xschem leaf schematics to SPICE netlists
+#------------------------------------------------------------------------------
+# usage      sh scripts/netlist.sh [OUTDIR]   (OUTDIR default cells)
+# needs      xschem, PDK_ROOT holding ihp-sg13g2
+# fails      any netlist empty or lacking a .subckt; cells/ kept
 set -eu
 
 cells="startup ptat halfvbe outstage testmux"

@@ -1,13 +1,11 @@
-// murex-vref test port bench.
-//
-// Drives tp_en, tp_clk and tp_data as the production tester does (data and
-// enable change on the falling edge, 10 MHz clock), checks trim and en
-// against the expected values, and prints one line "failures = N" at the end.
-// Failed checks are listed above it as "FAIL ...".
-//
-// At the ports a second load is invisible, since sr equals the control word
-// after any load or reset. The tests of "no load without a shift" therefore
-// put a different word into dut.sr (force, release) before the load edge.
+//-----------------------------------------------------------------------------
+// testport_tb.sv - bench: test port as the tester drives it
+//-----------------------------------------------------------------------------
+// drive      tp_en, tp_data on tp_clk falling, 10 MHz
+// prints     FAIL lines, then "failures = N"
+// Workaround: a second load is invisible at the ports (sr equals the
+// control word after any load or reset), so the "no load without a shift"
+// tests force another word into dut.sr before the load edge.
 
 `timescale 1ns/1ps
 
