@@ -10,11 +10,11 @@
 .include $ROOT/benches/hints.inc
 .param code={code_nominal}
 VDD VDD 0 {vdd}
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Et0 t0 0 VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1 t1 0 VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2 t2 0 VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3 t3 0 VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4 t4 0 VDD 0 {floor(code/16)-2*floor(code/32)}
 xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 * the tester pin, unloaded and parked: the mux is off
 CTP TP 0 10p

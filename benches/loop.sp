@@ -32,12 +32,12 @@
 .param code={code_nominal}
 .csparam vdd_c = {vdd}
 VDD VDD 0 {vdd}
-* trim bits at the nominal code, from {vdd} as in the supply-current bench
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* trim bits at the nominal code, from VDD as the logic drives them
+Et0 t0 0 VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1 t1 0 VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2 t2 0 VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3 t3 0 VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4 t4 0 VDD 0 {floor(code/16)-2*floor(code/32)}
 * the mux enables, all off here; the control section turns one on at a time
 Ven1 en1 0 0
 Ven2 en2 0 0
@@ -77,6 +77,10 @@ save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp) v(xd.ng) v(xd.pb2) v(xd.xpt.v
 set casename = ( off v3p v3n mid vbe vref )
 set pm1_min = 1000
 set pm2_min = 1000
+* no transient fallback: every analysis solves its own op by the same steps
+* from the same hints as the checked op of its case, so it reaches the same
+* state, or stops with an error and no figure (Design condition 13)
+optran 1 1 1 0 0 0
 set allok = 1
 foreach k 0 1 2 3 4 5
   let kk = $k + 1
@@ -96,9 +100,6 @@ foreach k 0 1 2 3 4 5
   let isp_op = abs(i(v.xd.vsp))
   * working state (R4) at the operating point every AC run of this case linearises about
   if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
-    * no transient fallback from here on: an analysis (or a later case's op) that
-    * fails Newton stops the run with an error, and no figure (Design condition 13)
-    optran 0 1 1 0 0 0
     * the holds' sources at the operating point
     alter vh1a dc = v(xd.xpt.v1)
     alter vh1b dc = v(xd.xpt.v2)

@@ -12,17 +12,21 @@
 .param code={code_nominal}
 * the noise input is the supply; its gain is not used
 VDD VDD 0 DC {vdd} AC 1
-* trim bits at the nominal code, from {vdd} as in the supply-current bench
-Vt0 t0 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+* trim bits at the nominal code, from VDD as the logic drives them
+Et0 t0 0 VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1 t1 0 VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2 t2 0 VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3 t3 0 VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4 t4 0 VDD 0 {floor(code/16)-2*floor(code/32)}
 * mux off (en1..en5 low), the tester pin unloaded and parked
 xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 CTP TP 0 10p
 .control
 save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
+* no transient fallback: the analysis below solves its own op by the same
+* steps from the same hints as this checked op, so it reaches the same state,
+* or stops with an error and no figure (Design condition 13)
+optran 1 1 1 0 0 0
 op
 let vr_op = v(VREF)
 let ic_op = i(v.xd.vcore)
@@ -30,9 +34,6 @@ let isu_op = abs(i(v.xd.vsu))
 let isp_op = abs(i(v.xd.vsp))
 * working state (R4) at the operating point the noise analysis linearises about
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
-  * no transient fallback from here: an analysis whose own op fails Newton
-  * stops the run with an error, and no figure (Design condition 13)
-  optran 0 1 1 0 0 0
   * 20 points a decade from 0.1 Hz: point 20 is 1 Hz
   * the noise plots hold only what is saved
   save onoise_spectrum inoise_spectrum onoise_total inoise_total

@@ -25,8 +25,10 @@
 .csparam t_end = {t_ramp+t_run}
 .csparam t_avg = {t_ramp+t_run-10u}
 * supply: flat at VDD for the reference .op (ramp 0), ramped from 0 V (ramp 1)
+* Workaround: the DC value serves the .op; with the PWL alone, a transient
+* fallback of the .op stopped on NaN at -20 C.
 .param ramp=0
-VDD VDD 0 PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
+VDD VDD 0 DC {vdd*(1-ramp)} PWL(0 {vdd*(1-ramp)} {t_ramp} {vdd})
 * trim bits: blank fuses give the nominal code (R7); the logic runs from VDD,
 * so a high bit follows the ramp
 Et0 t0 0 VDD 0 {floor(code/1)-2*floor(code/2)}

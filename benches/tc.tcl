@@ -44,6 +44,10 @@ proc main {} {
     set deck [::trim::circuit $where "murex-vref tc at [dict get $where corner]"]
     append deck [::trim::control_start $where] [::trim::control_search 0]
     append deck "* the written code at the corner's supply, test mode off\nalterparam vdd=$vdd\n"
+    # Each sweep solves its first point from scratch: without the transient fallback it
+    # takes the same steps as the checked point before it (a source-stepped start
+    # had landed in a false state at 27 C).
+    append deck "optran 1 1 1 0 0 0\n"
     set vectors "v(VREF) v(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)"
     set sweeps {}
     foreach {pin hold} $pins {

@@ -30,11 +30,11 @@
 
 * ---- supply, trim and enables ------------------------------------------------------------
 VDD  VDD 0 {vdd}
-Vt0  t0  0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1  t1  0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2  t2  0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3  t3  0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4  t4  0 {vdd*(floor(code/16)-2*floor(code/32))}
+Et0  t0  0 VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1  t1  0 VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2  t2  0 VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3  t3  0 VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4  t4  0 VDD 0 {floor(code/16)-2*floor(code/32)}
 * one enable goes high at t_sw, 1 ns edge
 Ven1 en1 0 PWL(0 0 {t_sw} 0 {t_sw+1n} {vdd*(sel==1)})
 Ven2 en2 0 PWL(0 0 {t_sw} 0 {t_sw+1n} {vdd*(sel==2)})

@@ -1,39 +1,179 @@
-# Review table
+==========================
+murex-vref: review table
+==========================
 
-Each finding of the reviews of the plan, the bench or test in this project that covers it, and
-its status. Findings R1 to R11 come from the design review of the plan (Design review of the plan,
-table of findings); cases S1 to S2 from the second review of the plan. Figures are from the
-run named in the README (`signoff run`, commit 6260f8b). Status words: "covered" (the
-bench or test exists and runs in CI), "open" (it runs, and its row is unmet and on
-signoff/pending), "not built" (the part it needs does not exist yet; on signoff/pending).
+Each finding of the reviews, the bench, row or test of this project that covers it, and its
+status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
+where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
+part it needs does not exist yet; on signoff/pending). Figures name the run that gave them;
+"typ runs of commit X" are ``signoff sim signoff/murex-vref.toml BENCH --corner typ --samples 0``
+on that commit.
 
-| # | finding, briefly | covered by | status |
-|---|---|---|---|
-| R1 | the target window needs a non-PTAT intercept that tracks the corners | M7's n-well on vbe with short L (outstage); bench `target` prints the zero-slope output at typ (row trim_target) and at the ss and ff processes (rows target_slow_cold, target_fast_hot, unlocked); row tc | intercept rows met (1.7 and 3.6 mV from typ); row tc open at fast_hot (216 ppm/C) |
-| R2 | amp2's NMOS tail had no NMOS bias | halfvbe takes ng, amp2's tail gate nb = ng; rows supply_current, line, psrr | covered |
-| R3 | the start-up row passed a reference that never starts | bench `startup`: 150 us past the ramp, end state judged against an absolute window, run length printed when wrong; planted fault tests/faults/startup_disabled.patch must fail row startup | covered |
-| R4 | a failed operating point silently becomes a 10 us transient | `spice.init` sets the fallback to 200 us; every DC, AC and noise bench and the trim procedure check the working state and print no figure otherwise; planted fault tests/faults/core_dead.patch must leave row line without a figure | covered |
-| R5 | test mode as a DC bench cannot fail; the tester can read too early | bench `testmode`: a transient with the pin precharged to 0 V and to VDD, judged at t_wait (benches/tester.inc), which scripts/trim.tcl also reads; the bench prints the worst recovery (59 us at typ, so t_wait = 300 us) | covered; row test_mode met (9 uV worst) |
-| R6 | 10 pF on vbe inside the PTAT loop | bench `loop`: phase margin of both loops with the mux off and with 10 pF on each mux source, rows pm_amp1 and pm_amp2 (unlocked) at every corner | covered; worst 65.4 and 63.5 deg. The PTAT loop's unity gain (57 kHz with 10 pF on vbe at typ) is above the 30 kHz of design condition 7: shown stable with that load instead |
-| R7 | power-up state and blank fuses never simulated | tb/testport_tb.sv (power-up with reset low, reset during and after a shift, blank fuses give NOMINAL; row testport_bench); bench `startup` runs with the nominal code, which blank fuses give | covered |
-| R8 | TC budget left out curvature and the slope of intercept error | row tc at every corner; row tc_mismatch (unlocked) over the 30 mismatch samples | open: tc 216 ppm/C at fast_hot, tc_mismatch 83 ppm/C worst |
-| R9 | trim span, LSB and centring did not close | Wu/W0 = 0.047, untrimmed design at code 12; bench `trim` prints the untrimmed VREF, the largest step and the span: rows trim_step, trim_span_up, trim_span_down, untrimmed_corner, untrimmed_mismatch (unlocked); rows trim_error, trim_error_mismatch | open: step, span and trim_error met; untrimmed_corner 13.5 mV at slow_cold, mismatch spread and trim_error_mismatch missed |
-| R10 | output-resistance formula | bench `rout`, row rout (unlocked, budget 150..250 kOhm) | open: 250 to 332 kOhm |
-| R11 | no run-time budget | each trim is a binary .op search of at most 6 codes in one ngspice run; .ci/run prints its own time | covered |
-| S1 | npn mismatch overruns the trim span while every row can pass | rows trim_step, trim_span_up, trim_span_down and untrimmed_mismatch (unlocked); mismatch attempts in docs/failures.md | open |
-| S2 | the tester would burn the code, not the fuse word | scripts/trim.tcl prints the fuse word code ^ NOMINAL; tb/testport_tb.sv burns code ^ NOMINAL into trim_in, resets with ovr = 0 and checks trim = code for every code | covered |
+1. Review of the plan
+=====================
 
-## Second review of the plan
+Findings R1 to R11 of the design review of the plan (its table of findings).
 
-Cases read from the plan and the specification, with nothing simulated; kept here in the
-project's own words where they held.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
 
-- S1. With Q1 one unit and N = 8, the npn's 10 % Is sigma per unit alone gives several mV of
-  untrimmed VREF sigma, and the loop's offsets (sinks, amp1) add more; a corner offset plus 3 sigma
-  then overruns the trim span, and 30 samples at the typical corner can still pass. It held: the
-  first cut measured 20.1 mV sigma (docs/failures.md). The project now bounds the largest step,
-  the span on each side of the nominal code, and the 3 sigma untrimmed spread as rows of its own.
-- S2. The trim search writes the override code, which reset clears; what lasts is the fuse word,
-  and trim = trim_in ^ NOMINAL, so the word to burn is code ^ NOMINAL, not the code. It held
-  for the plan. The trim procedure prints the fuse word, and the logic bench burns it and checks
-  the code after reset with the override off.
+   * - #
+     - finding, briefly
+     - covered by
+     - status
+   * - R1
+     - the target window needs a non-PTAT intercept that tracks the corners
+     - M7's n-well on vbe (outstage); bench ``target``: rows trim_target, target_slow_cold,
+       target_fast_hot (unlocked); row tc
+     - covered at typ: target 606.1 mV, ss 0.3 mV and ff 2.2 mV from it (target bench, commit
+       6d9c7ab)
+   * - R2
+     - amp2's NMOS tail had no NMOS bias
+     - halfvbe takes ng, amp2's tail gate on ng; rows supply_current, line, psrr
+     - covered
+   * - R3
+     - the start-up row passed a reference that never starts
+     - bench ``startup`` judges the end state against an absolute window; planted fault
+       tests/faults/startup_disabled.patch must fail row startup (fault check)
+     - covered
+   * - R4
+     - a failed operating point silently becomes a 10 us transient
+     - ``spice.init`` sets the fallback to 200 us; every DC, AC and noise bench and the trim
+       procedure check the working state; planted fault tests/faults/core_dead.patch must fail
+       rows line and pm_amp1 (fault checks)
+     - covered
+   * - R5
+     - test mode as a DC bench cannot fail; the tester can read too early
+     - bench ``testmode``: transients with the pin precharged to 0 V and VDD, read at t_wait
+       (benches/tester.inc), which the trim procedure also waits
+     - covered; row test_mode met at typ
+   * - R6
+     - 10 pF on vbe inside the PTAT loop
+     - bench ``loop``: both loops with the mux off and with 10 pF on each source, rows pm_amp1
+       and pm_amp2 (unlocked), and a kick transient
+     - covered
+   * - R7
+     - power-up state and blank fuses never simulated
+     - tb/testport_tb.sv (row testport_bench); bench ``startup`` runs at the nominal code
+     - covered
+   * - R8
+     - TC budget left out curvature and the slope of intercept error
+     - row tc at every corner; row tc_mismatch (unlocked)
+     - open (signoff/pending)
+   * - R9
+     - trim span, LSB and centring did not close
+     - bench ``trim``: rows trim_step, trim_span_up, trim_span_down, untrimmed_corner,
+       untrimmed_mismatch (unlocked); rows trim_error, trim_error_mismatch
+     - typ met: step 1.53 mV, span 14.7 / 14.8 mV, untrimmed 1.39 mV (trim bench, commit
+       6d9c7ab); the mismatch rows open
+   * - R10
+     - output-resistance formula
+     - bench ``rout``, row rout (unlocked, budget 150 to 250 kOhm)
+     - open: 460 kOhm at typ (I5 is a third of I6 since MP was widened)
+   * - R11
+     - no run-time budget
+     - each trim is a binary op search of at most 6 codes in one ngspice run; .ci/run prints
+       its own time
+     - covered
+
+2. Second review of the plan
+============================
+
+Cases read from the plan and the specification, with nothing simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - #
+     - finding, briefly
+     - covered by
+     - status
+   * - S1
+     - npn mismatch overruns the trim span while every row can pass
+     - rows trim_step, trim_span_up, trim_span_down, untrimmed_mismatch (unlocked); the
+       mismatch budget (doc/mismatch.md); attempts in doc/failures.md, section 3.1
+     - open
+   * - S2
+     - the tester would burn the code, not the fuse word
+     - the trim procedure prints the fuse word code ^ NOMINAL; tb/testport_tb.sv burns it
+       into trim_in and checks trim = code after reset with ovr = 0
+     - covered
+
+3. Review of the first cut
+==========================
+
+Findings F1 to F13 of the review of the first cut (commit b1fcc29). F9 belongs to the model and
+flow issue; F10 to F13 were lesser points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - #
+     - finding, briefly
+     - fix, and the test or run
+     - status
+   * - F1
+     - M5 leaves weak-inversion saturation when hot at ff
+     - M5's drain folded to d5 (outstage); bench ``headroom`` prints VSD5 - 4 UT (hr_m5_mv) at
+       -20 and 120 C, 1.08 and 1.32 V; row tc at fast_hot
+     - headroom of M5 met (257 mV at typ, 120 C, 1.08 V; headroom bench, commit 6d9c7ab); tc
+       at fast_hot not yet run on this stage
+   * - F2
+     - node s has no window: M3 short at slow_cold
+     - weak-inversion tail mirror without cascode, cascoded reference (outstage); bench
+       ``headroom`` (hr_m3_mv); rows psrr_mismatch and line_mismatch over 30 samples
+     - M3 covered (278 mV at typ, 120 C, 1.08 V); the sample rows not yet run on this stage
+   * - F3
+     - the trim span cannot cover the spread
+     - Q1 of 8 units, I_P = 3 I_N, larger sinks, amp1 and M1/M2; the budget in
+       doc/mismatch.md; rows trim_error_mismatch, tc_mismatch, untrimmed_corner,
+       untrimmed_mismatch
+     - open
+   * - F4
+     - the start-up stays on in slow, cold parts at high supply
+     - the sense compares a pg copy with a weak pull-down (startup); row startup_mismatch
+       (unlocked) over 30 samples at -20 and 120 C, 1.08 and 1.32 V
+     - open until the sample run of the whole sign-off
+   * - F5
+     - the test mux's off switches leak into VREF when hot
+     - one low-leakage tap on VREF (testmux); benches ``trim``, ``tc`` and ``testmode`` hold TP
+       at 0 V and at VDD as well as floating
+     - covered
+   * - F6
+     - the loop bench's margins came from operating points that no check saw
+     - loop, psrr, rout, noise and tc turn the transient fallback off before their checked op,
+       so every later analysis reaches the same state or stops with no figure
+     - covered
+   * - F7
+     - rows that matter per part are judged only on the nominal netlist
+     - rows line_mismatch, psrr_mismatch, startup_mismatch (unlocked), 30 samples each
+     - covered by the rows; their figures come from the whole sign-off
+   * - F8
+     - the schematics carry no wire loads
+     - CW* capacitors in every leaf from one rule (scripts/wireload.tcl) and on the top's nets
+       (cells/vref.spice)
+     - covered
+   * - F9
+     - the logic does not act in the analog run
+     - the test port under d_cosim in the trim bench
+     - not built (the model and flow issue)
+   * - F10
+     - ``make trim`` wrote its own corner header
+     - ``make trim`` runs the trim bench through ``signoff sim``
+     - covered
+   * - F11
+     - the startup bench kept its own trim target and every deck its own code 12
+     - one trim target and one nominal code in benches/tester.inc, which every deck includes;
+       scripts/trim.tcl stops if the code differs from NOMINAL of the RTL
+     - covered
+   * - F12
+     - the review table belongs in doc/design_review.rst
+     - this file
+     - covered
+   * - F13
+     - files open with summaries rather than the house banner
+     - banners on every deck, script and source
+     - covered

@@ -106,7 +106,7 @@ foreach name $names {
 .lib $models/cornerCAP.lib cap_${pass}_mismatch
 .lib $models/cornerRES.lib res_${pass}_mismatch
 .lib $models/cornerDIO.lib dio_$dio
-.option seed=$s reltol=1e-5 method=gear rshunt=1e13
+.option seed=$s reltol=1e-5 method=gear
 .temp $temp
 .param vdd=$vdd
 .include cells.spice

@@ -117,16 +117,16 @@ proc ::trim::circuit {where title} {
 * code at t0..t4 (override, or fuses ^ NOMINAL)
 .param code=@NOMINAL@ en1v=0 en2v=0 en3v=0 en4v=0 en5v=0 tph=0 tpv=0
 VDD   VDD  0    {vdd}
-Vt0   t0   0    {vdd*(floor(code/1)-2*floor(code/2))}
-Vt1   t1   0    {vdd*(floor(code/2)-2*floor(code/4))}
-Vt2   t2   0    {vdd*(floor(code/4)-2*floor(code/8))}
-Vt3   t3   0    {vdd*(floor(code/8)-2*floor(code/16))}
-Vt4   t4   0    {vdd*(floor(code/16)-2*floor(code/32))}
-Ve1   en1  0    {vdd*en1v}
-Ve2   en2  0    {vdd*en2v}
-Ve3   en3  0    {vdd*en3v}
-Ve4   en4  0    {vdd*en4v}
-Ve5   en5  0    {vdd*en5v}
+Et0   t0   0    VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1   t1   0    VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2   t2   0    VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3   t3   0    VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4   t4   0    VDD 0 {floor(code/16)-2*floor(code/32)}
+Ee1   en1  0    VDD 0 {en1v}
+Ee2   en2  0    VDD 0 {en2v}
+Ee3   en3  0    VDD 0 {en3v}
+Ee4   en4  0    VDD 0 {en4v}
+Ee5   en5  0    VDD 0 {en5v}
 xd    VDD  0    VREF TP t0 t1 t2 t3 t4 en1 en2 en3 en4 en5 vref
 * tester load and pin state
 CTP   TP   0    {c_tester}
