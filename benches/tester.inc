@@ -5,8 +5,8 @@
 *
 * trim_target   V, zero-slope VREF of the typical schematic at 27 C: the
 *               target bench's figure, fixed here once (one 27 C trim sets
-*               level and slope); target bench at typ on commit 6d9c7ab:
-*               606.09 mV at code 13.44
+*               level and slope); target bench at typ, ops by Newton
+*               (after commit 6d9c7ab): 607.22 mV at code 14.68
 * code_nominal  trim code of blank fuses; must equal NOMINAL of the test
 *               port's RTL (scripts/trim.tcl stops if they differ)
 * c_tester      tester load on the test pin TP
@@ -15,7 +15,7 @@
 *               (Architecture, Test port); worst 77 us, ss, -20 C, 1.08 V,
 *               x selected, pin precharged to 0 V; the recovery is the
 *               output stage's, not the switch's
-.param trim_target  = 0.6061
+.param trim_target  = 0.6072
 .param code_nominal = 12
 .param c_tester     = 10p
 .param t_wait       = 400u

@@ -177,3 +177,66 @@ flow issue; F10 to F13 were lesser points.
      - files open with summaries rather than the house banner
      - banners on every deck, script and source
      - covered
+
+4. Review of the output stage
+=============================
+
+The folded output stage (F1, F2) was reviewed against the specification by a reviewer with no
+part in it, by reading and by short runs of its own decks and of the project's benches in a
+copy, on commit 6d9c7ab. The record of the review held before the stage was built was lost
+with an interrupted session; this review was held after it was built. Cases OS1 to OS5 are its
+serious findings, each with the reviewer's run; the lesser points follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 40 25
+
+   * - #
+     - finding, with the reviewer's run
+     - fix, and the test or run
+     - status
+   * - OS1
+     - TC after trim about 91 ppm/C at ss, 1.08 V, code 7 (ops at -20, 27, 90, 120 C: 606.58,
+       606.41, 613.49, 605.75 mV): the core current peaks near 100 C and falls as the sinks
+       enter triode, and M4 in moderate inversion passes the current level into V3
+     - the core's sinks kept in saturation when hot (section 3.2 of the failure notes); M4
+       toward weak inversion; row tc at slow_cold, and a check that V3 stays within about
+       2 mV of its PTAT line
+     - open
+   * - OS2
+     - output resistance 439 to 517 kOhm at the corners against the 150 to 250 kOhm budget:
+       I5 is only 0.29 to 0.35 of I6 since MP was widened
+     - I5 raised (more of I4 into M6, or a smaller MP with line held another way); bench
+       ``rout`` at the three corners
+     - open (row rout on signoff/pending)
+   * - OS3
+     - test-mode recovery 131 us at ss, -20 C, 1.08 V (x selected, pin at 0 V: M10 gives 34 nA
+       there) and 97 to 103 us with VREF selected and the pin at VDD (only I5 pulls VREF down);
+       t_wait = 400 us is then 3.05 times the worst, not five
+     - a current in the x branch that does not collapse cold, I5 raised (OS2); t_wait from
+       the testmode bench with -20 C and 1.08 V among its points
+     - open
+   * - OS4
+     - the benches drove the trim bits from fixed sources: at ff, 120 C the off switches SPk
+       leak into VREF with VDD - tk, so PSRR read 46.6 dB at code 12 and 40.0 dB at code 31
+       with the bits fixed, 59.6 and 61.9 dB with them following VDD
+     - the benches drive the bits and enables from VDD (commit after 6d9c7ab); psrr and line
+       at codes 0, 12 and 31 not yet added
+     - bits fixed; codes open
+   * - OS5
+     - psrr, rout, loop and tc printed no figure at typ and slow_cold, and the tc sweep's first
+       point landed in false states (VREF 0.72 V with the core at 21 uA; VREF 0.24 V with the
+       start-up on)
+     - every op runs Newton first (optran's first flag was 0, which skipped it); the benches
+       turn the fallback off before their checked op, so every later analysis reaches the
+       same state; whether the 17 to 21 uA core state is a real latch is not yet analysed
+     - fixed in the benches; the latch question open
+
+Lesser points of the same review, each for the issue that touches the file: M6 keeps 23 mV at
+ss, -20 C; MB sits 4 to 6 mV inside triode at every corner (I3/I_MP 7.87 to 7.99 instead of
+8), and the headroom bench does not read it; the schematic's claim that I4/I5 holds when the
+tail current moves does not hold (d ln(I4/I5)/d ln I3 is about -1.8); the fold loop (VREF, M5,
+d5, MC) is stable in the reviewer's broken-loop deck (T0 about 47 dB, margin 84 to 99 deg,
+24 to 29 kHz with 10 pF through the mux) but no bench covers it (Design condition 7);
+untrimmed_corner read 8.45 mV at fast_hot; start-up at ff, 120 C, 1.08 V took 32.8 us against
+a 25 us budget; the output group's mismatch share is 0.94 mV sigma at typ (20 samples).

@@ -95,22 +95,29 @@ attempts.
 
 ## 2. Simulator hazards
 
-### 2.1 Newton fails from the hints
-- Seen: every operating point, at every corner, needs gmin or source stepping; at the ss process
-  each also fails those and comes from the transient fallback (target bench, trim bench, sim).
-  An op repeated at once from its own solution fails Newton too: ngspice's op always starts from
-  its junction guess and the .nodeset hints, not from the last solution.
-- Handling: the fallback runs 200 us at the fixed supply; every bench checks the working state
-  of the op it prints. Benches that run an ac, noise or tran after their checked op turn the
-  fallback off first, so a later analysis that cannot solve fails loudly (F6).
+### 2.1 Newton never ran
+- Seen: every operating point, at every corner, went to gmin or source stepping, and at the ss
+  process to the transient fallback; with the fallback off before an AC run, psrr, rout, loop
+  and tc printed no figure at typ and slow_cold (output-stage review, OS5), and the tc sweep's
+  first point landed in false states (VREF 0.72 V with the core at 21 uA; VREF 0.24 V with the
+  start-up on). Even one diode-connected NMOS on a current source needed gmin stepping.
+- Cause: the fallback line `optran 0 1 1 ...`: optran's first flag is the first Newton
+  iteration, and 0 turns it off, so every op began with gmin stepping.
+- Tried first: rshunt = 1e13 (converged more often, but failed where Newton alone converges),
+  vntol = 1e-5 (6.6 uV off at slow_cold), more steps, other gmin.
+- Fix: `optran 1 1 1 100n 200u 0` in the tool's start-up lines and `optran 1 1 1 0 0 0` before
+  each AC, noise and sweep bench's checked op. Newton then converges from the hints at typ
+  and slow_cold; the fallback's 200 us transient had left VREF 22 uV short of the DC solution
+  at slow_cold.
 
 ### 2.2 A supply ramp in the fallback holds later ops at VDD = 0
 - Seen twice: in the corners' first issue, and again in the target bench on commit f28364a,
   where the probes at 26 and 28 C after a fallback at code 12 read VDD = 0 V.
 - Cause: with optran's supramp set, every later op of the same ngspice run held the sources at
-  their t = 0 value until a reset.
-- Fix: the fallback runs without a ramp (`optran 0 1 1 100n 200u 0`); the trim procedure checks
-  VDD and the temperature of every record.
+  their t = 0 value until a reset; `optran ... 0` afterwards does not clear it.
+- Fix: the fallback runs without a ramp; the trim procedure checks VDD and the temperature of
+  every record. Without the ramp, the startup bench's reference .op at -20 C stopped on NaN
+  with the supply as a flat PWL; its supply now has a DC value for the .op.
 
 ### 2.3 A .nodeset is the t = 0 state of a uic transient
 - Seen: with the hints in the top, the startup bench (tran uic) started from the working point
@@ -121,8 +128,9 @@ attempts.
 ### 2.4 The loop bench read margins from unchecked ops (F6)
 - Seen: at slow_cold, mux on x, amp2's Z_dead run fell back to the transient with its inputs held
   by 1 F: T0 7.1 dB, margin 95.7 deg.
-- Fix (commit a653939): after the checked op the benches set `optran 0 1 1 0 0 0`, so no later
-  analysis can fall back; a run that cannot solve prints no figure.
+- Fix (commit a653939, moved since): the benches turn the transient fallback off before
+  their checked op (`optran 1 1 1 0 0 0`), so every later analysis solves its own op by the
+  same steps from the same hints and reaches the same state, or stops with no figure.
 
 ## 3. Open
 
