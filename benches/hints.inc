@@ -1,11 +1,13 @@
 *------------------------------------------------------------------------------
 * hints.inc - operating-point hints for the macro as instance xd
 *------------------------------------------------------------------------------
-* Newton from all nodes at 0 V fails at slow_cold, and the benches turn the
-* transient fallback off after their checked op (Design condition 13), so
-* every op must converge by Newton: hints at the working point of ss, -20 C,
-* 1.08 V, gates and drains near VDD relative to it. A hint only: every bench
-* still checks the working state.
+* Newton from all nodes at 0 V fails at slow_cold, and the AC, noise and
+* sweep benches turn the transient fallback off before their checked op
+* (Design condition 13), so their ops must converge by Newton or stepping:
+* hints at the working point of ss, -20 C, 1.08 V, gates and drains near VDD
+* relative to it. A hint only: every bench still checks the working state.
+* TP: between the mux sources' levels; without it Newton and the stepping
+* failed at slow_cold with mid on the pin (loop bench).
 * Hazard: ngspice takes a .nodeset as the t = 0 state of a `tran ... uic`, so
 * these hints live here, not in the cells, and no deck that includes them
 * runs a transient with uic (the startup bench starts from a DC solution at
@@ -21,3 +23,4 @@
 + v(xd.xos.s)=0.90                v(xd.xos.d5)=0.155       v(xd.xos.n4)=0.30
 + v(xd.xos.pt)={vdd-0.365}        v(xd.xos.mbc)={vdd-0.18} v(xd.xos.nb2)=0.58
 + v(xd.xos.nb)=0.29               v(xd.xos.nbc)=0.29
++ v(TP)=0.45
