@@ -6,6 +6,9 @@
 * (Design condition 13), so their ops must converge by Newton or stepping:
 * hints at the working point of ss, -20 C, 1.08 V, gates and drains near VDD
 * relative to it. A hint only: every bench still checks the working state.
+* Start-up: k near VDD (sense off) and its pull-down stack in proportion;
+* without them Newton failed at the ss process at 27 C and in mismatch
+* samples at typ (psrr), since k from 0 V turns the injection full on.
 * TP: between the mux sources' levels; without it Newton and the stepping
 * failed at slow_cold with mid on the pin (loop bench).
 * Hazard: ngspice takes a .nodeset as the t = 0 state of a `tran ... uic`, so
@@ -23,4 +26,9 @@
 + v(xd.xos.s)=0.90                v(xd.xos.d5)=0.155       v(xd.xos.n4)=0.30
 + v(xd.xos.pt)={vdd-0.365}        v(xd.xos.mbc)={vdd-0.18} v(xd.xos.nb2)=0.58
 + v(xd.xos.nb)=0.29               v(xd.xos.nbc)=0.29
++ v(xd.ngsu)=0.28                 v(xd.pgsu)={vdd-0.61}
++ v(xd.xsu.k)={vdd-0.004}         v(xd.xsu.d[6])={0.514*vdd}
++ v(xd.xsu.d[5])={0.404*vdd}      v(xd.xsu.d[4])={0.319*vdd}
++ v(xd.xsu.d[3])={0.246*vdd}      v(xd.xsu.d[2])={0.180*vdd}
++ v(xd.xsu.d[1])={0.118*vdd}      v(xd.xsu.d[0])={0.059*vdd}
 + v(TP)=0.45
