@@ -12,13 +12,13 @@ M11's W/L at half its current at typical, so
 dn sits at pb2 and the pair's drains match
 (systematic offset 0.04 mV at typical, under
 0.8 mV at the corners; 2.2 mV with 1u/4u)} 320 -260 0 0 0.25 0.25 {}
-T {MN1, MN2: NMOS pair 2u/16u: long, since the
+T {MN1, MN2: NMOS pair 8u/16u: long, since the
 NMOS's gds/Id is 25 %/V at L = 16u against
 75 %/V at 2u, and a drain mismatch turns into
-offset through it; the offset then moves under
-0.5 mV/V with the supply (2.2 mV/V with 2u/2u);
-narrow, so their gates load st little (the
-stack's pole at slow_cold)} 320 -70 0 0 0.25 0.25 {}
+offset through it (under 0.5 mV/V of supply);
+W/L 0.5, near weak inversion: MT keeps +50 mV
+at ss, 120 C, 1.08 V (-54 mV with 2u/16u); no
+wider: fast_hot phase margin 55 deg} 320 -70 0 0 0.25 0.25 {}
 T {MT: NMOS tail 1u/4u, gate nb = ng: the
 tail needs an NMOS bias (R2), so it is biased
 from ng like the core's sinks} 120 80 0 0 0.25 0.25 {}
@@ -77,7 +77,7 @@ C {devices/lab_pin.sym} 240 -200 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -120 -130 3 0 {name=l11 sig_type=std_logic lab=dn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 -40 0 0 {name=MN1
 l=16u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} -240 -40 0 0 {name=l12 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -120 -40 2 0 {name=l13 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -40 0 1 {name=MN2
 l=16u
-w=2u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos

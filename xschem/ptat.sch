@@ -27,7 +27,14 @@ three in parallel: I_P = 3 I_N, so Q1 and Q2
 carry 2 I_N. 100 um2 each: the sinks' share
 of the mismatch budget against their gate
 capacitance on ng, which amp1 slews at
-start-up (8u/32u: 66 us to settle hot)} 120 -260 0 0 0.25 0.25 {}
+start-up (8u/32u: 66 us to settle hot).
+W/L 1/4 holds ng at amp1's load VGS: 10u/10u
+drops ng 76 mV and moves VREF +5 mV at typ.
+In triode hot: v1 (72 to 134 mV at 120 C) is
+under VDSsat's floor, 4.2 UT (140 to 144 mV),
+so no size saturates them there. MN1 and MN2
+share one VDS, so their ratio holds; r tracks
+v1 to within 15 % of current (ss, 120 C)} 120 -260 0 0 0.25 0.25 {}
 T {Q1: eight npn13G2 units (Nx = 1 each), the
 1 of N = 8, each its own Is draw: the npn
 share of the mismatch budget. selft=0 (in its
@@ -38,7 +45,7 @@ T {M1: PMOS 12u/8u, bulk on source
 (own well); the 1 of K = 3; 96 um2
 for the M1/M2 share of the budget} 1110 -380 0 0 0.25 0.25 {}
 T {MN1: NMOS sink 5u/20u on ng, I_N;
-sized as MNR1, MNR2 (mismatch)} 1110 -180 0 0 0.25 0.25 {}
+sized as MNR1, MNR2 (mismatch, ng level)} 1110 -180 0 0 0.25 0.25 {}
 T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
 mismatch draw. selft=0 (in its format), as
@@ -48,7 +55,7 @@ bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
 T {MN2: NMOS sink 5u/20u on ng, I_N;
-sized as MNR1, MNR2 (mismatch)} 2160 -180 0 0 0.25 0.25 {}
+sized as MNR1, MNR2 (mismatch, ng level)} 2160 -180 0 0 0.25 0.25 {}
 T {amp1: drives ng until v1 = v2; its
 tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
 T {Cc: cap_cmim 20u x 20u on ng,

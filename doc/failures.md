@@ -146,7 +146,24 @@ attempts.
   sinks, M1/M2 and amp1. The budget, group by group, is in doc/mismatch.md.
 
 ### 3.2 Sinks and amp2's tail short of saturation when hot
-- Seen (headroom bench, commit 6d9c7ab): VDS - VDSsat of the core's sinks -72 mV at fast_hot and
-  -148 mV at ss, 120 C, 1.08 V; amp2's tail -30 and -54 mV.
+- Seen (headroom bench, commit 6d9c7ab): VDS - VDSsat of the core's sinks MN1, MN2 -72 mV at
+  ff, 120 C and -146 mV at ss, 120 C, 1.08 V; amp2's tail -32 and -54 mV.
 - Cause: V1 = VBE1 - VSG1 and amp2's tail node (vbe less the pair's VGS) both fall with
-  temperature, while the sinks' and the tail's VDSsat do not.
+  temperature; V1 is 72 mV at ss, 120 C, 1.08 V and 134 mV at ff, 120 C, while PSP's VDSsat
+  floors at about 4.2 UT (140 to 144 mV at 120 C) in weak inversion, so no sink size
+  saturates there.
+- Attempts on the sinks (hand decks on the schematic netlists, margins ff 120 C / ss 120 C
+  1.08 V / ss -20 C / typ, mV): (1) sinks 32u/3.2u: a wrong state at every corner (v1 near
+  4 mV, amp1's pair in triode). (2) sinks 10u/10u, 20u/5u, 15u/7u: ng falls 76 to 132 mV at
+  typ, VREF +5 to +15 mV, and the hot corners settle at a high-current balance. (3) as (1)
+  with amp1's pair 8u/4u: -86 / -98 / +127 / +91, ff 120 C still at a high-current balance.
+  (4) one NMOS at the real current and VDS = V1, W/L 0.25 to 100: best -10 (ff) and -67 (ss).
+  (5) M1, M2 with bulk on gate: V1 +22 to +61 mV but I_N doubles; at 8u/12u V1 only +6 to
+  +15 mV hot. (6) shorter M1 at the same W/L: VSG moves 1 to 2 mV.
+- Analysis: raising V1 by the 80 to 100 mV needed takes fewer Q1 units or more npn current per
+  PMOS current, against the mismatch budget and the supply limit. MN1 and MN2 share one VDS,
+  since amp1 holds v1 = v2, so their ratio holds in triode; node r follows v1 within +15 /
+  -2.4 % of I_N. Box TC at fast_hot is 17.8 ppm/C (tc bench).
+- Fix of amp2's tail (kept): pair 2u/16u to 8u/16u, margins +70 / +50 / +301 mV; pm_amp2 at
+  fast_hot 64.3 to 55.0 deg.
+- Status: the sinks stay on signoff/pending (row headroom), with this analysis.
