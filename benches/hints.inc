@@ -23,7 +23,7 @@
 + v(xd.xpt.dr)={vdd-0.12}         v(xd.xpt.da)={vdd-0.12}  v(xd.xpt.db)={vdd-0.12}
 + v(xd.xpt.xa1.tail)=0.65         v(xd.xpt.xa1.dn)=0.307
 + v(xd.xhv.st)=0.64               v(xd.xhv.xa2.tail)=0.40  v(xd.xhv.xa2.dn)={vdd-0.33}
-+ v(xd.xos.s)=0.90                v(xd.xos.d5)=0.155       v(xd.xos.n4)=0.30
++ v(xd.xos.s)=0.85                v(xd.xos.d5)=0.16        v(xd.xos.n4)=0.33
 + v(xd.xos.pt)={vdd-0.365}        v(xd.xos.mbc)={vdd-0.18} v(xd.xos.nb2)=0.58
 + v(xd.xos.nb)=0.29               v(xd.xos.nbc)=0.29
 + v(xd.ngsu)=0.28                 v(xd.pgsu)={vdd-0.61}

@@ -6,7 +6,7 @@
 * trim_target   V, zero-slope VREF of the typical schematic at 27 C: the
 *               target bench's figure, fixed here once (one 27 C trim sets
 *               level and slope); target bench at typ, ops by Newton
-*               (after commit 6d9c7ab): 607.22 mV at code 14.68
+*               (output stage of I4/3, M5 320u): 591.68 mV at code 12.76
 * code_nominal  trim code of blank fuses; must equal NOMINAL of the test
 *               port's RTL (scripts/trim.tcl stops if they differ)
 * c_tester      tester load on the test pin TP
@@ -16,7 +16,7 @@
 *               of ss MOS with bcs cap and hbt, -20 C, 1.08 V (testmode
 *               bench by scripts/crossings.sh, commit cd7b4ba); the
 *               recovery is the output stage's, not the switch's
-.param trim_target  = 0.6072
+.param trim_target  = 0.5917
 .param code_nominal = 12
 .param c_tester     = 10p
 .param t_wait       = 800u

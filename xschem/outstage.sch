@@ -8,12 +8,13 @@ T {Output stage: VREF = x + VSG4 - VSG5, with M5's drain held low.
 M10 (gate pb2, a copy of M11's current) feeds M7, whose n-well is on vbe: x = VSG7. M3 (gate pt,
 a weak-inversion mirror of a pg copy) feeds s; M4 (gate x) holds s = x + VSG4 and sinks its current I4 into the diodes MD. M5 and the
 trim segments that are switched in (gates on VREF) take I5 from s into d5, so V3 = VREF - x =
-VSG4 - VSG5. The fold: M6 sinks I4/5 from d5, MP feeds VREF, and MC (gate n4) carries MP's
+VSG4 - VSG5. The fold: M6 sinks I4/3 from d5, MP feeds VREF, and MC (gate n4) carries MP's
 current from VREF into d5. The loop VREF -> M5 -> d5 -> MC -> VREF sets VREF so that
-I5 = I4/5 - I_MP; its one high-impedance node is VREF, so loads on VREF only slow it.
-d5 sits near 0.2 V, so M5's VSD is VSG5 + VREF - d5, not VSG5 (F1). Since I5 follows I4,
-the ratio I4/I5 and so V3 hold when the tail current moves with the supply. Segment k is 2^k
-PMOS 3.8u/1u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
+I5 = I4/3 - I_MP; its one high-impedance node is VREF, so loads on VREF only slow it.
+d5 sits near 0.2 V, so M5's VSD is VSG5 + VREF - d5, not VSG5 (F1). I_MP does not follow I4,
+so a change of the tail current moves I4/I5 and V3: the tail's reference is cascoded against
+the supply for that reason (output-stage review). Segment k is 2^k
+PMOS 15.2u/0.5u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
 NMOS bulks on VSS; PMOS bulks on VDD except M7 (vbe) and the s-side devices (s).} -760 -1000 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -700 -620 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 -580 0 0 {name=p2 lab=VSS}
@@ -47,7 +48,7 @@ T {M10: two PMOS 16u/2u, gate pb2:
 mirrors M11 of the half-VBE cell
 (the same devices)} 120 -600 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M7[7:0]
-l=0.4u
+l=0.35u
 w=2u
 ng=1
 m=1
@@ -62,11 +63,11 @@ N 20 -330 20 -300 {lab=VSS}
 C {devices/lab_pin.sym} 20 -300 3 0 {name=l7 sig_type=std_logic lab=VSS}
 N 20 -360 80 -360 {lab=vbe}
 C {devices/lab_pin.sym} 80 -360 2 0 {name=l8 sig_type=std_logic lab=vbe}
-T {M7: eight PMOS 2u/0.4u, n-well on vbe:
+T {M7: eight PMOS 2u/0.35u, n-well on vbe:
 the reverse body bias gives V3 its
 non-PTAT intercept (design condition 2);
-L 0.4u sets the zero-slope output near
-600 mV (597 at 0.4u, 620 at 0.2u, 586 at 1u)} 120 -400 0 0 0.25 0.25 {}
+L 0.35u puts the zero-slope code near 12
+(13 at 0.35u, 41 at 0.3u, 0 at 1u; 592 mV)} 120 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -760 0 0 {name=M3[3:0]
 l=4u
 w=64u
@@ -161,8 +162,8 @@ T {MNA, MNB: NMOS 4u/16u, a 1:1 mirror
 that turns MB's current into MPT's} -300 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M4
 l=10u
-w=12u
-ng=1
+w=18u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -175,10 +176,10 @@ N 720 -470 720 -440 {lab=n4}
 C {devices/lab_pin.sym} 720 -440 3 0 {name=l31 sig_type=std_logic lab=n4}
 N 720 -500 780 -500 {lab=s}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l32 sig_type=std_logic lab=s}
-T {M4: PMOS 12u/10u, gate x, moderate
-inversion: VSG4 sets V3 with M5
-(zero slope near code 13 at typ); 120 um2} 820 -540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MD[4:0]
+T {M4: PMOS 18u/10u (two 9u fingers), gate x:
+moderate inversion, I4/gm4 71 mV; wider
+lowers it but costs V3 that M5 cannot return} 820 -540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MD[2:0]
 l=24u
 w=3u
 ng=1
@@ -194,7 +195,7 @@ N 720 -210 720 -180 {lab=VSS}
 C {devices/lab_pin.sym} 720 -180 3 0 {name=l35 sig_type=std_logic lab=VSS}
 N 720 -240 780 -240 {lab=VSS}
 C {devices/lab_pin.sym} 780 -240 2 0 {name=l36 sig_type=std_logic lab=VSS}
-T {MD: five NMOS 3u/24u diodes take I4;
+T {MD: three NMOS 3u/24u diodes take I4;
 long for matching with M6} 820 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -240 0 0 {name=M6
 l=24u
@@ -213,7 +214,7 @@ C {devices/lab_pin.sym} 1320 -180 3 0 {name=l39 sig_type=std_logic lab=VSS}
 N 1320 -240 1380 -240 {lab=VSS}
 C {devices/lab_pin.sym} 1380 -240 2 0 {name=l40 sig_type=std_logic lab=VSS}
 T {M6: NMOS 3u/24u, one MD unit:
-sinks I4/5 from d5} 1420 -280 0 0 0.25 0.25 {}
+sinks I4/3 from d5} 1420 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -500 0 0 {name=MC
 l=1u
 w=96u
@@ -252,11 +253,11 @@ N 1320 -760 1380 -760 {lab=VDD}
 C {devices/lab_pin.sym} 1380 -760 2 0 {name=l48 sig_type=std_logic lab=VDD}
 T {MP: PMOS 2u/32u from pg, about
 0.15 uA into VREF: the fold current
-and VREF's pull-up; I5 = 0.21 - 0.15 uA} 1420 -800 0 0 0.25 0.25 {}
+and VREF's pull-up; I5 = 0.33 - 0.15 uA} 1420 -800 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[9:0]
-l=1u
-w=8u
-ng=1
+l=0.5u
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -269,11 +270,11 @@ N 2020 -470 2020 -440 {lab=d5}
 C {devices/lab_pin.sym} 2020 -440 3 0 {name=l51 sig_type=std_logic lab=d5}
 N 2020 -500 2080 -500 {lab=s}
 C {devices/lab_pin.sym} 2080 -500 2 0 {name=l52 sig_type=std_logic lab=s}
-T {M5: ten PMOS 8u/1u,
+T {M5: ten PMOS 32u/0.5u (four 8u fingers),
 gate VREF, drain d5, bulk s;
-W0 = 80u in weak inversion; dense
-enough that the drain junctions of M5
-and the segments leak under 4 % of I5} 2120 -540 0 0 0.25 0.25 {}
+W0 = 320u in weak inversion: four times
+the width for 2.6 times I5 (rout);
+L 0.5u doubles the squares, not the leakage} 2120 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=MS
 l=4u
 w=1u
@@ -306,16 +307,16 @@ N 2700 -730 2700 -700 {lab=VSS}
 C {devices/lab_pin.sym} 2700 -700 3 0 {name=l58 sig_type=std_logic lab=VSS}
 T {Cout: cap_cmim 40u x 40u
 (2.4 pF) on VREF} 2780 -800 0 0 0.25 0.25 {}
-T {Trim segment k: 2^k PMOS 3.8u/1u, drain d5, source and bulk s;
+T {Trim segment k: 2^k PMOS 15.2u/0.5u, drain d5, source and bulk s;
 Wu/W0 = 0.047, so the first step is under 2 mV (design condition 5).
 tk high: SNk ties gk to VREF and the segment joins M5; tk low: SPk ties gk to VDD
 and it is off. SNk 0.5u/0.13u; SPk 0.15u/1u: an off SPk's leakage runs through the on
 SNk into VREF (4.9 nA each at ff, 120 C with 0.5u/0.13u, +68 %/V: line 4.5 mV/V at
 fast_hot); the long SPk leaks 27 times less. The gates are switched, not the drains.} 2600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MT0
-l=1u
-w=3.8u
-ng=1
+l=0.5u
+w=15.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -360,12 +361,12 @@ N 2720 210 2720 240 {lab=VREF}
 C {devices/lab_pin.sym} 2720 240 3 0 {name=l69 sig_type=std_logic lab=VREF}
 N 2720 180 2780 180 {lab=VSS}
 C {devices/lab_pin.sym} 2780 180 2 0 {name=l70 sig_type=std_logic lab=VSS}
-T {segment 0: 1 x PMOS 3.8u/1u
+T {segment 0: 1 x PMOS 15.2u/0.5u
 switches SP0, SN0 0.5u/0.13u} 2820 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MT1[1:0]
-l=1u
-w=3.8u
-ng=1
+l=0.5u
+w=15.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -410,12 +411,12 @@ N 3320 210 3320 240 {lab=VREF}
 C {devices/lab_pin.sym} 3320 240 3 0 {name=l81 sig_type=std_logic lab=VREF}
 N 3320 180 3380 180 {lab=VSS}
 C {devices/lab_pin.sym} 3380 180 2 0 {name=l82 sig_type=std_logic lab=VSS}
-T {segment 1: 2 x PMOS 3.8u/1u
+T {segment 1: 2 x PMOS 15.2u/0.5u
 switches SP1, SN1 0.5u/0.13u} 3420 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -300 0 0 {name=MT2[3:0]
-l=1u
-w=3.8u
-ng=1
+l=0.5u
+w=15.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -460,12 +461,12 @@ N 3920 210 3920 240 {lab=VREF}
 C {devices/lab_pin.sym} 3920 240 3 0 {name=l93 sig_type=std_logic lab=VREF}
 N 3920 180 3980 180 {lab=VSS}
 C {devices/lab_pin.sym} 3980 180 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {segment 2: 4 x PMOS 3.8u/1u
+T {segment 2: 4 x PMOS 15.2u/0.5u
 switches SP2, SN2 0.5u/0.13u} 4020 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -300 0 0 {name=MT3[7:0]
-l=1u
-w=3.8u
-ng=1
+l=0.5u
+w=15.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -510,12 +511,12 @@ N 4520 210 4520 240 {lab=VREF}
 C {devices/lab_pin.sym} 4520 240 3 0 {name=l105 sig_type=std_logic lab=VREF}
 N 4520 180 4580 180 {lab=VSS}
 C {devices/lab_pin.sym} 4580 180 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {segment 3: 8 x PMOS 3.8u/1u
+T {segment 3: 8 x PMOS 15.2u/0.5u
 switches SP3, SN3 0.5u/0.13u} 4620 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -300 0 0 {name=MT4[15:0]
-l=1u
-w=3.8u
-ng=1
+l=0.5u
+w=15.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -560,7 +561,7 @@ N 5120 210 5120 240 {lab=VREF}
 C {devices/lab_pin.sym} 5120 240 3 0 {name=l117 sig_type=std_logic lab=VREF}
 N 5120 180 5180 180 {lab=VSS}
 C {devices/lab_pin.sym} 5180 180 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {segment 4: 16 x PMOS 3.8u/1u
+T {segment 4: 16 x PMOS 15.2u/0.5u
 switches SP4, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=MBc
 l=1u
@@ -646,7 +647,7 @@ C {devices/lab_pin.sym} 5480 -1370 0 0 {name=lw8b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 5600 -1400 0 0 {name=CWnbc m=1 value=1.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5600 -1430 0 0 {name=lw9a sig_type=std_logic lab=nbc}
 C {devices/lab_pin.sym} 5600 -1370 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5720 -1400 0 0 {name=CWn4 m=1 value=8.0f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5720 -1400 0 0 {name=CWn4 m=1 value=7.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5720 -1430 0 0 {name=lw10a sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 5720 -1370 0 0 {name=lw10b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 5840 -1400 0 0 {name=CWd5 m=1 value=26.5f footprint=1206 device="wire load"}

@@ -93,6 +93,18 @@ attempts.
   the target bench's typ deck, 26 and 28 C): 11.5u gives zero slope near code 10.5, 12u near
   code 13.4 (VREF about 606.0 mV), 12.5u past code 16, 14u past code 24.
 
+### 1.11 Output resistance twice its budget, slow test-mode recovery (review OS2, OS3)
+- Seen (output-stage review, hand decks; rout bench in the sign-off run of commit 3b8c61a):
+  rout 439 to 517 kOhm against 150 to 250 kOhm; test-mode recovery up to 160 us at the ss-bcs
+  crossing, with only I5 (68 nA) pulling VREF down.
+- Cause: MP 2u/32u took 0.15 of I6's 0.21 uA, so I5 was 0.29 to 0.35 of I6.
+- Attempts (hand decks at typ, code 12): MD 4 units: 297 kOhm, line 0.73 mV/V, VREF -19 mV;
+  MD 3 units: 201 kOhm, line 0.90 mV/V, VREF -39 mV; MP 1u/32u: 284 kOhm, line 1.09 mV/V.
+- Fix (kept): M6 sinks I4/3 (three MD units), I5 about 0.18 uA; V3 re-centred with M5 ten
+  32u/0.5u (Wu/W0 kept at 0.047), M4 18u/10u and M7 L 0.35u: rout 195 / 205 / 204 kOhm at typ
+  / slow_cold / fast_hot, zero-slope code 12.76 (591.7 mV), recovery 92 us at slow_cold
+  (helper's runs of `signoff sim`, --samples 0). The tester's wait is 800 us.
+
 ## 2. Simulator hazards
 
 ### 2.1 Newton never ran
@@ -167,3 +179,21 @@ attempts.
 - Fix of amp2's tail (kept): pair 2u/16u to 8u/16u, margins +70 / +50 / +301 mV; pm_amp2 at
   fast_hot 64.3 to 55.0 deg.
 - Status: the sinks stay on signoff/pending (row headroom), with this analysis.
+
+### 3.3 TC after trim at slow_cold (review OS1)
+- Seen: box TC 89.8 ppm/C at slow_cold (tc bench in the sign-off run of commit 3b8c61a; typ
+  36.6, fast_hot 17.9).
+- Cause: at the ss process the core current peaks near 100 C and falls as the sinks enter
+  triode (section 3.2); M4 in moderate inversion passes the current level into V3 (dV3/d ln I
+  about 52 mV at typ).
+- Attempts (hand decks, TC slow_cold / typ / fast_hot in ppm/C at about the trimmed code):
+  (1) M5 and its segments at L 0.5u, M4 24u: 72.5 / 39 / 4.8, zero-slope code 29.6.
+  (2) as (1) with M4 36u and M7 L 1u: 53.2 / 30.8 / 25.1, but the zero-slope output 570.6 mV,
+  below the 585 mV floor of row trim_target. (3) M4 16u, 18u, 20u with M5 320u: 95, 81, 80.
+  (4) kept: M4 18u, M7 L 0.35u: 80.4 / 41.7 / 31.8 (tc bench, --samples 0).
+- Analysis: M4 and M5 share one threshold, and V3 near 300 mV needs a current-density ratio
+  of about e^(300/31.7), 13,000, between them; with I5 at the 0.18 uA that rout needs, even an
+  inversion level of 1.5 for M4 takes about 1,700 squares of M5. Weak inversion for M4 needs
+  a threshold difference or a stacked V3, or the core's hot current held (section 3.2).
+- Status: open, on signoff/pending.
+
