@@ -21,11 +21,11 @@ drain at VSS, bulk on source (own well):
 equal to M9, so mid = VBE / 2} 150 -80 0 0 0.25 0.25 {}
 T {amp2: drives pb2 until st = vbe;
 tail biased from ng} 500 -80 0 0 0.25 0.25 {}
-T {Cc: cap_cmim 28u x 28u (1.2 pF) from pb2
+T {Cc: cap_cmim 44u x 44u (3.0 pF) from pb2
 to VDD, compensates the half-VBE loop: with
-the wide M11 the loop's crossing moved up,
-and 20u x 20u left 46 deg of phase margin at
-slow_cold; 28u x 28u gives 63 deg or more,
+amp2's pair at 8u/16u, 28u x 28u left 44 deg
+of phase margin at slow_cold and 36u x 36u
+54 deg; 44u x 44u gives 61 deg or more,
 mux off and with the tester on each source} 1230 -260 0 0 0.25 0.25 {}
 N -20 -340 -40 -340 {lab=pb2}
 N 20 -370 20 -400 {lab=VDD}
@@ -104,8 +104,8 @@ C {devices/lab_pin.sym} 600 -360 1 0 {name=l16 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 560 -140 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -140 3 0 {name=l18 sig_type=std_logic lab=ng}
 C {sg13g2_pr/cap_cmim.sym} 1150 -240 0 0 {name=Cc
-w=28u
-l=28u
+w=44u
+l=44u
 m=1
 model=cap_cmim
 spiceprefix=X
