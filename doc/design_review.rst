@@ -5,9 +5,8 @@ murex-vref: review table
 Each finding of the reviews, the bench, row or test of this project that covers it, and its
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
-part it needs does not exist yet; on signoff/pending). Figures name the run that gave them;
-"typ runs of commit X" are ``signoff sim signoff/murex-vref.toml BENCH --corner typ --samples 0``
-on that commit.
+part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
+in the README (``signoff run`` on commit c19af28) unless another run is named.
 
 1. Review of the plan
 =====================
@@ -26,8 +25,8 @@ Findings R1 to R11 of the design review of the plan (its table of findings).
      - the target window needs a non-PTAT intercept that tracks the corners
      - M7's n-well on vbe (outstage); bench ``target``: rows trim_target, target_slow_cold,
        target_fast_hot (unlocked); row tc
-     - covered at typ: target 606.1 mV, ss 0.3 mV and ff 2.2 mV from it (target bench, commit
-       6d9c7ab)
+     - covered: target 591.7 mV, the ss and ff processes 1.88 and 2.69 mV from it; row tc
+       open (R8)
    * - R2
      - amp2's NMOS tail had no NMOS bias
      - halfvbe takes ng, amp2's tail gate on ng; rows supply_current, line, psrr
@@ -60,17 +59,18 @@ Findings R1 to R11 of the design review of the plan (its table of findings).
    * - R8
      - TC budget left out curvature and the slope of intercept error
      - row tc at every corner; row tc_mismatch (unlocked)
-     - open (signoff/pending)
+     - open: tc 41.7 / 80.4 / 31.8 ppm/C at typ / slow_cold / fast_hot; tc_mismatch 11 of 30
+       samples above 60
    * - R9
      - trim span, LSB and centring did not close
      - bench ``trim``: rows trim_step, trim_span_up, trim_span_down, untrimmed_corner,
        untrimmed_mismatch (unlocked); rows trim_error, trim_error_mismatch
-     - typ met: step 1.53 mV, span 14.7 / 14.8 mV, untrimmed 1.39 mV (trim bench, commit
-       6d9c7ab); the mismatch rows open
+     - met at every corner: step 1.52 mV, spans 14.4 mV or more, untrimmed 5.93 mV worst,
+       trim_error_mismatch 30 of 30 within 3 mV; untrimmed_mismatch open (-17.1 / +15.6 mV)
    * - R10
      - output-resistance formula
      - bench ``rout``, row rout (unlocked, budget 150 to 250 kOhm)
-     - open: 460 kOhm at typ (I5 is a third of I6 since MP was widened)
+     - covered: 195 to 205 kOhm (output-stage review, OS2)
    * - R11
      - no run-time budget
      - each trim is a binary op search of at most 6 codes in one ngspice run; .ci/run prints
@@ -94,7 +94,7 @@ Cases read from the plan and the specification, with nothing simulated.
      - npn mismatch overruns the trim span while every row can pass
      - rows trim_step, trim_span_up, trim_span_down, untrimmed_mismatch (unlocked); the
        mismatch budget (doc/mismatch.md); attempts in doc/failures.md, section 3.1
-     - open
+     - open: untrimmed_mismatch on signoff/pending
    * - S2
      - the tester would burn the code, not the fuse word
      - the trim procedure prints the fuse word code ^ NOMINAL; tb/testport_tb.sv burns it
@@ -119,24 +119,25 @@ flow issue; F10 to F13 were lesser points.
      - M5 leaves weak-inversion saturation when hot at ff
      - M5's drain folded to d5 (outstage); bench ``headroom`` prints VSD5 - 4 UT (hr_m5_mv) at
        -20 and 120 C, 1.08 and 1.32 V; row tc at fast_hot
-     - headroom of M5 met (257 mV at typ, 120 C, 1.08 V; headroom bench, commit 6d9c7ab); tc
-       at fast_hot not yet run on this stage
+     - covered: M5 keeps at least 98.7 mV over 4 UT at fast_hot (output-stage helper's run);
+       tc at fast_hot 31.8 ppm/C
    * - F2
      - node s has no window: M3 short at slow_cold
      - weak-inversion tail mirror without cascode, cascoded reference (outstage); bench
        ``headroom`` (hr_m3_mv); rows psrr_mismatch and line_mismatch over 30 samples
-     - M3 covered (278 mV at typ, 120 C, 1.08 V); the sample rows not yet run on this stage
+     - covered: M3 saturated at every point of the headroom bench; psrr_mismatch 61.9 dB and
+       line_mismatch 0.85 mV/V worst
    * - F3
      - the trim span cannot cover the spread
      - Q1 of 8 units, I_P = 3 I_N, larger sinks, amp1 and M1/M2; the budget in
        doc/mismatch.md; rows trim_error_mismatch, tc_mismatch, untrimmed_corner,
        untrimmed_mismatch
-     - open
+     - open: trim_error_mismatch met; untrimmed_mismatch and tc_mismatch on signoff/pending
    * - F4
      - the start-up stays on in slow, cold parts at high supply
      - the sense compares a pg copy with a weak pull-down (startup); row startup_mismatch
        (unlocked) over 30 samples at -20 and 120 C, 1.08 and 1.32 V
-     - open until the sample run of the whole sign-off
+     - covered: startup_mismatch 24.7 us worst over 120 runs, start-up off at the end
    * - F5
      - the test mux's off switches leak into VREF when hot
      - one low-leakage tap on VREF (testmux); benches ``trim``, ``tc`` and ``testmode`` hold TP
@@ -150,7 +151,7 @@ flow issue; F10 to F13 were lesser points.
    * - F7
      - rows that matter per part are judged only on the nominal netlist
      - rows line_mismatch, psrr_mismatch, startup_mismatch (unlocked), 30 samples each
-     - covered by the rows; their figures come from the whole sign-off
+     - covered
    * - F8
      - the schematics carry no wire loads
      - CW* capacitors in every leaf from one rule (scripts/wireload.tcl) and on the top's nets
@@ -199,30 +200,29 @@ serious findings, each with the reviewer's run; the lesser points follow.
      - TC after trim about 91 ppm/C at ss, 1.08 V, code 7 (ops at -20, 27, 90, 120 C: 606.58,
        606.41, 613.49, 605.75 mV): the core current peaks near 100 C and falls as the sinks
        enter triode, and M4 in moderate inversion passes the current level into V3
-     - the core's sinks kept in saturation when hot (section 3.2 of the failure notes); M4
-       toward weak inversion; row tc at slow_cold, and a check that V3 stays within about
-       2 mV of its PTAT line
-     - open
+     - the core's sinks kept in saturation when hot, or M4 toward weak inversion; row tc at
+       slow_cold; attempts in the failure notes, sections 3.2 and 3.3
+     - open: 80.4 ppm/C
    * - OS2
      - output resistance 439 to 517 kOhm at the corners against the 150 to 250 kOhm budget:
        I5 is only 0.29 to 0.35 of I6 since MP was widened
      - I5 raised (more of I4 into M6, or a smaller MP with line held another way); bench
        ``rout`` at the three corners
-     - open (row rout on signoff/pending)
+     - covered: M6 sinks I4/3, I5 about 0.18 uA; rout 195 to 205 kOhm
    * - OS3
      - test-mode recovery 131 us at ss, -20 C, 1.08 V (x selected, pin at 0 V: M10 gives 34 nA
        there) and 97 to 103 us with VREF selected and the pin at VDD (only I5 pulls VREF down);
        t_wait = 400 us is then 3.05 times the worst, not five
-     - a current in the x branch that does not collapse cold, I5 raised (OS2); t_wait from
-       the testmode bench with -20 C and 1.08 V among its points
-     - open
+     - I5 raised (OS2); t_wait 800 us from the crossings' worst, 160 us (ss MOS with bcs,
+       -20 C, 1.08 V); the x branch's current is unchanged
+     - covered: recovery 92 us at slow_cold (output-stage helper's run)
    * - OS4
      - the benches drove the trim bits from fixed sources: at ff, 120 C the off switches SPk
        leak into VREF with VDD - tk, so PSRR read 46.6 dB at code 12 and 40.0 dB at code 31
        with the bits fixed, 59.6 and 61.9 dB with them following VDD
      - the benches drive the bits and enables from VDD (commit after 6d9c7ab); psrr and line
        at codes 0, 12 and 31 not yet added
-     - bits fixed; codes open
+     - bits covered; codes on signoff/pending (psrr_codes)
    * - OS5
      - psrr, rout, loop and tc printed no figure at typ and slow_cold, and the tc sweep's first
        point landed in false states (VREF 0.72 V with the core at 21 uA; VREF 0.24 V with the
@@ -230,7 +230,7 @@ serious findings, each with the reviewer's run; the lesser points follow.
      - every op runs Newton first (optran's first flag was 0, which skipped it); the benches
        turn the fallback off before their checked op, so every later analysis reaches the
        same state; whether the 17 to 21 uA core state is a real latch is not yet analysed
-     - fixed in the benches; the latch question open
+     - covered; the latch question on signoff/pending (core_states)
 
 Lesser points of the same review, each for the issue that touches the file: M6 keeps 23 mV at
 ss, -20 C; MB sits 4 to 6 mV inside triode at every corner (I3/I_MP 7.87 to 7.99 instead of

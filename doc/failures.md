@@ -155,7 +155,11 @@ attempts.
 - Attempts: (1) sinks 1u/4u to 4u/16u: 14.0 mV sigma. (2) N = 24: 6.2 mV sigma, but V1 about
   0.08 V at 120 C and box TC 107 to 468 ppm/C; rejected. (3) amp1 pair 8u/8u: 11.4 mV sigma.
   (4) Q1 of 4 units. (5) kept (commit 436370c): Q1 of 8 units against 64, I_P = 3 I_N, larger
-  sinks, M1/M2 and amp1. The budget, group by group, is in doc/mismatch.md.
+  sinks, M1/M2 and amp1. (6) the output stage of section 1.11, whose M4 passes less of the
+  core current's spread into V3: sigma of the untrimmed VREF 7.08 to 5.44 mV at typ, and all
+  30 samples trim to within 3 mV. The budget, group by group, is in doc/mismatch.md.
+- Status: untrimmed_mismatch (mean +- 3 sigma -17.1 / +15.6 mV against +-6 mV) and
+  tc_mismatch (11 of 30 samples above 60 ppm/C) stay on signoff/pending.
 
 ### 3.2 Sinks and amp2's tail short of saturation when hot
 - Seen (headroom bench, commit 6d9c7ab): VDS - VDSsat of the core's sinks MN1, MN2 -72 mV at

@@ -26,43 +26,45 @@ splits it by group; the shares add as squares.
 
 Each group run keeps the kit's mismatch models on one group's devices only (mm_ok = 0 on every
 other kit device): `tclsh scripts/mismatch.tcl --corner C --samples 30 GROUP ...`, fixed seeds
-1 to 30, VREF at the nominal code with test mode off, on commit cd7b4ba (2026-12-25). The row
+1 to 30, VREF at the nominal code with test mode off, on commit c19af28 (2026-12-25). The row
 "all" keeps every device's mismatch. Sigma of VREF in mV, by corner:
 
 | group | typ | slow_cold | fast_hot | budget |
 |---|---|---|---|---|
-| npn | 4.64 | 3.84 | 5.07 | 2.4 |
-| sinks | 2.75 | 2.78 | 1.78 | 1.3 |
-| amp1 | 1.89 | 1.88 | 1.79 | 1.1 |
-| m12 | 1.02 | 1.00 | 0.79 | 0.8 |
-| output | 1.12 | 1.20 | 1.07 | 0.8 |
-| stack | 0.67 | 0.67 | 0.67 | 0.5 |
-| mirror | 0.35 | 0.37 | 0.28 | 0.3 |
-| groups, as squares | 5.96 | 5.39 | 5.86 | 3.3 |
-| all | 7.08 | 6.37 | 6.47 | 3.3 |
+| npn | 3.57 | 2.98 | 3.73 | 2.4 |
+| sinks | 2.12 | 2.16 | 1.31 | 1.3 |
+| amp1 | 1.46 | 1.46 | 1.32 | 1.1 |
+| m12 | 0.79 | 0.78 | 0.58 | 0.8 |
+| output | 0.99 | 0.99 | 0.97 | 0.8 |
+| stack | 0.52 | 0.52 | 0.50 | 0.5 |
+| mirror | 0.27 | 0.28 | 0.20 | 0.3 |
+| groups, as squares | 4.62 | 4.20 | 4.35 | 3.3 |
+| all | 5.44 | 4.94 | 4.79 | 3.3 |
 
-The start-up and the test mux add nothing at typ (sigma 0.00 mV, the same run). "All" exceeds
-the groups' square sum at each corner; with 30 samples the sigma itself is known to about
-+-13 %, so part of the gap is sampling. At slow_cold 12 of the 30 "all" samples needed the
-transient fallback for their operating point; each printed a VREF in the working range.
+The same runs on commit cd7b4ba, before the output stage took I4/3 into M6 (its M4 in
+stronger inversion passed more of the core current's spread into V3), gave 7.08 / 6.37 /
+6.47 mV for "all" and npn 4.64 / 3.84 / 5.07 mV. The start-up and the test mux added nothing
+at typ there (sigma 0.00 mV). "All" exceeds the groups' square sum at each corner; with 30
+samples a sigma is known to about +-13 %, so part of the gap is sampling.
 
 ## 3. What closing it takes
 
-- npn: the gain from the spread of delta VBE to VREF is about 4.8 (sigma of delta VBE
-  UT x 0.1 x sqrt(1/8 + 1/64) = 0.97 mV at typ, against 4.64 mV of VREF). Reaching 2.4 mV at the
-  same N = 8 takes about 3.7 times the units (Q1 30, Q2 240), or a larger delta VBE per unit of
-  offset (a larger N with the sinks kept in saturation when hot, section 3.2 of the failure
-  notes).
-- sinks: 2.75 to 1.3 mV takes about 4.5 times their area at the same current, which lowers
-  their VDSsat too (the hot-headroom item).
-- amp1: 1.89 to 1.1 mV takes about 3 times the pair's area.
-- output, m12, stack and mirror are within about 1.5 times their share.
+- npn: the gain from the spread of delta VBE to VREF is about 3.7 (sigma of delta VBE
+  UT x 0.1 x sqrt(1/8 + 1/64) = 0.97 mV at typ, against 3.57 mV of VREF). Reaching 2.4 mV at
+  the same N = 8 takes about 2.2 times the units (Q1 18, Q2 144), against the npn array's
+  area and the sinks' headroom when hot (failure notes, section 3.2).
+- sinks: 2.12 to 1.3 mV takes about 2.7 times their area at the same current, which their
+  gate level ng limits (failure notes, section 3.2).
+- amp1: 1.46 to 1.1 mV takes about 1.8 times the pair's area.
+- output, m12, stack and mirror are within their shares or about 1.2 times them.
 
 ## 4. Attempts
 
 Recorded in the failure notes, section 3.1: (1) sinks 1u/4u to 4u/16u; (2) N = 24, rejected
 for the hot end; (3) amp1 pair 8u/8u; (4) Q1 of 4 units; (5) kept: Q1 of 8 units against 64,
 I_P = 3 I_N, larger sinks, M1/M2 and amp1. The first cut's group run (npn 9.5, amp1 3.6, sinks
-3.7, M1/M2 2.1, output 2.2, stack 0.5 mV at typ) fell to the shares of section 2, and the total
-from about 12 mV to 7.1 mV. The rows untrimmed_mismatch, trim_error_mismatch and tc_mismatch
-stay on signoff/pending.
+3.7, M1/M2 2.1, output 2.2, stack 0.5 mV at typ) fell with (5) to the shares of commit cd7b4ba
+(section 2), the total from about 12 mV to 7.1 mV; the output stage that takes I4/3 into M6
+brought it to 5.4 mV. With it every one of the 30 samples at typ trims to within 3 mV (row
+trim_error_mismatch met in the sign-off run of commit c19af28); the rows untrimmed_mismatch
+and tc_mismatch stay on signoff/pending.
