@@ -215,7 +215,7 @@ serious findings, each with the reviewer's run; the lesser points follow.
        t_wait = 400 us is then 3.05 times the worst, not five
      - I5 raised (OS2); t_wait 800 us from the crossings' worst, 160 us (ss MOS with bcs,
        -20 C, 1.08 V); the x branch's current is unchanged
-     - covered: recovery 92 us at slow_cold (output-stage helper's run)
+     - covered: worst recovery 159.5 us at the ss-bcs crossing, 5.0 times under the wait
    * - OS4
      - the benches drove the trim bits from fixed sources: at ff, 120 C the off switches SPk
        leak into VREF with VDD - tk, so PSRR read 46.6 dB at code 12 and 40.0 dB at code 31
