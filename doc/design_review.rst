@@ -6,7 +6,7 @@ Each finding of the reviews, the bench, row or test of this project that covers 
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
 part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
-in the README (``signoff run`` on commit c19af28) unless another run is named.
+in the README (``signoff run`` on commit 394aa85) unless another run is named.
 
 1. Review of the plan
 =====================
@@ -137,7 +137,7 @@ flow issue; F10 to F13 were lesser points.
      - the start-up stays on in slow, cold parts at high supply
      - the sense compares a pg copy with a weak pull-down (startup); row startup_mismatch
        (unlocked) over 30 samples at -20 and 120 C, 1.08 and 1.32 V
-     - covered: startup_mismatch 24.7 us worst over 120 runs, start-up off at the end
+     - covered: startup_mismatch 22.2 us worst over 120 runs, start-up off at the end
    * - F5
      - the test mux's off switches leak into VREF when hot
      - one low-leakage tap on VREF (testmux); benches ``trim``, ``tc`` and ``testmode`` hold TP
