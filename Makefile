@@ -1,5 +1,6 @@
-# murex-vref: 600 mV resistorless sub-bandgap voltage reference (IHP SG13G2)
-#
+#------------------------------------------------------------------------------
+# Makefile - murex-vref simulation, trim and sign-off targets
+#------------------------------------------------------------------------------
 #   make netlist                  xschem leaf schematics -> cells/NAME.spice (generated)
 #   make sim CORNER=typ TEMP=27   the whole macro at one corner: VREF, supply current, nodes
 #   make trim CORNER=typ          the production trim in simulation: nodes through the mux,

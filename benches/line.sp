@@ -8,8 +8,9 @@
 *              (VREF 0.5..0.7 V, core >= 0.3 uA, start-up < 10 nA)
 * sweeps       from the corner's supply, where the hints hold, up to 1.32 V
 *              and down to 1.08 V, 10 mV steps, no transient fallback
-* Hazard: a sweep begun at 1.08 V from the fallback's 200 us transient read
-* 21.7 mV/V in one mismatch sample (the start had not settled).
+* Hazard: one sweep from 1.08 V up, begun at the fallback's solution, drifted
+* 4 mV off the solution by 1.32 V in one mismatch sample (21.7 mV/V); a slow
+* supply-ramp transient of that sample follows these sweeps instead.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -6,7 +6,8 @@ Each finding of the reviews, the bench, row or test of this project that covers 
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
 part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
-in the README (``signoff run`` on commit 394aa85) unless another run is named.
+in the README (``signoff run`` on commit 394aa85, schematic netlists with wire loads, no
+extraction) unless another run is named.
 
 1. Review of the plan
 =====================

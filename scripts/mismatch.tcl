@@ -10,7 +10,9 @@
 #   tclsh scripts/mismatch.tcl [--corner typ] [--samples 30] GROUP ...
 #
 # GROUP: npn amp1 sinks m12 mirror output stack startup testmux all
-# Prints for each group: mean, sigma and range of VREF, and of the core current.
+# Prints for each group: mean, sigma and range of VREF, and of the core current;
+# stops at a sample outside the working state (VREF 0.5..0.7 V, core >= 0.3 uA,
+# start-up under 10 nA).
 
 # ---- Groups --------------------------------------------------------------------
 # subckt:instance globs whose devices keep their mismatch
@@ -117,7 +119,7 @@ xd VDD 0 VREF TP $bits 0 0 0 0 0 vref
 CTP TP 0 10p
 .control
 op
-print v(VREF) i(v.xd.vcore)
+print v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
 .endc
 .end
 "
@@ -128,6 +130,12 @@ print v(VREF) i(v.xd.vcore)
         set log [read_file $dir/s$s.sp.log]
         if {![regexp {v\(vref\) = (\S+)} $log -> x] || ![regexp {i\(v.xd.vcore\) = (\S+)} $log -> y]} {
             puts stderr "mismatch: $name seed $s printed no VREF (see $dir/s$s.sp.log)"; exit 1
+        }
+        if {![regexp {i\(v.xd.vsu\) = (\S+)} $log -> su] || ![regexp {i\(v.xd.vsp\) = (\S+)} $log -> sp]} {
+            puts stderr "mismatch: $name seed $s printed no start-up current (see $dir/s$s.sp.log)"; exit 1
+        }
+        if {!($x > 0.5 && $x < 0.7 && $y >= 0.3e-6 && abs($su) < 10e-9 && abs($sp) < 10e-9)} {
+            puts stderr "mismatch: $name seed $s is not in the working state: VREF $x V, core $y A, start-up $su A and $sp A"; exit 1
         }
         if {[string match "*Transient op*" $log]} {puts stderr "note: $name seed $s: op from the transient fallback"}
         lappend v [expr {1e3 * $x}]; lappend ic [expr {1e6 * $y}]

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+amp1.sch: PMOS-input OTA of the PTAT loop
+--------------------------------------------------------------------------------} -640 -680 0 0 0.4 0.4 {}
 T {amp1: PMOS-input five-transistor OTA of the PTAT loop (inp = v1, inn = v2,
 out drives ng, tail biased from pg). The diode load is on the inp side,
 so out follows inp - inn. Loads' bulks on VSS, tail bulk on VDD,
@@ -14,7 +17,8 @@ resistance (common-mode and supply rejection)} 120 -270 0 0 0.25 0.25 {}
 T {MP1, MP2: PMOS pair 16u/8u, bulks on
 the tail (no body effect on the pair);
 128 um2: amp1's offset moves VREF
-4.5 mV a mV (its share: 2.0 mV sigma)} 320 -110 0 0 0.25 0.25 {}
+about 3.7 mV a mV (its share: 1.46 mV
+sigma at typ, mismatch budget)} 320 -110 0 0 0.25 0.25 {}
 T {ML1, ML2: NMOS mirror loads 4u/32u; the
 long loads cut amp1's systematic offset
 when hot and their gm, the area (128 um2)

@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+amp2.sch: NMOS-input OTA of the half-VBE loop
+--------------------------------------------------------------------------------} -640 -640 0 0 0.4 0.4 {}
 T {amp2: NMOS-input five-transistor OTA of the half-VBE loop (inp = st, inn = vbe,
 out drives pb2). The tail is an NMOS biased from the core's ng. The diode load
 is on the inp side, so out follows inp - inn. NMOS bulks on VSS, PMOS bulks on VDD.} -640 -480 0 0 0.4 0.4 {}
@@ -18,7 +21,7 @@ NMOS's gds/Id is 25 %/V at L = 16u against
 offset through it (under 0.5 mV/V of supply);
 W/L 0.5, near weak inversion: MT keeps +50 mV
 at ss, 120 C, 1.08 V (-54 mV with 2u/16u); no
-wider: fast_hot phase margin 55 deg} 320 -70 0 0 0.25 0.25 {}
+wider: 16u/16u left 42 deg at fast_hot (Cc 28u)} 320 -70 0 0 0.25 0.25 {}
 T {MT: NMOS tail 1u/4u, gate nb = ng: the
 tail needs an NMOS bias (R2), so it is biased
 from ng like the core's sinks} 120 80 0 0 0.25 0.25 {}

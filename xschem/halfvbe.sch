@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+halfvbe.sch: half-VBE stack and its loop
+--------------------------------------------------------------------------------} -640 -780 0 0 0.4 0.4 {}
 T {Half-VBE: M11 feeds a stack of two equal diode-connected PMOS pairs, M9 over M8,
 each pair in its own well (bulk on source), so mid = st / 2. amp2 drives pb2, the
 gate of M11 (and of M10 in the output stage), until st = vbe: then mid = VBE / 2.

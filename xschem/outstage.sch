@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+outstage.sch: output stage, V3 plus half VBE and the trim
+--------------------------------------------------------------------------------} -760 -1800 0 0 0.4 0.4 {}
 T {Output stage: VREF = x + VSG4 - VSG5, with M5's drain held low.
 M10 (gate pb2, a copy of M11's current) feeds M7, whose n-well is on vbe: x = VSG7. M3 (gate pt,
 a weak-inversion mirror of a pg copy) feeds s; M4 (gate x) holds s = x + VSG4 and sinks its current I4 into the diodes MD. M5 and the
@@ -85,7 +88,7 @@ C {devices/lab_pin.sym} 720 -700 3 0 {name=l11 sig_type=std_logic lab=s}
 N 720 -760 780 -760 {lab=VDD}
 C {devices/lab_pin.sym} 780 -760 2 0 {name=l12 sig_type=std_logic lab=VDD}
 T {M3: four PMOS 64u/4u (eight 8u fingers), gate pt:
-the tail, 1 uA, in weak inversion, so its
+the tail, 1.16 uA, in weak inversion, so its
 saturation voltage is about 0.1 V at ss, -20 C:
 room for M5 dense enough that its drain
 leakage stays a few per cent of I5 at 120 C} 820 -800 0 0 0.25 0.25 {}
@@ -106,7 +109,7 @@ C {devices/lab_pin.sym} 720 -1000 3 0 {name=l15 sig_type=std_logic lab=pt}
 N 720 -1060 780 -1060 {lab=VDD}
 C {devices/lab_pin.sym} 780 -1060 2 0 {name=l16 sig_type=std_logic lab=VDD}
 T {MPT: PMOS 64u/4u diode, one M3 unit:
-sets pt from MNB's 0.25 uA} 820 -1100 0 0 0.25 0.25 {}
+sets pt from MNB's 0.29 uA} 820 -1100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1060 0 0 {name=MB
 l=16u
 w=2u
@@ -123,7 +126,7 @@ N 120 -1030 120 -1000 {lab=mbc}
 C {devices/lab_pin.sym} 120 -1000 3 0 {name=l19 sig_type=std_logic lab=mbc}
 N 120 -1060 180 -1060 {lab=VDD}
 C {devices/lab_pin.sym} 180 -1060 2 0 {name=l20 sig_type=std_logic lab=VDD}
-T {MB: PMOS 2u/16u from pg, 0.25 uA:
+T {MB: PMOS 2u/16u from pg, 0.29 uA:
 the tail's reference, a quarter of
 an 8u/16u copy of the core} -300 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -860 0 0 {name=MNA
@@ -234,7 +237,8 @@ C {devices/lab_pin.sym} 1380 -500 2 0 {name=l44 sig_type=std_logic lab=VSS}
 T {MC: NMOS 96u/1u (twelve 8u fingers),
 gate n4: the fold's common gate;
 wide, so d5 = V(n4) - VGS(MC)
-keeps M6 0.05 V in saturation} 1420 -540 0 0 0.25 0.25 {}
+keeps M6 saturated (49 mV at typ,
+33 mV at ss, -20 C: headroom bench)} 1420 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -760 0 0 {name=MP
 l=32u
 w=2u
@@ -362,7 +366,7 @@ C {devices/lab_pin.sym} 2720 240 3 0 {name=l69 sig_type=std_logic lab=VREF}
 N 2720 180 2780 180 {lab=VSS}
 C {devices/lab_pin.sym} 2780 180 2 0 {name=l70 sig_type=std_logic lab=VSS}
 T {segment 0: 1 x PMOS 15.2u/0.5u
-switches SP0, SN0 0.5u/0.13u} 2820 -340 0 0 0.25 0.25 {}
+switches SP0 0.15u/1u, SN0 0.5u/0.13u} 2820 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MT1[1:0]
 l=0.5u
 w=15.2u
@@ -412,7 +416,7 @@ C {devices/lab_pin.sym} 3320 240 3 0 {name=l81 sig_type=std_logic lab=VREF}
 N 3320 180 3380 180 {lab=VSS}
 C {devices/lab_pin.sym} 3380 180 2 0 {name=l82 sig_type=std_logic lab=VSS}
 T {segment 1: 2 x PMOS 15.2u/0.5u
-switches SP1, SN1 0.5u/0.13u} 3420 -340 0 0 0.25 0.25 {}
+switches SP1 0.15u/1u, SN1 0.5u/0.13u} 3420 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -300 0 0 {name=MT2[3:0]
 l=0.5u
 w=15.2u
@@ -462,7 +466,7 @@ C {devices/lab_pin.sym} 3920 240 3 0 {name=l93 sig_type=std_logic lab=VREF}
 N 3920 180 3980 180 {lab=VSS}
 C {devices/lab_pin.sym} 3980 180 2 0 {name=l94 sig_type=std_logic lab=VSS}
 T {segment 2: 4 x PMOS 15.2u/0.5u
-switches SP2, SN2 0.5u/0.13u} 4020 -340 0 0 0.25 0.25 {}
+switches SP2 0.15u/1u, SN2 0.5u/0.13u} 4020 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -300 0 0 {name=MT3[7:0]
 l=0.5u
 w=15.2u
@@ -512,7 +516,7 @@ C {devices/lab_pin.sym} 4520 240 3 0 {name=l105 sig_type=std_logic lab=VREF}
 N 4520 180 4580 180 {lab=VSS}
 C {devices/lab_pin.sym} 4580 180 2 0 {name=l106 sig_type=std_logic lab=VSS}
 T {segment 3: 8 x PMOS 15.2u/0.5u
-switches SP3, SN3 0.5u/0.13u} 4620 -340 0 0 0.25 0.25 {}
+switches SP3 0.15u/1u, SN3 0.5u/0.13u} 4620 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -300 0 0 {name=MT4[15:0]
 l=0.5u
 w=15.2u
@@ -562,7 +566,7 @@ C {devices/lab_pin.sym} 5120 240 3 0 {name=l117 sig_type=std_logic lab=VREF}
 N 5120 180 5180 180 {lab=VSS}
 C {devices/lab_pin.sym} 5180 180 2 0 {name=l118 sig_type=std_logic lab=VSS}
 T {segment 4: 16 x PMOS 15.2u/0.5u
-switches SP4, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
+switches SP4 0.15u/1u, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=MBc
 l=1u
 w=8u

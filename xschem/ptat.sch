@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+ptat.sch: PTAT core with its npn pair
+--------------------------------------------------------------------------------} -700 -1120 0 0 0.4 0.4 {}
 T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg, each under a cascode MPRc, MPAc, MPBc whose
 gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 3 I_N in the reference branch
 (MNR1[1:0] + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,

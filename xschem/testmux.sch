@@ -4,8 +4,11 @@ K {}
 V {}
 S {}
 E {}
+T {--------------------------------------------------------------------------------
+testmux.sch: low-leakage test taps onto the test pin
+--------------------------------------------------------------------------------} -440 -1090 0 0 0.4 0.4 {}
 L 4 -440 -1000 2600 -1000 {}
-T {testmux: low-leakage test taps onto the test pin} -440 -990 0 0 0.5 0.5 {}
+ -440 -990 0 0 0.5 0.5 {}
 L 4 -440 -950 2600 -950 {}
 T {enK high puts its node on TP; all low is test mode off. Taps: VREF (en1 or en5, one net since
 V3 = VREF - x), x (en2), mid (en3), vbe (en4). Each tap is a T-switch: an inner and an outer

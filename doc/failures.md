@@ -144,6 +144,15 @@ attempts.
   their checked op (`optran 1 1 1 0 0 0`), so every later analysis solves its own op by the
   same steps from the same hints and reaches the same state, or stops with no figure.
 
+### 2.5 A supply sweep drifted off the solution
+- Seen (sign-off run of commit c19af28): line_mismatch read 21.7 mV/V in sample 26 at typ. Its
+  sweep from 1.08 to 1.32 V, begun at the fallback's solution, rose 4.2 mV by 1.32 V, in a
+  wave; a 2 ms supply-ramp transient of the same sample moved VREF 0.11 mV from 1.08 to
+  1.26 V, and the fallback's start agreed with Newton's within 9 uV.
+- Cause: the dc sweep's continuation left the solution; the start was right.
+- Fix (commit 05ecfcd): the line bench sweeps from the corner's supply, where the hints hold,
+  up to 1.32 V and down to 1.08 V, with the fallback off; sample 26 now reads 0.56 mV/V.
+
 ## 3. Open
 
 ### 3.1 Untrimmed mismatch spread against the trim span (F3)

@@ -26,7 +26,8 @@ splits it by group; the shares add as squares.
 
 Each group run keeps the kit's mismatch models on one group's devices only (mm_ok = 0 on every
 other kit device): `tclsh scripts/mismatch.tcl --corner C --samples 30 GROUP ...`, fixed seeds
-1 to 30, VREF at the nominal code with test mode off, on commit c19af28 (2026-12-25). The row
+1 to 30, VREF at the nominal code with test mode off, schematic netlists with wire loads, on
+commit c19af28 (2026-12-25). The row
 "all" keeps every device's mismatch. Sigma of VREF in mV, by corner:
 
 | group | typ | slow_cold | fast_hot | budget |
