@@ -5,10 +5,14 @@
 #   make sim CORNER=typ TEMP=27   the whole macro at one corner: VREF, supply current, nodes
 #   make trim CORNER=typ          the production trim in simulation: nodes through the mux,
 #                                 code, fuse word, VREF after trim
+#   make layout                   the drawn PTAT core: layout/ptat.tcl -> build/layout/ptat.gds
+#   make drc, make lvs            the kit's DRC deck, and LVS against cells/ptat.spice
+#   make pex                      its extraction, as the macro's benches simulate it
+#   make rules                    LU.b tie distance and wide-metal spaces of the drawn core
 #   make check                    every sign-off configuration, then the pending list
 #
-# Not built yet, so absent (each is on signoff/pending): layout, drc, lvs, pex
-# (the drawn core), model-check (the Verilog-A model), testport (its OpenROAD flow).
+# Not built yet, so absent (each is on signoff/pending): model-check (the Verilog-A
+# model), testport (its OpenROAD flow).
 
 CORNER ?= typ
 TEMP   ?= 27
@@ -16,7 +20,10 @@ CORNERS := typ slow_cold fast_hot
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist sim trim check corner-ok
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: netlist sim trim check corner-ok layout drc lvs pex rules
 
 netlist:
 	sh scripts/netlist.sh
@@ -31,7 +38,28 @@ sim: corner-ok
 trim: corner-ok
 	$(SIGNOFF) sim signoff/murex-vref.toml trim --corner $(CORNER) --samples 0
 
-check:
+layout:
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/ptat.gds || { echo "make: magic wrote no build/layout/ptat.gds" >&2; exit 1; }
+	@grep 'ptat:' build/layout/magic.log
+
+drc: layout
+	$(SIGNOFF) run signoff/ptat.toml --only drc
+
+lvs: layout
+	$(SIGNOFF) run signoff/ptat.toml --only lvs
+
+pex: layout
+	tclsh scripts/pex.tcl
+
+rules: layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) scripts/rules.tcl build/layout/ptat.gds ptat \
+	  > build/layout/rules.log 2>&1 || { cat build/layout/rules.log; exit 1; }
+	@grep -E '^(LU|M[0-9]|TM)' build/layout/rules.log
+
+check: pex rules
 	sh scripts/netlist.sh build/cells
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \

@@ -9,8 +9,10 @@
 * instances XM3[0..3] cannot be read; M3's VSDsat is read from XMPT, its
 * mirror twin (same size, gate, source and bulk): equal to XM3[0]'s within
 * 0.001 mV at typ, slow_cold and fast_hot (show).
-* Hazard: the @ names are the schematic's devices; under a layout the
-* devices are renumbered, so this bench needs the schematic (--schematic).
+* Hazard: the @ names are the schematic's devices. Under the drawn core the
+* extraction renumbers them; scripts/pex.tcl gives MN1 and MN2 back their
+* names (each the one device of its size and nets), and the figures agree
+* with the schematic's within 1.1 mV at typ.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc

@@ -9,6 +9,9 @@
 * Start-up: k near VDD (sense off) and its pull-down stack in proportion;
 * without them Newton failed at the ss process at 27 C and in mismatch
 * samples at typ (psrr), since k from 0 V turns the injection full on.
+* amp1's inner nets twice: the schematic's names (xa1.tail) and the drawn
+* core's extraction, which flattens them (xa1_tail); ngspice ignores, with a
+* warning, the hint whose node the netlist lacks.
 * TP: between the mux sources' levels; without it Newton and the stepping
 * failed at slow_cold with mid on the pin (loop bench).
 * Hazard: ngspice takes a .nodeset as the t = 0 state of a `tran ... uic`, so
@@ -22,6 +25,7 @@
 + v(xd.xpt.r)=0.273               v(xd.xpt.y)=0.42
 + v(xd.xpt.dr)={vdd-0.12}         v(xd.xpt.da)={vdd-0.12}  v(xd.xpt.db)={vdd-0.12}
 + v(xd.xpt.xa1.tail)=0.65         v(xd.xpt.xa1.dn)=0.307
++ v(xd.xpt.xa1_tail)=0.65         v(xd.xpt.xa1_dn)=0.307
 + v(xd.xhv.st)=0.64               v(xd.xhv.xa2.tail)=0.40  v(xd.xhv.xa2.dn)={vdd-0.33}
 + v(xd.xos.s)=0.85                v(xd.xos.d5)=0.16        v(xd.xos.n4)=0.33
 + v(xd.xos.pt)={vdd-0.365}        v(xd.xos.mbc)={vdd-0.18} v(xd.xos.nb2)=0.58

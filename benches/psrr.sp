@@ -22,9 +22,12 @@ xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 CTP TP 0 10p
 .control
 save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
-* no transient fallback: the analysis below solves its own op by the same
-* steps from the same hints as this checked op, so it reaches the same state,
-* or stops with an error and no figure (Design condition 13)
+* a first op may end in the transient fallback (spice.init); then none: the
+* checked op is Newton's from that solution, and the analysis below solves
+* its own op from the checked one, or stops with an error and no figure
+* (Design condition 13). Newton alone from the hints failed in one mismatch
+* sample of the drawn core (doc/failures.md, section 2.6).
+op
 optran 1 1 1 0 0 0
 op
 let vr_op = v(VREF)

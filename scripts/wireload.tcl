@@ -14,7 +14,8 @@
 #   tclsh scripts/wireload.tcl CELL ...     then: make netlist
 #
 # Each run replaces the cell's CW* capacitors, their lw* labels and the text
-# line "Wire loads" in xschem/CELL.sch; the positions come from cells/CELL.spice
+# line "Wire loads" in xschem/CELL.sch (a drawn cell keeps only the line);
+# the positions come from cells/CELL.spice
 # (the netlists of the last `make netlist`), so run it after a change of nets,
 # then netlist again.
 
@@ -25,39 +26,10 @@ set stub_um  5.0        ;# um a pin
 
 # ---- Floor plans ---------------------------------------------------------------
 # Device positions in um (glob on the netlist's instance names); the first
-# match counts. The npn array of ptat is a 9 x 8 grid at 7 um pitch, Q1's
-# eight units at its centroid-symmetric places.
+# match counts. Drawn cells have none: their extraction carries the wiring.
 
-proc npn_array {} {
-    set places {}
-    set q1 {{3 2} {5 5} {3 5} {5 2} {2 3} {6 4} {4 1} {4 6}}
-    set k1 0
-    set k2 0
-    for {set r 0} {$r < 8} {incr r} {
-        for {set c 0} {$c < 9} {incr c} {
-            set xy [list [expr {5 + 7 * $c}] [expr {5 + 7 * $r}]]
-            if {[list $c $r] in $q1} {
-                lappend places "XQ1\\\[$k1\\\]" $xy
-                incr k1
-            } else {
-                lappend places "XQ2\\\[$k2\\\]" $xy
-                incr k2
-            }
-        }
-    }
-    return $places
-}
+set drawn {ptat amp1}   ;# layout/ptat.tcl
 
-set plan(ptat) [concat [npn_array] {
-    XMPR    {80 100}  XMPRc   {80 90}   XMPA    {92 100}  XMPAc   {92 90}
-    XMPB    {104 100} XMPBc   {104 90}  XM1     {92 75}   XM2*    {100 75}
-    XMNCt   {80 40}   XMNC    {80 30}   XMNR*   {80 15}   XMN1    {92 15}
-    XMN2    {104 15}  Xa1     {110 50}  XCc     {110 70}
-}]
-set plan(amp1) {
-    XMT     {10 25}   XMP1    {5 15}    XMP2    {15 15}   XML1    {5 5}
-    XML2    {15 5}
-}
 set plan(halfvbe) {
     XM11*   {10 30}   XM9*    {10 20}   XM8*    {10 10}   Xa2     {30 20}
     XCc     {50 20}
@@ -138,6 +110,14 @@ proc rewrite {cell} {
     }
     set x [expr {int($xmax) + 300}]
     set y [expr {int($ymin)}]
+    if {$cell in $::drawn} {
+        lappend lines "T \{Wire loads: none, the block is drawn (layout/ptat.tcl) and its extraction carries them\} $x [expr {$y - 80}] 0 0 0.3 0.3 \{\}"
+        set f [open $path w]
+        puts $f [join $lines \n]
+        close $f
+        puts [format "%-10s drawn: wire loads removed" $cell]
+        return
+    }
     lappend lines "T \{Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)\} $x [expr {$y - 80}] 0 0 0.3 0.3 \{\}"
     set k 0
     dict for {net insts} [nets_of $cell] {
@@ -166,6 +146,6 @@ proc rewrite {cell} {
 cd [file join [file dirname [info script]] ..]
 if {![llength $argv]} {puts stderr "usage: tclsh scripts/wireload.tcl CELL ..."; exit 2}
 foreach cell $argv {
-    if {![info exists plan($cell)]} {puts stderr "wireload: no floor plan for $cell"; exit 2}
+    if {![info exists plan($cell)] && $cell ni $drawn} {puts stderr "wireload: no floor plan for $cell"; exit 2}
     if {[catch {rewrite $cell} message]} {puts stderr "wireload: $message"; exit 1}
 }

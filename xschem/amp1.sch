@@ -109,25 +109,4 @@ C {devices/lab_pin.sym} 180 140 3 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 240 80 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 10 1 0 {name=l19 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 280 10 2 0 {name=l20 sig_type=std_logic lab=out}
-T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 580 -380 0 0 0.3 0.3 {}
-C {devices/capa.sym} 580 -300 0 0 {name=CWVDD m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 580 -330 0 0 {name=lw0a sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 -270 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 700 -300 0 0 {name=CWpb m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 700 -330 0 0 {name=lw1a sig_type=std_logic lab=pb}
-C {devices/lab_pin.sym} 700 -270 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 820 -300 0 0 {name=CWtail m=1 value=3.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 820 -330 0 0 {name=lw2a sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 940 -300 0 0 {name=CWdn m=1 value=3.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 940 -330 0 0 {name=lw3a sig_type=std_logic lab=dn}
-C {devices/lab_pin.sym} 940 -270 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1060 -300 0 0 {name=CWinp m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1060 -330 0 0 {name=lw4a sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} 1060 -270 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1180 -300 0 0 {name=CWinn m=1 value=0.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1180 -330 0 0 {name=lw5a sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 1180 -270 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1300 -300 0 0 {name=CWout m=1 value=2.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1300 -330 0 0 {name=lw6a sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1300 -270 0 0 {name=lw6b sig_type=std_logic lab=VSS}
+T {Wire loads: none, the block is drawn (layout/ptat.tcl) and its extraction carries them} 580 -380 0 0 0.3 0.3 {}

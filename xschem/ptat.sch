@@ -44,16 +44,17 @@ share of the mismatch budget. selft=0 (in its
 format): at microamps the self-heating is
 millikelvin, and the thermal node stalled the
 op point at -20 C} 600 -380 0 0 0.25 0.25 {}
-T {M1: PMOS 12u/8u, bulk on source
+T {M1: two PMOS 6u/8u, bulk on source
 (own well); the 1 of K = 3; 96 um2
-for the M1/M2 share of the budget} 1110 -380 0 0 0.25 0.25 {}
+for the M1/M2 share of the budget;
+6u units as drawn, B B A B B A B B} 1110 -380 0 0 0.25 0.25 {}
 T {MN1: NMOS sink 5u/20u on ng, I_N;
 sized as MNR1, MNR2 (mismatch, ng level)} 1110 -180 0 0 0.25 0.25 {}
 T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
 mismatch draw. selft=0 (in its format), as
 for Q1: self-heating is millikelvin here} 1650 -380 0 0 0.25 0.25 {}
-T {M2: three PMOS 12u/8u in parallel, each
+T {M2: six PMOS 6u/8u in parallel, each
 bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
@@ -226,9 +227,9 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
 C {devices/lab_pin.sym} 520 -270 3 0 {name=l23 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 540 -330 2 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -430 1 0 {name=l25 sig_type=std_logic lab=e1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 950 -330 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 -330 0 0 {name=M1[1:0]
 l=8u
-w=12u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -255,9 +256,9 @@ format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"
 C {devices/lab_pin.sym} 1570 -270 3 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1590 -330 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1670 -430 1 0 {name=l32 sig_type=std_logic lab=vbe}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -330 0 0 {name=M2[2:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -330 0 0 {name=M2[5:0]
 l=8u
-w=12u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -374,40 +375,4 @@ wide and short, it takes the swing of pg, so r
 moves about 2 mV/V (MNC alone: 20 mV/V, which
 the sinks, in triode at 120 C, turned into
 1.5 %/V of reference current)} -700 380 0 0 0.25 0.25 {}
-T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 3600 -640 0 0 0.3 0.3 {}
-C {devices/capa.sym} 3600 -560 0 0 {name=CWVDD m=1 value=11.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3600 -590 0 0 {name=lw0a sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3600 -530 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3720 -560 0 0 {name=CWdr m=1 value=2.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3720 -590 0 0 {name=lw1a sig_type=std_logic lab=dr}
-C {devices/lab_pin.sym} 3720 -530 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3840 -560 0 0 {name=CWpg m=1 value=13.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3840 -590 0 0 {name=lw2a sig_type=std_logic lab=pg}
-C {devices/lab_pin.sym} 3840 -530 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3960 -560 0 0 {name=CWda m=1 value=2.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3960 -590 0 0 {name=lw3a sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 3960 -530 0 0 {name=lw3b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4080 -560 0 0 {name=CWdb m=1 value=2.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4080 -590 0 0 {name=lw4a sig_type=std_logic lab=db}
-C {devices/lab_pin.sym} 4080 -530 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4200 -560 0 0 {name=CWe1 m=1 value=21.1f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4200 -590 0 0 {name=lw5a sig_type=std_logic lab=e1}
-C {devices/lab_pin.sym} 4200 -530 0 0 {name=lw5b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4320 -560 0 0 {name=CWr m=1 value=3.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4320 -590 0 0 {name=lw6a sig_type=std_logic lab=r}
-C {devices/lab_pin.sym} 4320 -530 0 0 {name=lw6b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 4440 -560 0 0 {name=CWy m=1 value=2.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 4440 -590 0 0 {name=lw7a sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 4440 -530 0 0 {name=lw7b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3600 -400 0 0 {name=CWng m=1 value=12.0f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3600 -430 0 0 {name=lw8a sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} 3600 -370 0 0 {name=lw8b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3720 -400 0 0 {name=CWv1 m=1 value=9.3f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3720 -430 0 0 {name=lw9a sig_type=std_logic lab=v1}
-C {devices/lab_pin.sym} 3720 -370 0 0 {name=lw9b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3840 -400 0 0 {name=CWvbe m=1 value=52.4f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3840 -430 0 0 {name=lw10a sig_type=std_logic lab=vbe}
-C {devices/lab_pin.sym} 3840 -370 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3960 -400 0 0 {name=CWv2 m=1 value=9.5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 3960 -430 0 0 {name=lw11a sig_type=std_logic lab=v2}
-C {devices/lab_pin.sym} 3960 -370 0 0 {name=lw11b sig_type=std_logic lab=VSS}
+T {Wire loads: none, the block is drawn (layout/ptat.tcl) and its extraction carries them} 3600 -640 0 0 0.3 0.3 {}
