@@ -32,10 +32,10 @@ corner-ok:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
 	  *) echo "make: unknown corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
-sim: corner-ok
+sim: corner-ok pex
 	$(SIGNOFF) sim signoff/murex-vref.toml sim --corner $(CORNER) --at temp=$(TEMP)
 
-trim: corner-ok
+trim: corner-ok pex
 	$(SIGNOFF) sim signoff/murex-vref.toml trim --corner $(CORNER) --samples 0
 
 layout:

@@ -41,10 +41,13 @@ if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
   * the noise plots hold only what is saved
   save onoise_spectrum inoise_spectrum onoise_total inoise_total
   noise v(VREF) VDD dec 20 0.1 10
-  setplot noise1
+  * two plots: the spectrum, then the integral (current); their names count
+  * every plot of the run, so the spectrum is reached as the previous one
+  set pint = $curplot
+  setplot previous
   let d1 = onoise_spectrum[20]*1e6
   echo "noise_1hz_uv_rthz = $&d1"
-  setplot noise2
+  setplot $pint
   let vn = onoise_total*1e6
   echo "noise_uvrms = $&vn"
 else

@@ -241,3 +241,45 @@ d5, MC) is stable in the reviewer's broken-loop deck (T0 about 47 dB, margin 84 
 24 to 29 kHz with 10 pF through the mux) but no bench covers it (Design condition 7);
 untrimmed_corner read 8.45 mV at fast_hot; start-up at ff, 120 C, 1.08 V took 32.8 us against
 a 25 us budget; the output group's mismatch share is 0.94 mV sigma at typ (20 samples).
+
+5. The drawn core
+=================
+
+No review found faults in the layout; this section records how the specification's parts on the
+drawn core are covered and which figures are extracted. From commit 58aba79 on, every bench of
+``signoff/murex-vref.toml`` simulates ptat (with amp1) as its extraction, edited as the layout
+notes say (doc/layout.md, section 5); startup, halfvbe, outstage and testmux stay schematics with
+their wire loads, which the tool's table marks "on the schematic" for the whole run. The rows
+marked extracted in the specification (tc with the trim re-run, line, psrr) are therefore judged
+on the extracted core at every corner, as are all other rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - part of the specification
+     - check, and the run
+     - status
+   * - npn pair a common-centroid array with dummies
+     - layout/ptat.tcl; lvs of ``signoff/ptat.toml`` (99 devices, 38 shorted dummies dropped);
+       planted fault npn_dummy (one Q1 unit wired as a dummy) caught by lvs
+     - covered
+   * - PMOS pair interdigitated
+     - M1/M2 drawn B B A B B A B B in 6u units, the schematic the same; lvs
+     - covered
+   * - make layout, drc, lvs and pex
+     - Makefile targets; drc and lvs pass in ``signoff run signoff/ptat.toml`` (SIGNOFF PASS on
+       commit 58aba79)
+     - covered
+   * - extracted core back in the macro
+     - ptat's ``layout`` and ``extracted`` keys in ``signoff/murex-vref.toml``; extracted and
+       schematic VREF agree within 0.01 mV at typ (doc/layout.md, section 5)
+     - covered
+   * - the kit's two rules measured (LU.b, wide-metal space)
+     - ``make rules`` (scripts/rules.tcl): LU.b 2.94 um against 20 um; least wide-line margin
+       0.03 um on Metal3 (doc/layout.md, section 6)
+     - covered
+   * - a row on the block alone
+     - ptat_ratio in ``signoff/ptat.toml``: 2.111 to 2.163 UT over the corners
+     - covered
+

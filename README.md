@@ -5,10 +5,12 @@ on IHP SG13G2 (sg13_lv MOS, npn13G2, cap_cmim). Its output is the sum of a PTAT 
 junction voltage, VREF = V3 + VBE2/2. A 5-bit trim on M5 sets level and slope in one 27 C trim;
 a transmission-gate mux and a three-wire test port serve the production tester. No resistors.
 
-Every block is in transistors, with wire loads, and has a bench for every transistor row of the
-specification at the three corners and over the fixed-seed mismatch run. The drawn core, the
-Verilog-A model, the yield estimate, the test port's flow and the datasheet are not built yet;
-they and every unmet row stand in `signoff/pending`.
+Every block is in transistors and has a bench for every transistor row of the specification at
+the three corners and over the fixed-seed mismatch run. The PTAT core with amp1 is drawn
+(`layout/ptat.tcl`, doc/layout.md), checked by DRC and LVS, and its extraction stands in the
+macro for every bench; the other blocks are schematics with estimated wire loads. The Verilog-A
+model, the yield estimate, the test port's flow and the datasheet are not built yet; they and
+every unmet row stand in `signoff/pending`.
 
 ## 1. Design
 
@@ -105,13 +107,18 @@ The make targets below run the macro, the production trim and the whole sign-off
     make trim CORNER=typ           # the production trim in simulation: the nodes through the mux,
                                    # the code, the fuse word (code ^ NOMINAL), VREF after trim
     make netlist                   # xschem/*.sch -> cells/*.spice (generated, committed)
+    make layout                    # the drawn PTAT core: layout/ptat.tcl -> build/layout/ptat.gds
+    make drc                       # the kit's KLayout DRC deck on it (signoff/ptat.toml)
+    make lvs                       # Magic and netgen against cells/ptat.spice
+    make pex                       # its extraction as the macro simulates it (scripts/pex.tcl)
+    make rules                     # LU.b tie distance and wide-metal spaces (scripts/rules.tcl)
     make check                     # every sign-off configuration, then the pending list
 
 `make sim` and `make trim` take the corners of the specification (typ, slow_cold, fast_hot); a
-wrong corner name stops with an error. Not built yet, so absent and listed in signoff/pending:
-`make layout`, `drc`, `lvs`, `pex` (the drawn core), `make model-check` (the Verilog-A model)
-and `make testport` (the test port's OpenROAD flow; its logic bench runs in `make check` as
-bench `testport`).
+wrong corner name stops with an error; both simulate the drawn core's extraction, which they
+make first (`make pex`). Not built yet, so absent and listed in signoff/pending:
+`make model-check` (the Verilog-A model) and `make testport` (the test port's OpenROAD flow;
+its logic bench runs in `make check` as bench `testport`).
 
 Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
 (doc/mismatch.md) and `sh scripts/crossings.sh` runs the plain benches at the process
@@ -125,15 +132,22 @@ SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/
 `make check` and CI print. `.ci/run` installs what it uses, runs `make check` (the test command),
 prints the pending list and its own run time, and fails on SIGNOFF FAIL or ERROR.
 
+Two configurations are signed off: `signoff/murex-vref.toml`, the macro's rows of the
+specification and its design checks, and `signoff/ptat.toml`, the drawn core alone (drc, lvs,
+extraction, one row and its planted layout fault).
+
 Other tools it needs, all on the machine image: ngspice (45) with the IHP SG13G2 kit under
-$PDK_ROOT, xschem, Icarus Verilog, tclsh, GNU make.
+$PDK_ROOT, xschem, Magic, netgen and KLayout, Icarus Verilog, tclsh, GNU make.
 
 ## 5. Files and documents
 
     xschem/    leaf schematics and symbols          cells/     their netlists (generated) and vref.spice
-    benches/   decks and Tcl command benches        scripts/   netlist.sh, trim.tcl (the trim procedure),
-    rtl/ tb/   testport.sv and its bench                       mismatch.tcl, crossings.sh, wireload.tcl
-    signoff/   configuration, locked limits, pending
-    doc/       design_review.rst (review table), failures.md (design failures), mismatch.md
-               (mismatch budget), crossings.md (process crossings)
+    layout/    ptat.tcl (Magic: the drawn core)     benches/   decks and Tcl command benches
+    scripts/   netlist.sh, trim.tcl (the trim procedure), pex.tcl (the extraction as simulated),
+               rules.tcl (two kit rules measured), mismatch.tcl, crossings.sh, wireload.tcl,
+               layout_png.py (the layout's picture)
+    rtl/ tb/   testport.sv and its bench
+    signoff/   configurations, locked limits, pending
+    doc/       design_review.rst (review table), failures.md (design failures), layout.md (the
+               drawn core), mismatch.md (mismatch budget), crossings.md (process crossings)
     tests/     faults/ (planted test bugs, each a patch the sign-off applies to a copy)

@@ -4,7 +4,7 @@ Each failure met in the design: what was seen and in which run, its cause, and t
 the designers' ngspice runs of the schematic netlists (wire loads included from the corners'
 issue on), at the typical corner unless named. Section 1 holds the circuit's failures in the
 order met; section 2 the simulator's hazards; section 3 the rows still open, each with its
-attempts.
+attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core's extraction.
 
 ## 1. Circuit
 
@@ -153,6 +153,20 @@ attempts.
 - Fix (commit 05ecfcd): the line bench sweeps from the corner's supply, where the hints hold,
   up to 1.32 V and down to 1.08 V, with the fallback off; sample 26 now reads 0.56 mV/V.
 
+### 2.6 Newton failed on the drawn core
+- Seen (first sign-off run with the extraction in the macro, working tree before commit
+  58aba79): the sim bench at typ ended in 'timestep too small' after 4 minutes; psrr printed
+  no figure at typ. With the edits below, psrr_mismatch still printed none in sample 19 at typ
+  (all three solvers failed with the fallback off).
+- Cause: Magic's extraction keeps the 38 dummies, four terminals on VSS, and has no `selft=0`
+  on the npn13G2 units (the schematic's value). Either stopped Newton: with both mended, the
+  macro's op converged from the hints at typ. Sample 19 is another circuit under the drawn
+  core, since the extraction's device names draw the mismatch in another order.
+- Fix: scripts/pex.tcl drops the shorted dummies and sets `selft=0` on each unit (doc/layout.md,
+  section 5). psrr, rout and noise take a first op with the fallback allowed, then turn it off
+  and take the checked op by Newton from that solution: sample 19 reads 65.1 dB, and every
+  later analysis still stops with no figure if it falls back (Design condition 13).
+
 ## 3. Open
 
 ### 3.1 Untrimmed mismatch spread against the trim span (F3)
@@ -209,4 +223,28 @@ attempts.
   inversion level of 1.5 for M4 takes about 1,700 squares of M5. Weak inversion for M4 needs
   a threshold difference or a stacked V3, or the core's hot current held (section 3.2).
 - Status: open, on signoff/pending.
+
+## 4. Layout
+
+### 4.1 First cut against the kit's DRC deck
+- Seen (`signoff run` of a first ptat.gds, working tree before commit 58aba79): M3.b at ten
+  places, M4.b at two, TV1.d at six.
+- Cause: Metal3 stubs 0.2 um wide between 0.4 um via pads left 0.2 um notches; a pin's via stack
+  at Cc's bottom-plate rim sat 0.1 um from its own track's pad; a 1.7 um TopVia1 box gave four
+  cuts with 0.27 um of TopMetal1 around them (TV1.d asks 0.42 um).
+- Fix: stubs as wide as the pads (0.4 um); Cc's bottom-plate pin moved to the rim's side; one
+  1.0 um TopVia1 box under a 1.8 um TopMetal1 tab. The deck then reports no violation.
+
+### 4.2 Finger widths moved VREF in the extraction
+- Seen (sign-off run with the first extraction, working tree before commit 58aba79):
+  untrimmed_corner 7.67 mV at fast_hot (limit 6), tc 86.3 / 50.1 / 41.3 ppm/C at slow_cold /
+  typ / fast_hot against 80.4 / 41.7 / 31.8 on the schematic. At typ the extracted macro's VREF
+  read 589.13 mV against 590.94 mV, the mirrors' drains 1.009 V against 1.048 V.
+- Cause: the layout drew the 24u/1u cascodes and MNCt as two 12u fingers, and M1/M2 as 6u units
+  against the schematic's 12u. PSP reads a device by its width per finger: in hand ops of the
+  schematic, the cascodes as 2 x 12u moved VREF by -2.8 mV, and M1/M2 as 6u units by +1.0 mV.
+- Fix (commit 58aba79): the cascodes and MNCt are drawn as one finger, as in the schematic; the
+  schematic takes M1 and M2 as the drawn 6u units (2 + 6), which the B B A B B A B B
+  interdigitation needs. The trim target moved from 591.69 to 591.80 mV (target bench), within
+  0.1 mV of the constant 591.7. Extracted and schematic then agree within 0.01 mV at typ.
 

@@ -48,6 +48,12 @@ stronger inversion passed more of the core current's spread into V3), gave 7.08 
 at typ there (sigma 0.00 mV). "All" exceeds the groups' square sum at each corner; with 30
 samples a sigma is known to about +-13 %, so part of the gap is sampling.
 
+From commit 58aba79 on, M1 and M2 are 6u units (2 + 6, the same area as before) and the macro
+simulates the drawn core's extraction, whose device names draw the mismatch in another order.
+The group runs above were not repeated on it. The sign-off run of that commit reads
+untrimmed_mismatch at mean +- 3 sigma -13.54 / +13.43 mV at typ, against -17.05 / +15.56 mV on
+commit 394aa85.
+
 ## 3. What closing it takes
 
 - npn: the gain from the spread of delta VBE to VREF is about 3.7 (sigma of delta VBE
