@@ -6,8 +6,10 @@ Each finding of the reviews, the bench, row or test of this project that covers 
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
 part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
-in the README (``signoff run`` on commit 394aa85, schematic netlists with wire loads, no
-extraction) unless another run is named.
+in the README (``signoff run`` through ``.ci/run`` on commit f2ea244, ptat as the drawn core's
+extraction, the other leaves schematics with wire loads) unless another run is named; sections
+1 to 4 were written on the schematic run of commit 394aa85, and their figures are that run's
+where they differ.
 
 1. Review of the plan
 =====================

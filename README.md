@@ -53,51 +53,60 @@ code ^ NOMINAL, not the code: at power-up the override is off and trim = trim_in
 ## 2. Results
 
 The table gives every row of the specification and the project's design checks from one whole
-run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 394aa85
-(2026-12-25), schematic netlists with wire loads, no extraction yet. Columns typ, slow_cold
-(ss, -20 C, 1.08 V) and fast_hot (ff, 120 C, 1.32 V) give each corner's figure, or its range
-over a row's supply and temperature points; rows with samples run the 30 fixed-seed mismatch
-samples at typ. Rows from pm_amp1 down are the project's own design checks. Every missed or
-unbuilt row is on signoff/pending with its reason; the run ends SIGNOFF OPEN.
+run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit f2ea244
+(2026-12-25). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
+startup, halfvbe, outstage and testmux are schematics with wire loads. So every figure is taken
+on the extracted core, the rows the specification marks extracted (tc with the trim re-run,
+line, psrr) among them; the tool's own table says "on the schematic" of the whole run, since
+four leaves are schematics. Columns typ, slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C,
+1.32 V) give each corner's figure, or its range over a row's supply and temperature points;
+rows with samples run the 30 fixed-seed mismatch samples at typ. Rows from pm_amp1 down are the
+project's own design checks. Every missed or unbuilt row is on signoff/pending with its reason;
+the run ends SIGNOFF OPEN, and `signoff run signoff/ptat.toml` (the drawn core alone: drc, lvs,
+extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI run.
 
 | row | limit | typ | slow_cold | fast_hot | worst, where | status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 3 mV | 0.2072 | 0.3561 | 0.3238 | 0.3561 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_error_mismatch | at most 3 mV | 30 samples |  |  | 2.183 mV, typ temp=27 vdd=1.2 sample 27 | met |
-| trim_target | at least 585, at most 615 mV | 591.7 |  |  | 591.7 mV, typ | met |
-| tc | at most 60 ppm/C | 41.71 | 80.43 | 31.84 | 80.43 ppm/C, slow_cold | missed (pending) |
-| line | at most 3 mV/V | 0.6 | 0.4667 | 1.529 | 1.529 mV/V, fast_hot | met |
-| psrr | at least 46 dB | 64.73 | 62.52 | 56.69 | 56.69 dB, fast_hot | met |
-| supply_current | at most 12 uA | 7.486 |  |  | 7.486 uA, typ temp=27 vdd=1.2 | met |
-| startup | at most 50 us | 12.8 to 20.54 | 14.44 to 31.94 | 11.35 to 30.56 | 31.94 us, slow_cold temp=-20 vdd=1.08 | met |
-| test_mode | at most 0.5 mV | 0.001393 | 0.0005391 | 0.003255 | 0.003255 mV, fast_hot temp=27 | met |
-| model_match |  |  |  |  |  | not built (pending) |
+| trim_error | at most 3 mV | 0.2325 | 0.5411 | 0.3681 | 0.5411 mV, slow_cold temp=27 vdd=1.2 | met |
+| trim_error_mismatch | at most 3 mV | 30 samples |  |  | 0.4982 mV, typ temp=27 vdd=1.2 sample 14 | met |
+| trim_target | at least 585, at most 615 mV | 591.8 |  |  | 591.8 mV, typ | met |
+| tc | at most 60 ppm/C | 33.7 | 71.34 | 19.08 | 71.34 ppm/C, slow_cold | missed (pending) |
+| line | at most 3 mV/V | 0.6083 | 0.4792 | 1.538 | 1.5375 mV/V, fast_hot | met |
+| psrr | at least 46 dB | 64.59 | 62.18 | 56.66 | 56.663 dB, fast_hot | met |
+| supply_current | at most 12 uA | 7.623 |  |  | 7.6231 uA, typ temp=27 vdd=1.2 | met |
+| startup | at most 50 us | 13.07 to 21.74 | 14.45 to 32.88 | 11.91 to 31.04 | 32.879 us, slow_cold temp=-20 vdd=1.08 | met |
+| test_mode | at most 0.5 mV | 0.001361 | 0.0004751 | 0.003247 | 0.003247 mV, fast_hot temp=27 | met |
+| model_match | at most 1 mV |  |  |  |  | not built (pending) |
 | testport_bench | at most 0 | 0 |  |  | 0, typ | met |
-| testport_period |  |  |  |  |  | not built (pending) |
-| testport_setup |  |  |  |  |  | not built (pending) |
-| testport_hold |  |  |  |  |  | not built (pending) |
-| testport_drc |  |  |  |  |  | not built (pending) |
-| pm_amp1 | at least 45 deg | 53.92 | 53.85 | 91.15 | 53.85 deg, slow_cold | met |
-| pm_amp2 | at least 45 deg | 64.51 | 62.48 | 61.29 | 61.29 deg, fast_hot | met |
-| headroom | at least 0 mV | -114.4 to 48.84 | -148.1 to 32.82 | -72.22 to 61.95 | -148.1 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
-| trim_step | at most 2 mV | 1.502 | 1.485 | 1.516 | 1.516 mV, fast_hot temp=27 vdd=1.2 | met |
-| trim_span_up | at least 12 mV | 14.7 | 14.54 | 14.78 | 14.54 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_span_down | at least 12 mV | 14.6 | 14.43 | 14.71 | 14.43 mV, slow_cold temp=27 vdd=1.2 | met |
-| untrimmed_corner | at most 6 mV | 0.757 | 4.893 | 5.933 | 5.933 mV, fast_hot temp=27 vdd=1.2 | met |
-| untrimmed_mismatch | at least -6, at most 6 mV | 3 sigma of 30 samples |  |  | -17.05 mV, typ temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
-| target_slow_cold | at most 4 mV | 1.878 |  |  | 1.878 mV, typ | met |
-| target_fast_hot | at most 4 mV | 2.689 |  |  | 2.689 mV, typ | met |
-| rout | at least 150, at most 250 kOhm | 195.3 | 204.7 | 203.8 | 195.3 kOhm, typ | met |
-| line_mismatch | at most 3 mV/V | 30 samples |  |  | 0.85 mV/V, typ sample 27 | met |
-| psrr_mismatch | at least 46 dB | 30 samples |  |  | 61.94 dB, typ sample 27 | met |
-| startup_mismatch | at most 50 us | 120 samples |  |  | 22.23 us, typ temp=120 vdd=1.08 sample 22 | met |
-| tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 118.4 ppm/C, typ sample 27 | missed (pending) |
+| testport_period | at most 100 ns |  |  |  |  | not built (pending) |
+| testport_setup | at least 0 ns |  |  |  |  | not built (pending) |
+| testport_hold | at least 0 ns |  |  |  |  | not built (pending) |
+| testport_drc | at most 0 |  |  |  |  | not built (pending) |
+| pm_amp1 | at least 45 deg | 54.4 | 54.31 | 91.26 | 54.31 deg, slow_cold | met |
+| pm_amp2 | at least 45 deg | 64.49 | 62.05 | 61.23 | 61.228 deg, fast_hot | met |
+| headroom | at least 0 mV | -114.4 to 48.87 | -148.1 to 32.85 | -71.84 to 61.97 | -148.14 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
+| trim_step | at most 2 mV | 1.502 | 1.485 | 1.516 | 1.5156 mV, fast_hot temp=27 vdd=1.2 | met |
+| trim_span_up | at least 12 mV | 14.7 | 14.54 | 14.78 | 14.539 mV, slow_cold temp=27 vdd=1.2 | met |
+| trim_span_down | at least 12 mV | 14.6 | 14.43 | 14.71 | 14.433 mV, slow_cold temp=27 vdd=1.2 | met |
+| untrimmed_corner | at most 6 mV | 0.232 | 5.869 | 4.957 | 5.869 mV, slow_cold temp=27 vdd=1.2 | met |
+| untrimmed_mismatch | at least -6, at most 6 mV | 3 sigma of 30 samples |  |  | -13.539 mV, typ temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
+| target_slow_cold | at most 4 mV | 1.844 |  |  | 1.844 mV, typ | met |
+| target_fast_hot | at most 4 mV | 2.706 |  |  | 2.706 mV, typ | met |
+| rout | at least 150, at most 250 kOhm | 192.1 | 201.3 | 201.8 | 192.1 kOhm, typ | met |
+| line_mismatch | at most 3 mV/V | 30 samples |  |  | 0.675 mV/V, typ sample 20 | met |
+| psrr_mismatch | at least 46 dB | 30 samples |  |  | 63.75 dB, typ sample 20 | met |
+| startup_mismatch | at most 50 us | 120 samples |  |  | 23.268 us, typ temp=120 vdd=1.08 sample 20 | met |
+| tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 114.65 ppm/C, typ sample 3 | missed (pending) |
 | trim_target_constant | at least 585, at most 615 mV | 591.7 |  |  | 591.7 mV, typ temp=27 vdd=1.2 | met |
 
-The stretch rows read: tc_stretch 80.43 ppm/C at slow_cold (limit 25), noise 42.27 uV at typ
+The stretch rows read: tc_stretch 71.34 ppm/C at slow_cold (limit 25), noise 42.50 uV at typ
 (limit 20), trim_yield not built. In short, every transistor row is met at every corner and over
 the samples but tc at slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch
-samples; the core's sinks are in triode when hot (failure notes, section 3.2).
+samples; the core's sinks are in triode when hot (failure notes, section 3.2). Drawn at the
+schematic's finger widths, the extracted core gives the schematic's operating point within
+0.01 mV at typ (doc/layout.md, section 5); against the schematic run of commit 394aa85, tc moved
+from 41.71 / 80.43 / 31.84 to 33.70 / 71.34 / 19.08 ppm/C with M1 and M2 taken as 6u units
+(failure notes, section 4.2).
 
 ## 3. Using it
 

@@ -222,6 +222,8 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   of about e^(300/31.7), 13,000, between them; with I5 at the 0.18 uA that rout needs, even an
   inversion level of 1.5 for M4 takes about 1,700 squares of M5. Weak inversion for M4 needs
   a threshold difference or a stacked V3, or the core's hot current held (section 3.2).
+- Since the drawn core (commit 58aba79, M1 and M2 as 6u units): 71.34 / 33.70 / 19.08 ppm/C at
+  slow_cold / typ / fast_hot (CI run of commit f2ea244).
 - Status: open, on signoff/pending.
 
 ## 4. Layout
