@@ -11,8 +11,8 @@
 #   make rules                    LU.b tie distance and wide-metal spaces of the drawn core
 #   make check                    every sign-off configuration, then the pending list
 #
-# Not built yet, so absent (each is on signoff/pending): model-check (the Verilog-A
-# model), testport (its OpenROAD flow).
+#   make model-check CORNER=typ   the Verilog-A model against the transistors (bench model)
+#   make testport                 the test port through the OpenROAD flow (flow/)
 
 CORNER ?= typ
 TEMP   ?= 27
@@ -23,7 +23,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist sim trim check corner-ok layout drc lvs pex rules
+.PHONY: netlist sim trim check corner-ok layout drc lvs pex rules model-check testport
 
 netlist:
 	sh scripts/netlist.sh
@@ -37,6 +37,12 @@ sim: corner-ok pex
 
 trim: corner-ok pex
 	$(SIGNOFF) sim signoff/murex-vref.toml trim --corner $(CORNER) --samples 0
+
+model-check: corner-ok pex
+	$(SIGNOFF) sim signoff/murex-vref.toml model --corner $(CORNER) --samples 0
+
+testport:
+	sh flow/run.sh
 
 layout:
 	mkdir -p build/layout

@@ -59,6 +59,8 @@ meas tran vr_end find v(VREF) at=$&t_end
 meas tran ic_end find i(v.xd.vcore) at=$&t_end
 meas tran isu_end find i(v.xd.vsu) at=$&t_end
 meas tran isp_end find i(v.xd.vsp) at=$&t_end
+* the waveform for the datasheet's plot, in the run's folder
+wrdata startup.csv v(VREF)
 * the last sample outside the 1 % band, then the first sample after it
 let vr = v(VREF)
 let tt = time

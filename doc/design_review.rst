@@ -223,9 +223,10 @@ serious findings, each with the reviewer's run; the lesser points follow.
      - the benches drove the trim bits from fixed sources: at ff, 120 C the off switches SPk
        leak into VREF with VDD - tk, so PSRR read 46.6 dB at code 12 and 40.0 dB at code 31
        with the bits fixed, 59.6 and 61.9 dB with them following VDD
-     - the benches drive the bits and enables from VDD (commit after 6d9c7ab); psrr and line
-       at codes 0, 12 and 31 not yet added
-     - bits covered; codes on signoff/pending (psrr_codes)
+     - the benches drive the bits and enables from VDD (commit after 6d9c7ab); rows
+       psrr_codes and line_codes run psrr and line at codes 0 and 31 beside the nominal code
+       at every corner (fast_hot: 55.1 dB and 1.76 mV/V at code 0, ``signoff sim``)
+     - covered
    * - OS5
      - psrr, rout, loop and tc printed no figure at typ and slow_cold, and the tc sweep's first
        point landed in false states (VREF 0.72 V with the core at 21 uA; VREF 0.24 V with the
