@@ -1,7 +1,8 @@
 *------------------------------------------------------------------------------
 * loop.sp - bench: loop gain of both amplifier loops
 *------------------------------------------------------------------------------
-* rows         pm_amp1, pm_amp2 (Design condition 7): worst of six loads
+* rows         pm_amp1, pm_amp2 (Design condition 7): worst of six loads;
+*              fold_kick: the output stage's fold loop kicked (VREF, M5, d5, MC)
 * loads        mux off, and c_tester through each of the five sources
 * loop         amp1 (output ng), amp2 (output pb2)
 * trim         nominal code
@@ -20,12 +21,16 @@
 * margins agree within 0.1 degree. |T| = 1 and the margin there are interpolated between the
 * two points (50 a decade) that bracket each crossing; the worst crossing counts.
 * The deck changes values with alter and never resets the circuit.
-* Kick: a 2 nA, 1 us current pulse into ng (amp1) or pb2 (amp2), no probe in the loop.
+* Kick: a 2 nA, 1 us current pulse into ng (amp1) or pb2 (amp2), no probe in the loop; and
+* into VREF for the fold loop, which has no amplifier whose inputs a hold could silence (a hold
+* on VREF or d5 also shorts MC, so the impedance relation would misread its gain).
 * kick_ampN_CASE_back_pct is the deepest swing of that node back past its starting value
 * after the pulse, in per cent of the kick's peak; kick_ampN_CASE_ring_pct is the next swing
 * in the kick's direction in per cent of that one. Ringing shows in both (a second-order loop
 * repeats the same ratio each half period); a slow pole-zero pair swings back once and then
-* creeps home, a ring figure near 0.
+* creeps home, a ring figure near 0. back_fold_pct is the fold loop's worst swing back: for a
+* second-order loop, 23 % is a damping of 0.42, about 45 degrees of margin; where the swing
+* back is a tiny fraction of the peak, its ring figure is a ratio of noise.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc
@@ -54,6 +59,7 @@ IN1 0 xd.ng DC 0 AC 0
 IN2 0 xd.pb2 DC 0 AC 0
 IK1 0 xd.ng PULSE(0 0 1u 10n 10n 1u)
 IK2 0 xd.pb2 PULSE(0 0 1u 10n 10n 1u)
+IK3 0 VREF PULSE(0 0 1u 10n 10n 1u)
 * the holds, 1e-21 F (nothing) until the control section sets 1 F: amp1's inputs v1, v2 and
 * its tail gate pg; amp2's inputs st, vbe and its tail gate ng. Each hold returns to a source
 * set to its node's operating-point voltage, so that where ngspice must fall back to a
@@ -77,6 +83,7 @@ save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp) v(xd.ng) v(xd.pb2) v(xd.xpt.v
 set casename = ( off v3p v3n mid vbe vref )
 set pm1_min = 1000
 set pm2_min = 1000
+set back3_max = -1
 * no transient fallback: every analysis solves its own op by the same steps
 * from the same hints as the checked op of its case, so it reaches the same
 * state, or stops with an error and no figure (Design condition 13)
@@ -185,17 +192,27 @@ foreach k 0 1 2 3 4 5
       end
     end
     * the kicks, one loop at a time
-    foreach lp 1 2
+    foreach lp 1 2 3
       if $lp = 1
+        set lname = amp1
         alter @ik1[pulse] = [ 0 2n 1u 10n 10n 1u ]
         tran 10n 40u 0 20n
         alter @ik1[pulse] = [ 0 0 1u 10n 10n 1u ]
         let dv = v(xd.ng) - v(xd.ng)[0]
-      else
+      end
+      if $lp = 2
+        set lname = amp2
         alter @ik2[pulse] = [ 0 2n 1u 10n 10n 1u ]
         tran 10n 40u 0 20n
         alter @ik2[pulse] = [ 0 0 1u 10n 10n 1u ]
         let dv = v(xd.pb2) - v(xd.pb2)[0]
+      end
+      if $lp = 3
+        set lname = fold
+        alter @ik3[pulse] = [ 0 2n 1u 10n 10n 1u ]
+        tran 10n 40u 0 20n
+        alter @ik3[pulse] = [ 0 0 1u 10n 10n 1u ]
+        let dv = v(VREF) - v(VREF)[0]
       end
       * x1 the peak of the kick, x2 the deepest swing back past the start after the pulse,
       * x3 the largest swing in the kick's direction after x2
@@ -211,8 +228,13 @@ foreach k 0 1 2 3 4 5
         let back = -x2/x1*100
         let ring = x3/(-x2)*100
       end
-      echo "kick_amp{$lp}_{$cn}_back_pct = $&back"
-      echo "kick_amp{$lp}_{$cn}_ring_pct = $&ring"
+      echo "kick_{$lname}_{$cn}_back_pct = $&back"
+      echo "kick_{$lname}_{$cn}_ring_pct = $&ring"
+      if $lp = 3
+        if back > $back3_max
+          set back3_max = "$&back"
+        end
+      end
     end
   else
     echo "loop: $cn: not in the working state: VREF $&vr_op V, core $&ic_op A, start-up $&isu_op A and $&isp_op A"
@@ -222,6 +244,7 @@ end
 if $allok = 1
   echo "pm_amp1_deg = $pm1_min"
   echo "pm_amp2_deg = $pm2_min"
+  echo "back_fold_pct = $back3_max"
 else
   echo "loop: a load case is not in the working state or has no margin to read; no worst-case figure"
 end

@@ -1,16 +1,21 @@
 #!/usr/bin/env tclsh
 #------------------------------------------------------------------------------
-# trim.tcl - bench: production trim at 27 C and 1.2 V
+# trim.tcl - bench: production trim through the test port
 #------------------------------------------------------------------------------
 # Rows trim_error and trim_error_mismatch (err_mv), the trim geometry of
 # Design condition 5, and `make trim` (signoff sim ... trim --corner C).
-# One ngspice run: the procedure of scripts/trim.tcl, then the geometry probes,
-# so a mismatch sample holds throughout.
+# Two ngspice runs of the same header, so of the same mismatch sample:
+#   port      one transient, rtl/testport.sv under d_cosim in the loop: the
+#             tester shifts each word in, waits t_wait and reads TP; the
+#             fuse word, a reset, VREF with test mode off (scripts/trim.tcl)
+#   geometry  operating points at the power-up code (the five mux sources,
+#             which must repeat the port run's reads) and at the codes below
 #
-#   err_mv              |VREF - trim target|, code written, test mode off
+#   err_mv              |VREF - trim target|, fuse word burnt, test mode off
 #   code, fuse          trim code; fuse word burnt for it (code ^ NOMINAL)
 #   node_*_mv           the five mux sources at the power-up code
 #   search_probes       codes the search took (six at most)
+#   vref_trimmed_mv     VREF after the fuse word and a reset, test mode off
 #   vref_untrimmed_mv   VREF at NOMINAL, test mode off
 #   step_max_mv         largest step between consecutive codes, at the carries
 #   step_min_mv         smallest of those (at or below zero breaks the search)
@@ -23,40 +28,71 @@
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
+# Largest gap between the port run's and the geometry run's five mux sources at the power-up
+# code, V: microvolts in one mismatch sample, millivolts between two.
+set same_sample_max 50e-6
+
 proc main {} {
     set where   [::trim::setup]
     set nominal [::trim::nominal]
     set target  [::trim::target]
+    set corner  [dict get $where corner]
     set carries {0 1 1 2 3 4 7 8 15 16}
     set codes   [lsort -integer -unique [concat $carries $nominal 0 31]]
-    set deck [::trim::circuit $where "murex-vref trim at [dict get $where corner]"]
-    append deck [::trim::control_start $where] [::trim::control_search 1]
-    append deck "* trim geometry, test mode off\n"
-    foreach code $codes {append deck [::trim::probe geometry $code 0]}
+
+    # ---- the procedure through the test port ----------------------------------
+    set vvp  [::trim::port_build $where]
+    set deck [::trim::port_circuit $where "murex-vref trim through the test port at $corner" $vvp [::trim::port_plan]]
+    append deck [::trim::port_control]
     set recs [::trim::records [::trim::simulate $where trim $deck]]
     set out  [::trim::outcome $recs]
+    ::trim::port_check $recs
+
+    # ---- the geometry, operating points of the same sample -------------------------
+    set deck [::trim::circuit $where "murex-vref trim geometry at $corner"]
+    append deck [::trim::control_start $where]
+    foreach k {1 2 3 4 5} {append deck [::trim::probe node $nominal $k]}
+    append deck "* trim geometry, test mode off\n"
+    foreach code $codes {append deck [::trim::probe geometry $code 0]}
     set vref {}
-    foreach rec $recs {
-        if {[dict get $rec tag] eq "geometry"} {
-            ::trim::check $rec
-            dict set vref [dict get $rec code] [dict get $rec vr]
+    set gap 0.0
+    foreach rec [::trim::records [::trim::simulate $where geometry $deck]] {
+        ::trim::check $rec
+        switch [dict get $rec tag] {
+            node {
+                set source [lindex $::trim::sources [expr {[dict get $rec en] - 1}]]
+                set d [expr {abs([dict get $rec tp] - [dict get $out nodes $source])}]
+                if {$d > $gap} {set gap $d}
+            }
+            geometry {dict set vref [dict get $rec code] [dict get $rec vr]}
         }
     }
     foreach code $codes {
         if {![dict exists $vref $code]} {error "no read of code $code"}
     }
+    if {[dict size [dict get $out nodes]] != 5} {error "the port run read [dict size [dict get $out nodes]] of five mux sources"}
+    if {$gap > $::same_sample_max} {
+        error [format "the geometry run's mux sources differ from the port run's by %.4f mV: not the same sample" [expr {1e3 * $gap}]]
+    }
     set steps {}
     foreach {a b} $carries {lappend steps [expr {[dict get $vref $b] - [dict get $vref $a]}]}
     set vnom [dict get $vref $nominal]
-    puts "trim at [dict get $where corner], $::trim::temp C, $::trim::vdd V; target [::trim::mv $target] mV;\
-          wait [::trim::tester t_wait] before each read"
+    puts "trim at $corner, $::trim::temp C, $::trim::vdd V; target [::trim::mv $target] mV;\
+          wait [::trim::tester t_wait] before each read; tester clock [format %g [expr {1e-6 / $::trim::t_clk}]] MHz"
     foreach source $::trim::sources {
         puts "node_${source}_mv = [::trim::mv [dict get $out nodes $source]]"
     }
     puts "v3_mv = [::trim::mv [expr {[dict get $out nodes v3p] - [dict get $out nodes v3n]}]]"
+    foreach rec $recs {
+        puts [format "port: %-7s code %2d, mux %d: at %8.3f us the port drives trim %s, en %s; TP %s mV, VREF %s mV" \
+                  [dict get $rec tag] [dict get $rec code] [dict get $rec en] [expr {1e6 * [dict get $rec at]}] \
+                  [::trim::port_bits $rec lt {4 3 2 1 0}] [::trim::port_bits $rec le {5 4 3 2 1}] \
+                  [::trim::mv [dict get $rec tp]] [::trim::mv [dict get $rec vr]]]
+    }
     foreach rec [dict get $out probes] {
         puts [format "search: code %2d reads %s mV" [dict get $rec code] [::trim::mv [dict get $rec tp]]]
     }
+    puts [format "same sample: the geometry run's mux sources within %.4f mV of the port run's" [expr {1e3 * $gap}]]
     puts "err_mv = [format %.4f [expr {1e3 * abs([dict get $out vref] - $target)}]]"
     puts "code = [dict get $out code]"
     puts "fuse = [dict get $out fuse]"

@@ -241,7 +241,8 @@ ss, -20 C; MB sits 4 to 6 mV inside triode at every corner (I3/I_MP 7.87 to 7.99
 8), and the headroom bench does not read it; the schematic's claim that I4/I5 holds when the
 tail current moves does not hold (d ln(I4/I5)/d ln I3 is about -1.8); the fold loop (VREF, M5,
 d5, MC) is stable in the reviewer's broken-loop deck (T0 about 47 dB, margin 84 to 99 deg,
-24 to 29 kHz with 10 pF through the mux) but no bench covers it (Design condition 7);
+24 to 29 kHz with 10 pF through the mux); the loop bench now kicks it (row fold_kick: worst
+swing back 0.40 / 12.3 / 0.11 % at typ / slow_cold / fast_hot against 23 %, ``signoff sim``);
 untrimmed_corner read 8.45 mV at fast_hot; start-up at ff, 120 C, 1.08 V took 32.8 us against
 a 25 us budget; the output group's mismatch share is 0.94 mV sigma at typ (20 samples).
 

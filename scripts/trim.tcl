@@ -337,3 +337,338 @@ proc ::trim::bits {value} {
 }
 
 proc ::trim::mv {volts} {return [format %.3f [expr {1e3 * $volts}]]}
+
+# ---- Through the test port ---------------------------------------------------
+# The same procedure as one transient with rtl/testport.sv in the loop (d_cosim
+# under Icarus): the tester shifts each word into the port with real edges, the
+# port's trim and en drive the core through bridges, and every read waits
+# t_wait after the load. The ngspice script stops the transient at each read,
+# decides, writes the tester's levels for the next slot and resumes. A reset
+# after the transient has started would reload the Verilog, so there is none;
+# the geometry probes stay in a second, operating-point run.
+# Hazard: ngspice keeps a PWL source's next breakpoint across alter, so a
+# corner moved before it is never met and its edge is stepped over. Every
+# line keeps its corners at the same times in every slot plan; an alter
+# changes levels only.
+
+namespace eval ::trim {
+    # tester channel and frame
+    variable t_clk      100e-9  ;# s, tester clock period (10 MHz, the port's fastest)
+    variable t_edge     2e-9    ;# s, tester driver edge, 0 to 100 %
+    variable r_drv      50      ;# ohm, tester driver source resistance
+    variable c_pin      2e-12   ;# F, pad, protection and logic input on each line
+    variable t_rst      1e-6    ;# s, SoC reset released after power-up
+    variable t_first    2e-6    ;# s, first frame
+    variable t_gap      20e-6   ;# s, read to next slot, above the largest step
+    variable t_max      2e-6    ;# s, largest transient step
+    variable slots      12      ;# five sources, six probes, the written code
+    # port and bridges
+    variable t_bridge   1e-9    ;# s, bridge edges and delays (XSPICE defaults)
+    variable sel_vref   5       ;# mux source of the search: VREF on TP
+}
+
+# A SPICE time ("800u") in seconds.
+proc ::trim::seconds {value} {
+    if {![regexp {^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(f|p|n|u|m)?s?$} $value -> number unit]} {
+        error "'$value' is not a time"
+    }
+    return [expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $unit]}]
+}
+
+proc ::trim::t {seconds} {return [format %.10g $seconds]}
+
+# Slot s: its frame starts at slot_start; the load edge (or the reset's release) comes 9.5
+# clocks later and the read t_wait after that.
+proc ::trim::slot_length {} {
+    variable t_clk; variable t_gap
+    return [expr {10 * $t_clk + [seconds [tester t_wait]] + $t_gap}]
+}
+proc ::trim::slot_start {s} {
+    variable t_first
+    return [expr {$t_first + $s * [slot_length]}]
+}
+proc ::trim::slot_read {s} {
+    variable t_clk
+    return [expr {[slot_start $s] + 9.5 * $t_clk + [seconds [tester t_wait]]}]
+}
+
+# The port's wrapper compiled for d_cosim into the run folder; the path of the image.
+proc ::trim::port_build {where} {
+    variable root
+    set vvp [file join [dict get $where dir] testport_cosim.vvp]
+    set sources [list [file join $root rtl testport.sv] [file join $root benches testport_cosim.sv]]
+    if {[catch {exec iverilog -g2012 -Wall -s testport_cosim -o $vvp {*}$sources 2>@1} message]} {
+        error "iverilog failed on the test port: $message"
+    }
+    return $vvp
+}
+
+# The levels of a frame's word: sel (three bits), ovr, then five code bits, each a number or,
+# for a code held in an ngspice variable ($try), a vector that the returned lines compute.
+proc ::trim::port_word {sel ovr code} {
+    variable vdd
+    set levels {}
+    foreach k {2 1 0} {lappend levels [expr {(($sel >> $k) & 1) ? $vdd : 0}]}
+    lappend levels [expr {$ovr ? $vdd : 0}]
+    set lines ""
+    foreach k {4 3 2 1 0} {
+        if {[string is integer -strict $code]} {
+            lappend levels [expr {(($code >> $k) & 1) ? $vdd : 0}]
+        } else {
+            set w [expr {1 << $k}]
+            append lines "let lc$k = $vdd*(floor($code/$w) - 2*floor($code/[expr {2 * $w}]))\n"
+            lappend levels "\$&lc$k"
+        }
+    }
+    return [list $lines $levels]
+}
+
+# The fuse word code ^ NOMINAL for a code in an ngspice variable ($final): the lines that
+# compute its levels, and the levels, fuse 0 first.
+proc ::trim::port_fuses {code} {
+    variable vdd
+    set nominal [nominal]
+    set lines ""
+    set levels {}
+    foreach k {0 1 2 3 4} {
+        set w [expr {1 << $k}]
+        set bit "(floor($code/$w) - 2*floor($code/[expr {2 * $w}]))"
+        if {($nominal >> $k) & 1} {set bit "(1 - $bit)"}
+        append lines "let lf$k = $vdd*$bit\n"
+        lappend levels "\$&lf$k"
+    }
+    return [list $lines $levels]
+}
+
+# Every input line's PWL points for a plan of slots: s -> {frame LEVELS} (nine bits MSB first
+# while tp_en is high, data set at each falling clock, then one rising clock with tp_en low
+# that loads the word) or {written FUSES} (the fuse word burnt at the slot's start, the SoC's
+# reset low from 2 to 9.5 clocks); other slots idle. Levels are numbers or $&vectors.
+proc ::trim::port_waves {plan} {
+    variable vdd; variable t_clk; variable t_edge; variable t_rst; variable slots
+    set p $t_clk
+    set e $t_edge
+    set h $vdd
+    set w [dict create ven {0 0} vclk {0 0} vdat {0 0} \
+               vrst [list 0 0 [t $t_rst] 0 [t [expr {$t_rst + $e}]] $h]]
+    foreach k {0 1 2 3 4} {dict set w vf$k {0 0}}
+    set fuse {0 0 0 0 0}
+    for {set s 0} {$s < $slots} {incr s} {
+        set t0 [slot_start $s]
+        lassign [expr {[dict exists $plan $s] ? [dict get $plan $s] : {idle {}}}] kind arg
+        set on [expr {$kind eq "frame" ? $h : 0}]
+        dict lappend w ven [t $t0] 0 [t [expr {$t0 + $e}]] $on \
+            [t [expr {$t0 + 9 * $p}]] $on [t [expr {$t0 + 9 * $p + $e}]] 0
+        for {set i 0} {$i < 10} {incr i} {
+            set r [expr {$t0 + ($i + 0.5) * $p}]
+            set f [expr {$t0 + ($i + 1) * $p}]
+            dict lappend w vclk [t $r] 0 [t [expr {$r + $e}]] $on [t $f] $on [t [expr {$f + $e}]] 0
+        }
+        set last 0
+        for {set i 0} {$i <= 9} {incr i} {
+            set level [expr {$kind eq "frame" && $i < 9 ? [lindex $arg $i] : 0}]
+            set c [expr {$t0 + $i * $p}]
+            dict lappend w vdat [t $c] $last [t [expr {$c + $e}]] $level
+            set last $level
+        }
+        foreach k {0 1 2 3 4} {
+            set was [lindex $fuse $k]
+            if {$kind eq "written"} {lset fuse $k [lindex $arg $k]}
+            dict lappend w vf$k [t $t0] $was [t [expr {$t0 + $e}]] [lindex $fuse $k]
+        }
+        set lo [expr {$kind eq "written" ? 0 : $h}]
+        set a [expr {$t0 + 2 * $p}]
+        set b [expr {$t0 + 9.5 * $p}]
+        dict lappend w vrst [t $a] $h [t [expr {$a + $e}]] $lo [t $b] $lo [t [expr {$b + $e}]] $h
+    }
+    return $w
+}
+
+# alter lines that give the named lines their waveforms for a plan.
+proc ::trim::port_alter {plan lines} {
+    set w [port_waves $plan]
+    set text ""
+    foreach line $lines {append text "alter @${line}\[pwl\] = \[ [join [dict get $w $line] { }] \]\n"}
+    return $text
+}
+
+# The macro with its test port: the tester's three channels (driver, source resistance, pin),
+# the SoC's reset and the fuse word into the port, its trim and en into the core, the tester's
+# load on TP with the pin floating. The lines start with the plan's waveforms.
+proc ::trim::port_circuit {where title vvp plan} {
+    variable root; variable r_drv; variable c_pin; variable t_bridge
+    set w [port_waves $plan]
+    set pwl {}
+    foreach line [dict keys $w] {
+        set text "PWL("
+        set n 0
+        foreach {a b} [dict get $w $line] {
+            if {$n && $n % 6 == 0} {append text "\n+ "}
+            append text "$a $b "
+            incr n
+        }
+        dict set pwl $line "[string trimright $text])"
+    }
+    set map [list @TITLE@ $title @HEADER@ [dict get $where header] @NETLIST@ [dict get $where netlist] \
+        @ROOT@ $root @VVP@ $vvp @RDRV@ $r_drv @CPIN@ [t $c_pin] @TB@ [t $t_bridge]]
+    foreach line [dict keys $w] {lappend map @[string toupper $line]@ [dict get $pwl $line]}
+    return [string map $map {* @TITLE@
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/vref.spice
+.include @ROOT@/benches/tester.inc
+.include @ROOT@/benches/hints.inc
+* ---- supply, macro, tester load ------------------------------------------------
+VDD   VDD     0        {vdd}
+xd    VDD     0        VREF TP t0 t1 t2 t3 t4 en1 en2 en3 en4 en5 vref
+CTP   TP      0        {c_tester}
+* DC path for the floating pin
+RTP   TP      0        1e15
+* ---- tester channels: driver, source resistance, pin -----------------------------
+Ren   en_d    tp_en    @RDRV@
+Cen   tp_en   0        @CPIN@
+Rclk  clk_d   tp_clk   @RDRV@
+Cclk  tp_clk  0        @CPIN@
+Rdat  dat_d   tp_data  @RDRV@
+Cdat  tp_data 0        @CPIN@
+Ven   en_d    0        @VEN@
+Vclk  clk_d   0        @VCLK@
+Vdat  dat_d   0        @VDAT@
+* ---- SoC reset and fuse word -----------------------------------------------------
+Vrst  rst_n   0        @VRST@
+Vf0   fuse0   0        @VF0@
+Vf1   fuse1   0        @VF1@
+Vf2   fuse2   0        @VF2@
+Vf3   fuse3   0        @VF3@
+Vf4   fuse4   0        @VF4@
+* ---- test port: rtl/testport.sv under Icarus --------------------------------------
+* input  {rst_n, tp_en, tp_clk, tp_data, trim_in[4:0]}, output {trim[4:0], en[5:1]}
+abin  [rst_n tp_en tp_clk tp_data fuse4 fuse3 fuse2 fuse1 fuse0]
++     [drst den dclk ddat df4 df3 df2 df1 df0] port_in
+aport [drst den dclk ddat df4 df3 df2 df1 df0]
++     [dt4 dt3 dt2 dt1 dt0 de5 de4 de3 de2 de1] port
+about [dt4 dt3 dt2 dt1 dt0 de5 de4 de3 de2 de1]
++     [t4 t3 t2 t1 t0 en5 en4 en3 en2 en1] port_out
+* one threshold at VDD/2: an unknown between two would clock twice
+.model port_in  adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=@TB@ fall_delay=@TB@
+.model port     d_cosim    simulation="ivlng" sim_args=["@VVP@"] delay=@TB@
+.model port_out dac_bridge out_low=0 out_high={vdd} t_rise=@TB@ t_fall=@TB@
+}]
+}
+
+# Run on to the read of slot s, then print the record at the last point: what a probe
+# prints, the time, and the port's outputs at the core (t0..t4, en1..en5).
+proc ::trim::port_read {tag code en s {first 0}} {
+    variable t_clk; variable t_max
+    set at [t [slot_read $s]]
+    if {$first} {
+        set lines [list "stop when time > $at" "tran [t $t_clk] [t [slot_read [expr {$::trim::slots - 1}]]] 0 [t $t_max]"]
+    } else {
+        set lines [list "delete all" "stop when time > $at" "resume"]
+    }
+    lappend lines "let k = length(time) - 1" \
+        "let tp = v(TP)\[k\]" "let vr = v(VREF)\[k\]" "let vd = v(VDD)\[k\]" \
+        "let ic = i(v.xd.vcore)\[k\]" "let isu = i(v.xd.vsu)\[k\]" "let isp = i(v.xd.vsp)\[k\]" \
+        "let at = time\[k\]"
+    set names {tp vr vd ic isu isp at}
+    foreach b {0 1 2 3 4} {lappend lines "let lt$b = v(t$b)\[k\]"; lappend names lt$b}
+    foreach b {1 2 3 4 5} {lappend lines "let le$b = v(en$b)\[k\]"; lappend names le$b}
+    lappend lines "echo @rec $tag $code en $en" "print [join $names { }]" "echo @end"
+    return "[join $lines \n]\n"
+}
+
+# The plan the transient starts with: the first mux source's frame.
+proc ::trim::port_plan {} {
+    return [dict create 0 [list frame [lindex [port_word 1 0 0] 1]]]
+}
+
+# The production procedure through the port, one slot each: the five mux sources at the
+# power-up code (blank fuses, override off), the binary search through the mux (sel 5,
+# override on), the fuse word code ^ NOMINAL burnt into trim_in with a reset (override and
+# mux off), and VREF read with test mode off. Records as ::trim::outcome reads them.
+proc ::trim::port_control {} {
+    variable vdd; variable temp; variable sel_vref
+    set target  [format %.9g [target]]
+    set nominal [nominal]
+    set tester  {ven vclk vdat}
+    set lines [list ".control" "set numdgt=10" "set wr_singlescale" "set wr_vecnames" \
+        "alterparam vdd=$vdd" "reset" \
+        "save v(TP) v(VREF) v(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp) v(t0) v(t1) v(t2) v(t3) v(t4) v(en1) v(en2) v(en3) v(en4) v(en5)" \
+        "option temp=$temp" "set code = 0" "set acc = 0" "set rej = 0" "set dlo = 0" "set dhi = 0"]
+    set text "[join $lines \n]\n"
+    append text "* ---- the five mux sources at the power-up code\n"
+    set s 0
+    foreach k {1 2 3 4 5} {
+        if {$s} {append text [port_alter [dict create $s [list frame [lindex [port_word $k 0 0] 1]]] $tester]}
+        append text [port_read node $nominal $k $s [expr {$s == 0}]]
+        incr s
+    }
+    set decide [string map [list @T@ $target] {if tp <= @T@
+set code = $try
+set acc = 1
+let d = (@T@ - tp)*1e3
+set dlo = "$&d"
+else
+set rej = 1
+let d = (tp - @T@)*1e3
+set dhi = "$&d"
+end
+}]
+    append text "* ---- binary search on VREF through the mux, MSB first\n"
+    foreach bit {16 8 4 2 1} {
+        append text "let t = \$code + $bit\nset try = \"\$&t\"\n"
+        lassign [port_word $sel_vref 1 {$try}] pre levels
+        append text $pre [port_alter [dict create $s [list frame $levels]] $tester]
+        append text [port_read search {$try} $sel_vref $s] $decide
+        incr s
+    }
+    set nearer "set final = \$code\nif \$rej = 1\nif \$dhi < \$dlo\nlet f = \$code + 1\nset final = \"\$&f\"\nend\nend\n"
+    lassign [port_fuses {$final}] fpre flevels
+    set port [list {*}$tester vrst vf0 vf1 vf2 vf3 vf4]
+    append text "* every probe read above the target: code 0 is the sixth and last\nif \$acc = 0\n"
+    append text [port_alter [dict create $s [list frame [lindex [port_word $sel_vref 1 0] 1]]] $tester]
+    append text [port_read search 0 $sel_vref $s]
+    append text "let d = ($target - tp)*1e3\nset dlo = \"\$&d\"\n" $nearer
+    append text "* ---- fuse word burnt, reset, the written code with test mode off\n"
+    append text $fpre [port_alter [dict create [expr {$s + 1}] [list written $flevels]] $port]
+    append text [port_read written {$final} 0 [expr {$s + 1}]]
+    append text "else\n" $nearer
+    append text "* ---- fuse word burnt, reset, the written code with test mode off\n"
+    append text $fpre [port_alter [dict create $s [list written $flevels]] $port]
+    append text [port_read written {$final} 0 $s]
+    append text "end\n"
+    return $text
+}
+
+# Stop unless every record shows the port's outputs at full levels, as the record asks: trim
+# at the record's code (the override's, or the fuse word's after the reset; NOMINAL for the
+# node reads) and the one mux source en (0: none).
+proc ::trim::port_check {recs} {
+    variable vdd
+    foreach rec $recs {
+        set what "read [dict get $rec tag] at code [dict get $rec code]"
+        foreach name {lt0 lt1 lt2 lt3 lt4 le1 le2 le3 le4 le5} {
+            if {![dict exists $rec $name]} {error "$what printed no $name"}
+            set v [dict get $rec $name]
+            if {$v > 0.1 * $vdd && $v < 0.9 * $vdd} {error "$what: $name at [format %.3f $v] V, between levels"}
+        }
+        set code [scan [port_bits $rec lt {4 3 2 1 0}] %b]
+        set en 0
+        foreach b {1 2 3 4 5} {
+            if {[dict get $rec le$b] > 0.5 * $vdd} {
+                if {$en} {error "$what: en$en and en$b both on"}
+                set en $b
+            }
+        }
+        if {$code != [dict get $rec code]} {error "$what: the port drives code $code"}
+        if {$en != [dict get $rec en]} {error "$what: the port selects source $en, not [dict get $rec en]"}
+    }
+}
+
+# A record's port lines as bits, in the order given (t4..t0, en5..en1).
+proc ::trim::port_bits {rec prefix order} {
+    variable vdd
+    set s ""
+    foreach b $order {append s [expr {[dict get $rec $prefix$b] > 0.5 * $vdd}]}
+    return $s
+}

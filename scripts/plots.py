@@ -1,0 +1,113 @@
+#------------------------------------------------------------------------------
+# plots.py - the datasheet's curves from one sign-off run
+#------------------------------------------------------------------------------
+# usage   python3 scripts/plots.py RUN DOC
+#         RUN: a run's folder, e.g. build/signoff/murex-vref; DOC: doc
+# needs   matplotlib
+# Each curve is read from files the benches leave in RUN/spec/BENCH/CASE/; a
+# missing file stops the script.
+import csv
+import os
+import sys
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+CORNERS = ["typ", "slow_cold", "fast_hot"]
+SIZE    = (5.0, 3.2)
+DPI     = 110
+
+
+def need(path):
+    if not os.path.isfile(path):
+        sys.exit("plots.py: no %s" % path)
+    return path
+
+
+def columns(path, skip_header=False):
+    """Whitespace or comma separated numbers, column by column."""
+    rows = []
+    with open(need(path)) as f:
+        for k, line in enumerate(f):
+            if skip_header and k == 0:
+                continue
+            parts = line.replace(",", " ").split()
+            if parts:
+                rows.append([float(p) for p in parts])
+    if not rows:
+        sys.exit("plots.py: %s holds no numbers" % path)
+    return list(zip(*rows))
+
+
+def save(fig, doc, name):
+    fig.tight_layout()
+    fig.savefig(os.path.join(doc, name), dpi=DPI)
+    plt.close(fig)
+    print("plots.py: wrote %s" % os.path.join(doc, name))
+
+
+# ---- VREF against temperature, after trim -------------------------------------
+def vref_temp(spec, doc):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        t, v = columns(os.path.join(spec, "tc", corner, "tc_float.csv"), skip_header=True)
+        pts = sorted(zip(t, v))
+        ax.plot([p[0] for p in pts], [1e3 * p[1] for p in pts], marker=".", label=corner)
+    ax.set_xlabel("temperature, C")
+    ax.set_ylabel("VREF, mV")
+    ax.set_title("VREF after a 27 C trim, test pin floating")
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    save(fig, doc, "vref_temp.png")
+
+
+# ---- Trim: VREF against code ----------------------------------------------------
+def trim_codes(spec, doc):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        code, v = columns(os.path.join(spec, "trim", corner, "trim_codes.csv"), skip_header=True)
+        pts = sorted(zip(code, v))
+        ax.plot([p[0] for p in pts], [1e3 * p[1] for p in pts], marker="o", label=corner)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("VREF, mV")
+    ax.set_title("VREF against the trim code, 27 C, 1.2 V")
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    save(fig, doc, "trim_codes.png")
+
+
+# ---- PSRR against frequency -----------------------------------------------------
+def psrr(spec, doc):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        f, vdb = columns(os.path.join(spec, "psrr", corner, "psrr.csv"))
+        ax.semilogx(f, [-x for x in vdb], label=corner)
+    ax.set_xlabel("frequency, Hz")
+    ax.set_ylabel("PSRR, dB")
+    ax.set_title("supply rejection, nominal code")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend()
+    save(fig, doc, "psrr.png")
+
+
+# ---- Start-up -------------------------------------------------------------------
+def startup(spec, doc):
+    fig, ax = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        case = "%s_temp_27_vdd_1.2" % corner
+        t, v = columns(os.path.join(spec, "startup", case, "startup.csv"))
+        ax.plot([1e6 * x for x in t], [1e3 * x for x in v], label=corner)
+    ax.set_xlabel("time from the start of the 10 us ramp, us")
+    ax.set_ylabel("VREF, mV")
+    ax.set_title("start-up, 27 C, 1.2 V")
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    save(fig, doc, "startup.png")
+
+
+if len(sys.argv) != 3:
+    sys.exit("usage: python3 scripts/plots.py RUN DOC")
+spec = os.path.join(sys.argv[1], "spec")
+for plot in (vref_temp, trim_codes, psrr, startup):
+    plot(spec, sys.argv[2])
