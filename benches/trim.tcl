@@ -44,7 +44,7 @@ proc main {} {
     set vvp  [::trim::port_build $where]
     set deck [::trim::port_circuit $where "murex-vref trim through the test port at $corner" $vvp [::trim::port_plan]]
     append deck [::trim::port_control]
-    set recs [::trim::records [::trim::simulate $where trim $deck]]
+    set recs [::trim::port_records [::trim::simulate $where trim $deck]]
     set out  [::trim::outcome $recs]
     ::trim::port_check $recs
 

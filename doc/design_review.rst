@@ -233,8 +233,12 @@ serious findings, each with the reviewer's run; the lesser points follow.
        start-up on)
      - every op runs Newton first (optran's first flag was 0, which skipped it); the benches
        turn the fallback off before their checked op, so every later analysis reaches the
-       same state; whether the 17 to 21 uA core state is a real latch is not yet analysed
-     - covered; the latch question on signoff/pending (core_states)
+       same state; bench ``states`` holds ng and pg by clamps at six states around and
+       beyond the two met (VREF 0.73 V with the core at 26 uA; VREF 0.10 to 0.21 V with the
+       core off) and lets go: VREF settles within 42.2 us at worst (slow_cold) and ends in the
+       working state at every corner, so neither is a latch (row states_recover, 50 us, the
+       start-up's limit; ``signoff sim``)
+     - covered
 
 Lesser points of the same review, each for the issue that touches the file: M6 keeps 23 mV at
 ss, -20 C; MB sits 4 to 6 mV inside triode at every corner (I3/I_MP 7.87 to 7.99 instead of

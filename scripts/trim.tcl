@@ -566,11 +566,12 @@ proc ::trim::port_read {tag code en s {first 0}} {
     } else {
         set lines [list "delete all" "stop when time > $at" "resume"]
     }
+    # pin, not tp: a vector named tp would replace the node's own
     lappend lines "let k = length(time) - 1" \
-        "let tp = v(TP)\[k\]" "let vr = v(VREF)\[k\]" "let vd = v(VDD)\[k\]" \
+        "let pin = v(TP)\[k\]" "let vr = v(VREF)\[k\]" "let vd = v(VDD)\[k\]" \
         "let ic = i(v.xd.vcore)\[k\]" "let isu = i(v.xd.vsu)\[k\]" "let isp = i(v.xd.vsp)\[k\]" \
         "let at = time\[k\]"
-    set names {tp vr vd ic isu isp at}
+    set names {pin vr vd ic isu isp at}
     foreach b {0 1 2 3 4} {lappend lines "let lt$b = v(t$b)\[k\]"; lappend names lt$b}
     foreach b {1 2 3 4 5} {lappend lines "let le$b = v(en$b)\[k\]"; lappend names le$b}
     lappend lines "echo @rec $tag $code en $en" "print [join $names { }]" "echo @end"
@@ -603,14 +604,14 @@ proc ::trim::port_control {} {
         append text [port_read node $nominal $k $s [expr {$s == 0}]]
         incr s
     }
-    set decide [string map [list @T@ $target] {if tp <= @T@
+    set decide [string map [list @T@ $target] {if pin <= @T@
 set code = $try
 set acc = 1
-let d = (@T@ - tp)*1e3
+let d = (@T@ - pin)*1e3
 set dlo = "$&d"
 else
 set rej = 1
-let d = (tp - @T@)*1e3
+let d = (pin - @T@)*1e3
 set dhi = "$&d"
 end
 }]
@@ -628,7 +629,7 @@ end
     append text "* every probe read above the target: code 0 is the sixth and last\nif \$acc = 0\n"
     append text [port_alter [dict create $s [list frame [lindex [port_word $sel_vref 1 0] 1]]] $tester]
     append text [port_read search 0 $sel_vref $s]
-    append text "let d = ($target - tp)*1e3\nset dlo = \"\$&d\"\n" $nearer
+    append text "let d = ($target - pin)*1e3\nset dlo = \"\$&d\"\n" $nearer
     append text "* ---- fuse word burnt, reset, the written code with test mode off\n"
     append text $fpre [port_alter [dict create [expr {$s + 1}] [list written $flevels]] $port]
     append text [port_read written {$final} 0 [expr {$s + 1}]]
@@ -671,4 +672,15 @@ proc ::trim::port_bits {rec prefix order} {
     set s ""
     foreach b $order {append s [expr {[dict get $rec $prefix$b] > 0.5 * $vdd}]}
     return $s
+}
+
+# Records of the port run, the pin's read under the name the procedure's checks use.
+proc ::trim::port_records {log} {
+    set recs {}
+    foreach rec [records $log] {
+        if {![dict exists $rec pin]} {error "read [dict get $rec tag] at code [dict get $rec code] printed no pin"}
+        dict set rec tp [dict get $rec pin]
+        lappend recs [dict remove $rec pin]
+    }
+    return $recs
 }

@@ -3,11 +3,26 @@
 //-----------------------------------------------------------------------------
 // drive      tp_en, tp_data on tp_clk falling, 10 MHz
 // prints     FAIL lines, then "failures = N"
+// GATES      defined: the flow's netlist, registers by flop name
 // Workaround: a second load is invisible at the ports (sr equals the
 // control word after any load or reset), so the "no load without a shift"
-// tests force another word into dut.sr before the load edge.
+// tests force another word onto sr, held through the next load edge.
 
 `timescale 1ns/1ps
+
+// Registers the bench reaches inside the port. Synthesis names each flop
+// after its register bit, the type of flop after the dollar sign.
+`ifdef GATES
+`define TP_SR  {dut.\sr[8]$_DFFE_PN0P_ .Q, dut.\sr[7]$_DFFE_PN0P_ .Q, \
+                dut.\sr[6]$_DFFE_PN0P_ .Q, dut.\sr[5]$_DFFE_PN0P_ .Q, \
+                dut.\sr[4]$_DFFE_PN0P_ .Q, dut.\sr[3]$_DFFE_PN0P_ .Q, \
+                dut.\sr[2]$_DFFE_PN0P_ .Q, dut.\sr[1]$_DFFE_PN0P_ .Q, \
+                dut.\sr[0]$_DFFE_PN0P_ .Q}
+`define TP_OVR dut.\ovr$_DFFE_PN0P_ .Q
+`else
+`define TP_SR  dut.sr
+`define TP_OVR dut.ovr
+`endif
 
 module testport_tb;
 
@@ -24,6 +39,9 @@ module testport_tb;
 
     integer failures = 0;
     integer checks   = 0;
+
+    logic [8:0] poke;           // word forced onto sr
+    logic       poked = 1'b0;   // force held until a load edge
 
     testport dut (
         .rst_n  (rst_n),
@@ -98,11 +116,15 @@ module testport_tb;
         end
     endtask
 
-    // Load: one clock with tp_en low.
+    // Load: one clock with tp_en low. Ends a poke (below) after the edge.
     task automatic load;
         tp_en   = 1'b0;
         tp_data = 1'b0;
         tick;
+        if (poked) begin
+            release `TP_SR;
+            poked = 1'b0;
+        end
     endtask
 
     task automatic shift_load(input logic [2:0] sel, input logic ovr,
@@ -118,13 +140,14 @@ module testport_tb;
         #10;
     endtask
 
-    // Put a word into the shift register behind the port's back.
-    logic [8:0] poke;
+    // Put a word into the shift register behind the port's back. The force
+    // holds until the next load edge has passed: a netlist's flops take the
+    // word on that edge (tp_en low keeps sr), as the RTL's register keeps it.
     task automatic poke_sr(input logic [8:0] w);
-        poke = w;
-        force dut.sr = poke;
-        #1 release dut.sr;
-        check(dut.sr === w, "shift register poked");
+        poke  = w;
+        poked = 1'b1;
+        force `TP_SR = poke;
+        #1 check(`TP_SR === w, "shift register poked");
     endtask
 
     // ---------------------------------------------------------------- tests
@@ -321,7 +344,7 @@ module testport_tb;
             trim_in = best ^ NOMINAL;      // burn the fuses
             por;
             expect_out(5'b0, target, $sformatf("production: C=%0d after reset", target));
-            check(dut.ovr === 1'b0, "production: ovr off after reset");
+            check(`TP_OVR === 1'b0, "production: ovr off after reset");
             repeat (3) load;
             expect_out(5'b0, target, "production: idle clocks");
         end
