@@ -43,7 +43,7 @@ report_parasitic_annotation -report_unannotated
 check_setup -verbose
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
-puts "period_ns [get_property [get_clocks tp_clk] period]"
+puts "period_ns [format %g [get_property [get_clocks tp_clk] period]]"
 puts "setup_ns [format %.4f [worst_slack -max]]"
 puts "hold_ns [format %.4f [worst_slack -min]]"
 EOF
@@ -52,13 +52,15 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
         sta -no_init -no_splash -exit "$out/sta.tcl" > "$out/sta_$corner.log" 2>&1 ||
         fail "OpenSTA failed at $corner (see $out/sta_$corner.log)"
 done
-period=$(number period_ns "$out/sta_slow_1p08V_125C.log") || exit 1
-setup=$(awk -v a="$(number setup_ns "$out/sta_slow_1p08V_125C.log")" \
-            -v b="$(number setup_ns "$out/sta_fast_1p32V_m40C.log")" \
-            'BEGIN { print (a < b) ? a : b }') || exit 1
-hold=$(awk -v a="$(number hold_ns "$out/sta_slow_1p08V_125C.log")" \
-           -v b="$(number hold_ns "$out/sta_fast_1p32V_m40C.log")" \
-           'BEGIN { print (a < b) ? a : b }') || exit 1
+slow=$out/sta_slow_1p08V_125C.log
+fast=$out/sta_fast_1p32V_m40C.log
+period=$(number period_ns "$slow") || exit 1
+setup_slow=$(number setup_ns "$slow") || exit 1
+setup_fast=$(number setup_ns "$fast") || exit 1
+hold_slow=$(number hold_ns "$slow")   || exit 1
+hold_fast=$(number hold_ns "$fast")   || exit 1
+setup=$(awk -v a="$setup_slow" -v b="$setup_fast" 'BEGIN { print (a < b) ? a : b }')
+hold=$(awk -v a="$hold_slow" -v b="$hold_fast" 'BEGIN { print (a < b) ? a : b }')
 # An unconstrained design reads as infinite slack.
 for v in "$setup" "$hold"; do
     awk -v s="$v" 'BEGIN { exit !(s > -1e6 && s < 1e6) }' ||
@@ -67,10 +69,11 @@ done
 
 # ---- DRC ---------------------------------------------------------------------
 # Main and extra rules; density is the chip's, judged after its fill.
+# run_drc.py exits 1 on any marker: its log tells a finished run.
 rm -rf "$out/drc"
 "$PYTHON_EXE" "$kit/libs.tech/klayout/tech/drc/run_drc.py" \
     --path="$res/6_final.gds" --topcell=testport --run_dir="$out/drc" \
-    --mp=1 --no_density > "$out/drc.log" 2>&1
+    --mp=1 --density_thr=1 --no_density > "$out/drc.log" 2>&1
 grep -q 'Total DRC Run time' "$out/drc.log" || fail "KLayout DRC did not finish (see $out/drc.log)"
 drc=$("$PYTHON_EXE" - "$out/drc" <<'EOF'
 import glob, sys
