@@ -291,3 +291,35 @@ on the extracted core at every corner, as are all other rows.
      - ptat_ratio in ``signoff/ptat.toml``: 2.111 to 2.163 UT over the corners
      - covered
 
+
+6. The test port's flow
+=======================
+
+Points found while the test port went through the stock OpenROAD flow (the flow's writer, by
+reading rtl/testport.sv and by its runs; no separate review). Each is a property of the logic
+that the datasheet's conditions cover, not a change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - #
+     - point
+     - answer, and the test or run
+     - status
+   * - TP1
+     - trim is a multiplexer after the ovr and code flops, not straight from flops as en[5:1]:
+       it can glitch for a gate delay when a load changes ovr and code on the same edge
+     - a nanosecond on a trim gate moves VREF by far less than the trim step (Cout and the
+       output stage settle in microseconds); the tester reads only after its 800 us wait
+     - accepted
+   * - TP2
+     - rst_n is not synchronised to tp_clk, so a release while the tester clocks could leave
+       a flop metastable
+     - at power-up tp_clk is idle; the datasheet asks tp_clk idle at the release (section 3)
+     - accepted, in the datasheet
+   * - TP3
+     - the flow bench runs the kit's DRC deck without its density rules: the bare block gives
+       nine density markers (metal, active and poly density) and no other
+     - density is judged on the chip after fill; row testport_drc counts every other marker
+     - accepted
