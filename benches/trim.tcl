@@ -17,8 +17,9 @@
 #   search_probes       codes the search took (six at most)
 #   vref_trimmed_mv     VREF after the fuse word and a reset, test mode off
 #   vref_untrimmed_mv   VREF at NOMINAL, test mode off
-#   step_max_mv         largest step between consecutive codes, at the carries
+#   step_max_mv         largest step between consecutive codes, all 31 of them
 #   step_min_mv         smallest of those (at or below zero breaks the search)
+#   trim_codes.csv      VREF at every code, left in the run's folder (datasheet)
 #   span_up_mv          VREF(31) - VREF(NOMINAL)
 #   span_down_mv        VREF(NOMINAL) - VREF(0)
 #   untrimmed_err_mv    |VREF(NOMINAL) - target|; untrimmed_dev_mv with sign
@@ -28,8 +29,8 @@
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 
-# Largest gap between the port run's and the geometry run's five mux sources at the power-up
-# code, V: microvolts in one mismatch sample, millivolts between two.
+# same sample: largest gap between the two runs' mux sources, V (microvolts in one
+# sample, millivolts between two)
 set same_sample_max 50e-6
 
 proc main {} {
@@ -38,9 +39,10 @@ proc main {} {
     set target  [::trim::target]
     set corner  [dict get $where corner]
     set carries {0 1 1 2 3 4 7 8 15 16}
-    set codes   [lsort -integer -unique [concat $carries $nominal 0 31]]
+    set codes   {}
+    for {set c 0} {$c <= 31} {incr c} {lappend codes $c}
 
-    # ---- the procedure through the test port ----------------------------------
+    # ---- the procedure through the test port --------------------------------------
     set vvp  [::trim::port_build $where]
     set deck [::trim::port_circuit $where "murex-vref trim through the test port at $corner" $vvp [::trim::port_plan]]
     append deck [::trim::port_control]
@@ -48,14 +50,15 @@ proc main {} {
     set out  [::trim::outcome $recs]
     ::trim::port_check $recs
 
-    # ---- the geometry, operating points of the same sample -------------------------
+    # ---- the geometry: operating points, the same sample -------------------------
     set deck [::trim::circuit $where "murex-vref trim geometry at $corner"]
     append deck [::trim::control_start $where]
     foreach k {1 2 3 4 5} {append deck [::trim::probe node $nominal $k]}
     append deck "* trim geometry, test mode off\n"
     foreach code $codes {append deck [::trim::probe geometry $code 0]}
     set vref {}
-    set gap 0.0
+    set gap  0.0
+    set seen 0
     foreach rec [::trim::records [::trim::simulate $where geometry $deck]] {
         ::trim::check $rec
         switch [dict get $rec tag] {
@@ -63,6 +66,7 @@ proc main {} {
                 set source [lindex $::trim::sources [expr {[dict get $rec en] - 1}]]
                 set d [expr {abs([dict get $rec tp] - [dict get $out nodes $source])}]
                 if {$d > $gap} {set gap $d}
+                incr seen
             }
             geometry {dict set vref [dict get $rec code] [dict get $rec vr]}
         }
@@ -70,12 +74,22 @@ proc main {} {
     foreach code $codes {
         if {![dict exists $vref $code]} {error "no read of code $code"}
     }
-    if {[dict size [dict get $out nodes]] != 5} {error "the port run read [dict size [dict get $out nodes]] of five mux sources"}
+    if {[dict size [dict get $out nodes]] != 5 || $seen != 5} {
+        error "the runs read [dict size [dict get $out nodes]] and $seen of the five mux sources"
+    }
     if {$gap > $::same_sample_max} {
         error [format "the geometry run's mux sources differ from the port run's by %.4f mV: not the same sample" [expr {1e3 * $gap}]]
     }
     set steps {}
-    foreach {a b} $carries {lappend steps [expr {[dict get $vref $b] - [dict get $vref $a]}]}
+    for {set c 1} {$c <= 31} {incr c} {
+        lappend steps [expr {[dict get $vref $c] - [dict get $vref [expr {$c - 1}]]}]
+    }
+    set carry_steps {}
+    foreach {a b} $carries {lappend carry_steps [expr {[dict get $vref $b] - [dict get $vref $a]}]}
+    set f [open [file join [dict get $where dir] trim_codes.csv] w]
+    puts $f "code,vref_v"
+    foreach code $codes {puts $f [format "%d,%.10e" $code [dict get $vref $code]]}
+    close $f
     set vnom [dict get $vref $nominal]
     puts "trim at $corner, $::trim::temp C, $::trim::vdd V; target [::trim::mv $target] mV;\
           wait [::trim::tester t_wait] before each read; tester clock [format %g [expr {1e-6 / $::trim::t_clk}]] MHz"
@@ -92,7 +106,7 @@ proc main {} {
     foreach rec [dict get $out probes] {
         puts [format "search: code %2d reads %s mV" [dict get $rec code] [::trim::mv [dict get $rec tp]]]
     }
-    puts [format "same sample: the geometry run's mux sources within %.4f mV of the port run's" [expr {1e3 * $gap}]]
+    puts [format "same sample: the geometry run's mux sources within %.3f uV of the port run's" [expr {1e6 * $gap}]]
     puts "err_mv = [format %.4f [expr {1e3 * abs([dict get $out vref] - $target)}]]"
     puts "code = [dict get $out code]"
     puts "fuse = [dict get $out fuse]"
@@ -107,7 +121,7 @@ proc main {} {
     puts "untrimmed_err_mv = [::trim::mv [expr {abs($vnom - $target)}]]"
     puts "untrimmed_dev_mv = [::trim::mv [expr {$vnom - $target}]]"
     puts "target_mv = [::trim::mv $target]"
-    puts "steps at the carries, mV: [join [lmap s $steps {format %.4f [expr {1e3 * $s}]}] {, }]"
+    puts "steps at the carries, mV: [join [lmap s $carry_steps {format %.4f [expr {1e3 * $s}]}] {, }]"
     puts "burn fuse word [::trim::bits [dict get $out fuse]] for code [::trim::bits [dict get $out code]]\
           (NOMINAL [::trim::bits $nominal])"
 }

@@ -66,7 +66,7 @@ def vref_temp(spec, doc):
 def trim_codes(spec, doc):
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        code, v = columns(os.path.join(spec, "trim", corner, "trim_codes.csv"), skip_header=True)
+        code, v = columns(os.path.join(spec, "trim", "%s_temp_27_vdd_1.2" % corner, "trim_codes.csv"), skip_header=True)
         pts = sorted(zip(code, v))
         ax.plot([p[0] for p in pts], [1e3 * p[1] for p in pts], marker="o", label=corner)
     ax.set_xlabel("trim code")

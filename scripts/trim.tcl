@@ -12,6 +12,8 @@
 # The search is one ngspice run (alterparam, reset, op a probe), so a mismatch
 # sample holds throughout. Every point must be in the working state (VREF 0.5
 # to 0.7 V, core current >= 0.3 uA, start-up under 10 nA), or the run stops.
+# The trim bench runs the same procedure as one transient through the test
+# port (section "Through the test port"); tc and target keep the .op search.
 #
 # A library of the command benches trim, tc and target, which run under
 # signoff: models, corner, sample and cells come from $SIGNOFF_HEADER and
@@ -375,7 +377,8 @@ proc ::trim::seconds {value} {
     return [expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1.0} $unit]}]
 }
 
-proc ::trim::t {seconds} {return [format %.10g $seconds]}
+# A number as the decks write it.
+proc ::trim::num {value} {return [format %.10g $value]}
 
 # Slot s: its frame starts at slot_start; the load edge (or the reset's release) comes 9.5
 # clocks later and the read t_wait after that.
@@ -392,12 +395,15 @@ proc ::trim::slot_read {s} {
     return [expr {[slot_start $s] + 9.5 * $t_clk + [seconds [tester t_wait]]}]
 }
 
-# The port's wrapper compiled for d_cosim into the run folder; the path of the image.
+# The port's wrapper compiled for d_cosim into the run folder; the image's name there.
+# ngspice lowercases the model line, sim_args too: the deck names the image relative to the
+# run folder, where ngspice runs, in lower case.
 proc ::trim::port_build {where} {
     variable root
-    set vvp [file join [dict get $where dir] testport_cosim.vvp]
+    set vvp testport_cosim.vvp
     set sources [list [file join $root rtl testport.sv] [file join $root benches testport_cosim.sv]]
-    if {[catch {exec iverilog -g2012 -Wall -s testport_cosim -o $vvp {*}$sources 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -s testport_cosim -o [file join [dict get $where dir] $vvp] \
+                    {*}$sources 2>@1} message]} {
         error "iverilog failed on the test port: $message"
     }
     return $vvp
@@ -450,36 +456,36 @@ proc ::trim::port_waves {plan} {
     set e $t_edge
     set h $vdd
     set w [dict create ven {0 0} vclk {0 0} vdat {0 0} \
-               vrst [list 0 0 [t $t_rst] 0 [t [expr {$t_rst + $e}]] $h]]
+               vrst [list 0 0 [num $t_rst] 0 [num [expr {$t_rst + $e}]] $h]]
     foreach k {0 1 2 3 4} {dict set w vf$k {0 0}}
     set fuse {0 0 0 0 0}
     for {set s 0} {$s < $slots} {incr s} {
         set t0 [slot_start $s]
         lassign [expr {[dict exists $plan $s] ? [dict get $plan $s] : {idle {}}}] kind arg
         set on [expr {$kind eq "frame" ? $h : 0}]
-        dict lappend w ven [t $t0] 0 [t [expr {$t0 + $e}]] $on \
-            [t [expr {$t0 + 9 * $p}]] $on [t [expr {$t0 + 9 * $p + $e}]] 0
+        dict lappend w ven [num $t0] 0 [num [expr {$t0 + $e}]] $on \
+            [num [expr {$t0 + 9 * $p}]] $on [num [expr {$t0 + 9 * $p + $e}]] 0
         for {set i 0} {$i < 10} {incr i} {
             set r [expr {$t0 + ($i + 0.5) * $p}]
             set f [expr {$t0 + ($i + 1) * $p}]
-            dict lappend w vclk [t $r] 0 [t [expr {$r + $e}]] $on [t $f] $on [t [expr {$f + $e}]] 0
+            dict lappend w vclk [num $r] 0 [num [expr {$r + $e}]] $on [num $f] $on [num [expr {$f + $e}]] 0
         }
         set last 0
         for {set i 0} {$i <= 9} {incr i} {
             set level [expr {$kind eq "frame" && $i < 9 ? [lindex $arg $i] : 0}]
             set c [expr {$t0 + $i * $p}]
-            dict lappend w vdat [t $c] $last [t [expr {$c + $e}]] $level
+            dict lappend w vdat [num $c] $last [num [expr {$c + $e}]] $level
             set last $level
         }
         foreach k {0 1 2 3 4} {
             set was [lindex $fuse $k]
             if {$kind eq "written"} {lset fuse $k [lindex $arg $k]}
-            dict lappend w vf$k [t $t0] $was [t [expr {$t0 + $e}]] [lindex $fuse $k]
+            dict lappend w vf$k [num $t0] $was [num [expr {$t0 + $e}]] [lindex $fuse $k]
         }
         set lo [expr {$kind eq "written" ? 0 : $h}]
         set a [expr {$t0 + 2 * $p}]
         set b [expr {$t0 + 9.5 * $p}]
-        dict lappend w vrst [t $a] $h [t [expr {$a + $e}]] $lo [t $b] $lo [t [expr {$b + $e}]] $h
+        dict lappend w vrst [num $a] $h [num [expr {$a + $e}]] $lo [num $b] $lo [num [expr {$b + $e}]] $h
     }
     return $w
 }
@@ -510,7 +516,7 @@ proc ::trim::port_circuit {where title vvp plan} {
         dict set pwl $line "[string trimright $text])"
     }
     set map [list @TITLE@ $title @HEADER@ [dict get $where header] @NETLIST@ [dict get $where netlist] \
-        @ROOT@ $root @VVP@ $vvp @RDRV@ $r_drv @CPIN@ [t $c_pin] @TB@ [t $t_bridge]]
+        @ROOT@ $root @VVP@ $vvp @RDRV@ $r_drv @CPIN@ [num $c_pin] @TB@ [num $t_bridge]]
     foreach line [dict keys $w] {lappend map @[string toupper $line]@ [dict get $pwl $line]}
     return [string map $map {* @TITLE@
 .include @HEADER@
@@ -560,9 +566,10 @@ about [dt4 dt3 dt2 dt1 dt0 de5 de4 de3 de2 de1]
 # prints, the time, and the port's outputs at the core (t0..t4, en1..en5).
 proc ::trim::port_read {tag code en s {first 0}} {
     variable t_clk; variable t_max
-    set at [t [slot_read $s]]
+    set at [num [slot_read $s]]
     if {$first} {
-        set lines [list "stop when time > $at" "tran [t $t_clk] [t [slot_read [expr {$::trim::slots - 1}]]] 0 [t $t_max]"]
+        set end [expr {[slot_read [expr {$::trim::slots - 1}]] + $::trim::t_gap}]
+        set lines [list "stop when time > $at" "tran [num $t_clk] [num $end] 0 [num $t_max]"]
     } else {
         set lines [list "delete all" "stop when time > $at" "resume"]
     }
