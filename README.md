@@ -113,8 +113,10 @@ from 41.71 / 80.43 / 31.84 to 33.70 / 71.34 / 19.08 ppm/C with M1 and M2 taken a
 The make targets below run the macro, the production trim and the whole sign-off.
 
     make sim CORNER=typ TEMP=27    # the whole macro: VREF, supply current and the internal nodes
-    make trim CORNER=typ           # the production trim in simulation: the nodes through the mux,
-                                   # the code, the fuse word (code ^ NOMINAL), VREF after trim
+    make trim CORNER=typ           # the production trim in simulation, the tester's edges into the
+                                   # test port's RTL (Icarus under ngspice's d_cosim): the nodes
+                                   # through the mux, the code, the fuse word (code ^ NOMINAL),
+                                   # VREF after the burn and a reset
     make netlist                   # xschem/*.sch -> cells/*.spice (generated, committed)
     make layout                    # the drawn PTAT core: layout/ptat.tcl -> build/layout/ptat.gds
     make drc                       # the kit's KLayout DRC deck on it (signoff/ptat.toml)
