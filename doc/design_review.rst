@@ -162,8 +162,12 @@ flow issue; F10 to F13 were lesser points.
      - covered
    * - F9
      - the logic does not act in the analog run
-     - the test port under d_cosim in the trim bench
-     - not built (the model and flow issue)
+     - the test port under d_cosim in the trim bench: the tester's edges through 50 ohm into
+       rtl/testport.sv (Icarus), its trim and en through bridges into the core; at every read
+       the bench stops unless the core's bits are the code and source asked for; the same
+       codes and errors as the .op search at the three corners and in three samples
+       (``signoff sim``, commit 29549a2)
+     - covered
    * - F10
      - ``make trim`` wrote its own corner header
      - ``make trim`` runs the trim bench through ``signoff sim``
