@@ -1,0 +1,248 @@
+#!/usr/bin/env tclsh
+#------------------------------------------------------------------------------
+# yield.tcl - bench: production trim yield on the model
+#------------------------------------------------------------------------------
+# Stretch row trim_yield (yield_pct), at typ. 500 fixed-seed parts, each the
+# model at its defaults (model/vref.va: the fit of benches/model.tcl at typ)
+# moved by a process and a mismatch draw of the spreads below, then trimmed
+# by the production search of scripts/trim.tcl (27 C, 1.2 V, through the mux)
+# and read over -20 to 120 C at 1.2 V. A part passes when it meets both
+#   trim_error  |VREF - trim target| <= 3 mV at 27 C and 1.2 V, after trim
+#   tc          box TC <= 60 ppm/C over -20..120 C at 1.2 V, after trim
+# The parts are evaluated on model/vref.tcl's equations, the .va's own in
+# DC; the first five also run through ngspice on the compiled model/vref.va
+# with the same search, and must give the same codes and VREF within 10 uV.
+#
+# A part's curve is the typical one plus dv + ds (T - 27 C) + h times the
+# model's hot-end term (KH NI UT + G3) D(T): V3I, K3 and D2..D5 carry them.
+# The spreads come from the transistors of the sign-off run of commit
+# f2ea244 (README, section 2), split by model/spreads.tcl:
+#   process    its ss and ff corners (trim and tc benches, against typ), each
+#              taken as 3 sigma of one process variable g: g < 0 moves
+#              towards ss, g > 0 towards ff, in proportion
+#   mismatch   its 30 samples at typ (rows untrimmed_mismatch, tc_mismatch):
+#              sigmas and correlations of dv, ds and h, mean zero
+# Not in it: the corners' own curvature beyond h (up to 0.84 mV left in the
+# split) and the samples' (up to 0.59 mV). Drawn at the 30 samples' own dv,
+# ds and h, the equations give each sample's TC within -0.9 to +6.0 ppm/C of
+# its transistors (2.2 above on average), and its code in 28 of 30 (the two
+# others one step off, each at a near tie of the search).
+
+source [file join [file dirname [info script]] .. scripts trim.tcl]
+source [file join [file dirname [info script]] .. model vref.tcl]
+
+# ---- Constants ---------------------------------------------------------------
+
+namespace eval ::yield {
+    variable samples  500
+    variable seed     1
+    variable spice    5                 ;# parts run through ngspice as well
+    variable err_max  3.0e-3            ;# V, row trim_error
+    variable tc_max   60.0              ;# ppm/C, row tc
+    variable vdd      1.2
+    variable temps    {27}
+    for {set t -20} {$t <= 120} {incr t 10} {lappend temps $t}
+
+    # corners against typ: dv mV, ds uV/K, h
+    variable ss       {6.266  42.206  2.050}
+    variable ff       {-5.365 -26.811 -0.099}
+    # mismatch: sigmas of dv mV, ds uV/K, h; correlations dv-ds, dv-h, ds-h
+    variable sigma    {4.472  9.587   0.619}
+    variable rho      {-0.016 0.939   0.135}
+}
+
+# ---- Draws -------------------------------------------------------------------
+
+proc ::yield::normal {} {
+    set u [expr {max(rand(), 1e-300)}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(2.0 * acos(-1) * rand())}]
+}
+
+# Cholesky factor of the mismatch covariance, rows of the lower triangle.
+proc ::yield::factor {} {
+    variable sigma; variable rho
+    lassign $sigma s0 s1 s2
+    lassign $rho r01 r02 r12
+    set c [list [list [expr {$s0 * $s0}] [expr {$r01 * $s0 * $s1}] [expr {$r02 * $s0 * $s2}]] \
+                [list [expr {$r01 * $s0 * $s1}] [expr {$s1 * $s1}] [expr {$r12 * $s1 * $s2}]] \
+                [list [expr {$r02 * $s0 * $s2}] [expr {$r12 * $s1 * $s2}] [expr {$s2 * $s2}]]]
+    set l [lrepeat 3 [lrepeat 3 0.0]]
+    for {set i 0} {$i < 3} {incr i} {
+        for {set j 0} {$j <= $i} {incr j} {
+            set s [lindex $c $i $j]
+            for {set k 0} {$k < $j} {incr k} {set s [expr {$s - [lindex $l $i $k] * [lindex $l $j $k]}]}
+            if {$i == $j} {
+                if {$s <= 0} {error "the mismatch covariance is not positive definite"}
+                lset l $i $j [expr {sqrt($s)}]
+            } else {
+                lset l $i $j [expr {$s / [lindex $l $j $j]}]
+            }
+        }
+    }
+    return $l
+}
+
+# One part: {dv ds h} in V, V/K and 1.
+proc ::yield::draw {l} {
+    variable ss; variable ff
+    set g [normal]
+    set corner [expr {$g < 0 ? $ss : $ff}]
+    set z [list [normal] [normal] [normal]]
+    set out {}
+    foreach i {0 1 2} unit {1e-3 1e-6 1.0} {
+        set m 0.0
+        for {set k 0} {$k <= $i} {incr k} {set m [expr {$m + [lindex $l $i $k] * [lindex $z $k]}]}
+        lappend out [expr {(abs($g) / 3.0 * [lindex $corner $i] + $m) * $unit}]
+    }
+    return $out
+}
+
+# The model moved by a part's draw.
+proc ::yield::part {p draw} {
+    lassign $draw dv ds h
+    set T0 [dict get $p T0]
+    dict set p K3  [expr {[dict get $p K3] + $ds / $::vref::kq}]
+    dict set p V3I [expr {[dict get $p V3I] + $dv - $ds * $T0}]
+    foreach k {D2 D3 D4 D5} {dict set p $k [expr {[dict get $p $k] * (1.0 + $h)}]}
+    return $p
+}
+
+# ---- One part, trimmed -------------------------------------------------------
+
+proc ::yield::box {points} {
+    set v [dict values $points]
+    return [expr {([tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]) / ([dict get $points 27] * 140.0) * 1e6}]
+}
+
+proc ::yield::evaluate {p} {
+    variable temps; variable vdd
+    set target [::trim::target]
+    set out [::vref::trim $p]
+    set code [dict get $out code]
+    set pts {}
+    foreach t $temps {dict set pts $t [::vref::vref $p $t $code $vdd]}
+    return [dict create code $code untrimmed [expr {[::vref::vref $p 27 [dict get $p NOM] $vdd] - $target}] \
+                trimmed [expr {[dict get $out vref] - $target}] tc [box $pts] points $pts]
+}
+
+# ---- The first parts through ngspice -------------------------------------------
+
+# The same parts on the compiled model: one ngspice run, the production search and the points
+# of each part, parts marked in the log.
+proc ::yield::spice {where parts} {
+    variable temps; variable vdd
+    set dir [dict get $where dir]
+    set osdi [::vref::compile $dir]
+    set p [::vref::defaults]
+    foreach name {V3I K3 D2 D3 D4 D5} {dict set p $name "\{y[string tolower $name]\}"}
+    set card [file join $dir yield_model.spice]
+    ::trim::write_file $card [::vref::card $p "model/vref.va's defaults, moved by a part's draw"]
+    set deck [::vref::deck $where "murex-vref yield: parts on the compiled model" $card]
+    append deck ".param yv3i=0 yk3=0 yd2=0 yd3=0 yd4=0 yd5=0\n"
+    append deck [string map [list ".control\n" ".control\npre_osdi $osdi\n"] [::trim::control_start $where]]
+    set i 0
+    foreach q $parts {
+        append deck "echo @part $i\n"
+        foreach name {V3I K3 D2 D3 D4 D5} {append deck "alterparam y[string tolower $name]=[format %.12g [dict get $q $name]]\n"}
+        append deck [::trim::control_search 0] "alterparam vdd=$vdd\n"
+        foreach t $temps {append deck [::trim::probe point {$final} 0 $t]}
+        incr i
+    }
+    set log [::trim::simulate $where yield_spice $deck]
+    set chunks [lrange [regexp -all -inline -line -indices {^@part \d+$} $log] 0 end]
+    set out {}
+    set starts [lmap c $chunks {lindex $c 0}]
+    lappend starts [string length $log]
+    for {set k 0} {$k < [llength $parts]} {incr k} {
+        set text [string range $log [lindex $starts $k] [expr {[lindex $starts [expr {$k + 1}]] - 1}]]
+        set recs [::trim::records $text]
+        set res [::trim::outcome $recs]
+        set pts {}
+        foreach rec [lsearch -all -inline -index 1 $recs point] t $temps {
+            ::trim::check $rec $t $vdd
+            dict set pts $t [dict get $rec vr]
+        }
+        if {[dict size $pts] != [llength $temps]} {error "part $k: [dict size $pts] of [llength $temps] points read"}
+        lappend out [dict create code [dict get $res code] points $pts]
+    }
+    if {[llength $chunks] != [llength $parts]} {error "[llength $chunks] of [llength $parts] parts in the ngspice log"}
+    return $out
+}
+
+# ---- Main --------------------------------------------------------------------
+
+proc ::yield::stats {values} {
+    set n [llength $values]
+    set m [expr {[tcl::mathop::+ {*}$values] / $n}]
+    set s 0.0
+    foreach v $values {set s [expr {$s + ($v - $m) ** 2}]}
+    set worst 0.0
+    foreach v $values {if {abs($v) > abs($worst)} {set worst $v}}
+    return [list $m [expr {sqrt($s / ($n - 1))}] $worst]
+}
+
+proc main {} {
+    set where [::trim::setup]
+    set p0 [::vref::defaults]
+    if {[dict get $p0 NOM] != [::trim::nominal]} {error "NOM of model/vref.va differs from the test port's NOMINAL"}
+    expr {srand($::yield::seed)}
+    set l [::yield::factor]
+    set parts {}
+    set res {}
+    for {set i 0} {$i < $::yield::samples} {incr i} {
+        set q [::yield::part $p0 [::yield::draw $l]]
+        lappend parts $q
+        lappend res [::yield::evaluate $q]
+    }
+
+    # the first parts through ngspice on the compiled model
+    set dev 0.0
+    foreach got [::yield::spice $where [lrange $parts 0 [expr {$::yield::spice - 1}]]] want [lrange $res 0 [expr {$::yield::spice - 1}]] {
+        if {[dict get $got code] != [dict get $want code]} {
+            error "a part trims to code [dict get $got code] on the compiled model and to [dict get $want code] on the equations"
+        }
+        foreach t $::yield::temps {
+            set dev [expr {max($dev, abs([dict get $got points $t] - [dict get $want points $t]))}]
+        }
+    }
+    if {$dev > 1e-5} {error [format "the equations differ from the compiled model by %.2f uV" [expr {1e6 * $dev}]]}
+
+    set pass 0; set pass_trim 0; set pass_tc 0; set rails 0
+    set untrimmed {}; set trimmed {}; set tcs {}; set codes {}
+    foreach r $res {
+        set ok_trim [expr {abs([dict get $r trimmed]) <= $::yield::err_max}]
+        set ok_tc   [expr {[dict get $r tc] <= $::yield::tc_max}]
+        incr pass_trim $ok_trim
+        incr pass_tc $ok_tc
+        incr pass [expr {$ok_trim && $ok_tc}]
+        if {[dict get $r code] in {0 31}} {incr rails}
+        lappend untrimmed [expr {1e3 * [dict get $r untrimmed]}]
+        lappend trimmed [expr {1e3 * [dict get $r trimmed]}]
+        lappend tcs [dict get $r tc]
+        lappend codes [dict get $r code]
+    }
+    set n $::yield::samples
+    puts "yield of the production trim on the model: $n parts (seed $::yield::seed); a part passes with\
+          |VREF - target| <= 3 mV at 27 C, 1.2 V (trim_error) and box TC <= 60 ppm/C over -20..120 C at 1.2 V (tc)"
+    puts "spreads: corners ss {$::yield::ss} and ff {$::yield::ff} as 3 sigma, mismatch sigma {$::yield::sigma}\
+          rho {$::yield::rho} (dv mV, ds uV/K, h), from the sign-off run of commit f2ea244"
+    foreach {name values unit} [list untrimmed $untrimmed mv trimmed $trimmed mv tc $tcs ppm] {
+        lassign [::yield::stats $values] m s w
+        puts [format "%s_mean_%s = %.4f" $name $unit $m]
+        puts [format "%s_sigma_%s = %.4f" $name $unit $s]
+        puts [format "%s_worst_%s = %.4f" $name $unit $w]
+    }
+    puts "code_min = [tcl::mathfunc::min {*}$codes]"
+    puts "code_max = [tcl::mathfunc::max {*}$codes]"
+    puts "codes_at_rail = $rails"
+    puts [format "trim_yield_pct = %.2f" [expr {100.0 * $pass_trim / $n}]]
+    puts [format "tc_yield_pct = %.2f" [expr {100.0 * $pass_tc / $n}]]
+    puts "spice_parts = $::yield::spice"
+    puts [format "spice_dev_uv = %.3f" [expr {1e6 * $dev}]]
+    puts [format "yield_pct = %.2f" [expr {100.0 * $pass / $n}]]
+}
+
+if {[catch main message]} {
+    puts stderr "yield: $message"
+    exit 1
+}
