@@ -11,7 +11,8 @@
 * samples at typ (psrr), since k from 0 V turns the injection full on.
 * amp1's inner nets twice: the schematic's names (xa1.tail) and the drawn
 * core's extraction, which flattens them (xa1_tail); ngspice ignores, with a
-* warning, the hint whose node the netlist lacks.
+* warning, the hint whose node the netlist lacks (a number only: an expression
+* on a missing node is an error, failure notes 2.8).
 * TP: between the mux sources' levels; without it Newton and the stepping
 * failed at slow_cold with mid on the pin (loop bench).
 * Hazard: ngspice takes a .nodeset as the t = 0 state of a `tran ... uic`, so

@@ -6,7 +6,8 @@
 * trim_target   V, zero-slope VREF of the typical schematic at 27 C: the
 *               target bench's figure, fixed here once (one 27 C trim sets
 *               level and slope); target bench at typ, ops by Newton
-*               (output stage of I4/3, M5 320u): 591.68 mV at code 12.76
+*               (output stage of I4/3, M5 320u): 591.68 mV at code 12.76;
+*               591.80 mV at code 11.86 with M1, M2 as the drawn 6u units
 * code_nominal  trim code of blank fuses; must equal NOMINAL of the test
 *               port's RTL (scripts/trim.tcl stops if they differ)
 * c_tester      tester load on the test pin TP

@@ -8,9 +8,11 @@ a transmission-gate mux and a three-wire test port serve the production tester. 
 Every block is in transistors and has a bench for every transistor row of the specification at
 the three corners and over the fixed-seed mismatch run. The PTAT core with amp1 is drawn
 (`layout/ptat.tcl`, doc/layout.md), checked by DRC and LVS, and its extraction stands in the
-macro for every bench; the other blocks are schematics with estimated wire loads. The Verilog-A
-model, the yield estimate, the test port's flow and the datasheet are not built yet; they and
-every unmet row stand in `signoff/pending`.
+macro for every bench; the other blocks are schematics with estimated wire loads. The trim runs
+the tester's procedure through the test port's RTL under ngspice's d_cosim; the test port goes
+through the stock OpenROAD flow; a Verilog-A model (`model/vref.va`) is fitted from block
+simulations at each corner and carries a 500-part trim yield estimate. The datasheet is
+doc/datasheet.md. Every unmet row stands in `signoff/pending` with its attempts.
 
 ## 1. Design
 
@@ -53,17 +55,19 @@ code ^ NOMINAL, not the code: at power-up the override is off and trim = trim_in
 ## 2. Results
 
 The table gives every row of the specification and the project's design checks from one whole
-run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit f2ea244
+run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 6225a2a
 (2026-12-25). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
-startup, halfvbe, outstage and testmux are schematics with wire loads. So every figure is taken
-on the extracted core, the rows the specification marks extracted (tc with the trim re-run,
-line, psrr) among them; the tool's own table says "on the schematic" of the whole run, since
-four leaves are schematics. Columns typ, slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C,
-1.32 V) give each corner's figure, or its range over a row's supply and temperature points;
-rows with samples run the 30 fixed-seed mismatch samples at typ. Rows from pm_amp1 down are the
-project's own design checks. Every missed or unbuilt row is on signoff/pending with its reason;
-the run ends SIGNOFF OPEN, and `signoff run signoff/ptat.toml` (the drawn core alone: drc, lvs,
-extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI run.
+startup, halfvbe, outstage and testmux are schematics with wire loads. So every transistor
+figure is taken on the extracted core, the rows the specification marks extracted (tc with the
+trim re-run, line, psrr) among them; the tool's own table says "on the schematic" of the whole
+run, since four leaves are schematics. model_match compares the Verilog-A model with those
+transistors; the testport rows come from the logic bench and the OpenROAD flow. Columns typ,
+slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C, 1.32 V) give each corner's figure, or
+its range over a row's supply, temperature or code points; rows with samples run the 30
+fixed-seed mismatch samples at typ. Rows from pm_amp1 down are the project's own design checks.
+Every missed row is on signoff/pending with its reason; the run ends SIGNOFF OPEN, and `signoff
+run signoff/ptat.toml` (the drawn core alone: drc, lvs, extraction, row ptat_ratio 2.111 to
+2.163 UT) ends SIGNOFF PASS in the same CI run, which took 14 min 30 s.
 
 | row | limit | typ | slow_cold | fast_hot | worst, where | status |
 |---|---|---|---|---|---|---|
@@ -76,14 +80,18 @@ extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI r
 | supply_current | at most 12 uA | 7.623 |  |  | 7.6231 uA, typ temp=27 vdd=1.2 | met |
 | startup | at most 50 us | 13.07 to 21.74 | 14.45 to 32.88 | 11.91 to 31.04 | 32.879 us, slow_cold temp=-20 vdd=1.08 | met |
 | test_mode | at most 0.5 mV | 0.001361 | 0.0004751 | 0.003247 | 0.003247 mV, fast_hot temp=27 | met |
-| model_match | at most 1 mV |  |  |  |  | not built (pending) |
+| model_match | at most 1 mV | 0.078 | 0.3043 | 0.1003 | 0.3043 mV, slow_cold | met |
 | testport_bench | at most 0 | 0 |  |  | 0, typ | met |
-| testport_period | at most 100 ns |  |  |  |  | not built (pending) |
-| testport_setup | at least 0 ns |  |  |  |  | not built (pending) |
-| testport_hold | at least 0 ns |  |  |  |  | not built (pending) |
-| testport_drc | at most 0 |  |  |  |  | not built (pending) |
+| testport_period | at most 100 ns | 100 |  |  | 100 ns, typ | met |
+| testport_setup | at least 0 ns | 8.99 |  |  | 8.99 ns, typ | met |
+| testport_hold | at least 0 ns | 0.1306 |  |  | 0.1306 ns, typ | met |
+| testport_drc | at most 0 | 0 |  |  | 0, typ | met |
 | pm_amp1 | at least 45 deg | 54.4 | 54.31 | 91.26 | 54.31 deg, slow_cold | met |
 | pm_amp2 | at least 45 deg | 64.49 | 62.05 | 61.23 | 61.228 deg, fast_hot | met |
+| fold_kick | at most 23 % | 0.4029 | 12.3 | 0.1061 | 12.305 %, slow_cold | met |
+| states_recover | at most 50 us | 17.57 | 42.16 | 20.18 | 42.161 us, slow_cold | met |
+| testport_gates | at most 0 | 0 |  |  | 0, typ | met |
+| model_segments | at most 2 % | 0.008 | 0.014 | 0.038 | 0.038 %, fast_hot | met |
 | headroom | at least 0 mV | -114.4 to 48.87 | -148.1 to 32.85 | -71.84 to 61.97 | -148.14 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
 | trim_step | at most 2 mV | 1.502 | 1.485 | 1.516 | 1.5156 mV, fast_hot temp=27 vdd=1.2 | met |
 | trim_span_up | at least 12 mV | 14.7 | 14.54 | 14.78 | 14.539 mV, slow_cold temp=27 vdd=1.2 | met |
@@ -96,17 +104,19 @@ extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI r
 | line_mismatch | at most 3 mV/V | 30 samples |  |  | 0.675 mV/V, typ sample 20 | met |
 | psrr_mismatch | at least 46 dB | 30 samples |  |  | 63.75 dB, typ sample 20 | met |
 | startup_mismatch | at most 50 us | 120 samples |  |  | 23.268 us, typ temp=120 vdd=1.08 sample 20 | met |
+| psrr_codes | at least 46 dB | 64.04 to 65.59 | 61.78 to 64.47 | 55.12 to 59.91 | 55.117 dB, fast_hot code=0 | met |
+| line_codes | at most 3 mV/V | 0.5417 to 0.6458 | 0.4458 to 0.4917 | 1.183 to 1.758 | 1.7583 mV/V, fast_hot code=0 | met |
 | tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 114.65 ppm/C, typ sample 3 | missed (pending) |
 | trim_target_constant | at least 585, at most 615 mV | 591.7 |  |  | 591.7 mV, typ temp=27 vdd=1.2 | met |
 
 The stretch rows read: tc_stretch 71.34 ppm/C at slow_cold (limit 25), noise 42.50 uV at typ
-(limit 20), trim_yield not built. In short, every transistor row is met at every corner and over
-the samples but tc at slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch
-samples; the core's sinks are in triode when hot (failure notes, section 3.2). Drawn at the
-schematic's finger widths, the extracted core gives the schematic's operating point within
-0.01 mV at typ (doc/layout.md, section 5); against the schematic run of commit 394aa85, tc moved
-from 41.71 / 80.43 / 31.84 to 33.70 / 71.34 / 19.08 ppm/C with M1 and M2 taken as 6u units
-(failure notes, section 4.2).
+(limit 20), trim_yield 69.6 % of 500 parts on the model (no bound; every part trims within
+3 mV, TC decides). In short, every row is met at every corner and over the samples but tc at
+slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch samples; the core's
+sinks are in triode when hot (failure notes, section 3.2). Drawn at the schematic's finger
+widths, the extracted core gives the schematic's operating point within 0.01 mV at typ
+(doc/layout.md, section 5). All five planted faults are caught: startup_disabled, core_dead
+(twice), fuse_xor and trim_segment in this configuration, npn_dummy in signoff/ptat.toml.
 
 ## 3. Using it
 
@@ -123,15 +133,19 @@ The make targets below run the macro, the production trim and the whole sign-off
     make lvs                       # Magic and netgen against cells/ptat.spice
     make pex                       # its extraction as the macro simulates it (scripts/pex.tcl)
     make rules                     # LU.b tie distance and wide-metal spaces (scripts/rules.tcl)
+    make model-check CORNER=typ    # the Verilog-A model fitted from block simulations and
+                                   # compared with the transistors over -20..120 C (bench model)
+    make testport                  # the test port through the stock OpenROAD flow (build/flow)
     make check                     # every sign-off configuration, then the pending list
 
 `make sim` and `make trim` take the corners of the specification (typ, slow_cold, fast_hot); a
-wrong corner name stops with an error; both simulate the drawn core's extraction, which they
-make first (`make pex`). Not built yet, so absent and listed in signoff/pending:
-`make model-check` (the Verilog-A model) and `make testport` (the test port's OpenROAD flow;
-its logic bench runs in `make check` as bench `testport`).
+wrong corner name stops with an error; they and `make model-check` simulate the drawn core's
+extraction, which they make first (`make pex`). The model for an SoC's simulations is
+`model/vref.spice` (a drop-in `vref` subcircuit on `model/vref.va`, compiled by OpenVAF); the
+datasheet gives its range.
 
-Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
+The datasheet's plots come from one run: `python3 scripts/plots.py build/signoff/murex-vref
+doc` (matplotlib). Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
 (doc/mismatch.md) and `sh scripts/crossings.sh` runs the plain benches at the process
 crossings (doc/crossings.md).
 
@@ -148,17 +162,21 @@ specification and its design checks, and `signoff/ptat.toml`, the drawn core alo
 extraction, one row and its planted layout fault).
 
 Other tools it needs, all on the machine image: ngspice (45) with the IHP SG13G2 kit under
-$PDK_ROOT, xschem, Magic, netgen and KLayout, Icarus Verilog, tclsh, GNU make.
+$PDK_ROOT, xschem, Magic, netgen and KLayout, OpenVAF, Icarus Verilog, OpenROAD-flow-scripts
+in $FLOW_HOME, tclsh, GNU make.
 
 ## 5. Files and documents
 
     xschem/    leaf schematics and symbols          cells/     their netlists (generated) and vref.spice
     layout/    ptat.tcl (Magic: the drawn core)     benches/   decks and Tcl command benches
+    model/     vref.va (Verilog-A), vref.spice, vref.tcl (its equations and fit), spreads.tcl
+    flow/      the test port's ORFS configuration, SDC and run.sh
     scripts/   netlist.sh, trim.tcl (the trim procedure), pex.tcl (the extraction as simulated),
                rules.tcl (two kit rules measured), mismatch.tcl, crossings.sh, wireload.tcl,
-               layout_png.py (the layout's picture)
+               layout_png.py (the layout's picture), plots.py (the datasheet's curves)
     rtl/ tb/   testport.sv and its bench
     signoff/   configurations, locked limits, pending
-    doc/       design_review.rst (review table), failures.md (design failures), layout.md (the
-               drawn core), mismatch.md (mismatch budget), crossings.md (process crossings)
+    doc/       datasheet.md, design_review.rst (review table), failures.md (design failures),
+               layout.md (the drawn core), mismatch.md (mismatch budget), crossings.md
+               (process crossings), the datasheet's PNG plots
     tests/     faults/ (planted test bugs, each a patch the sign-off applies to a copy)

@@ -4,7 +4,7 @@ Datasheet of the hard macro. Every figure names its source: **[E]** a transistor
 the macro with the drawn PTAT core extracted (the other blocks schematics with wire loads),
 **[S]** a schematic-only simulation, **[M]** the Verilog-A model. Unless a line names another
 run, [E] figures come from `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean
-clone of commit @RUN@ (2026-12-25), at the three corners of the specification: typ (tt,
+clone of commit 6225a2a (2026-12-25), at the three corners of the specification: typ (tt,
 27 C, 1.2 V), slow_cold (ss, -20 C, 1.08 V, wcs) and fast_hot (ff, 120 C, 1.32 V, bcs).
 
 ## 1. Description
@@ -54,27 +54,66 @@ The reference meets its characteristics under these conditions.
 ### 4.1 Reference, after trim
 
 Each row gives the typical corner's figure and the worst over the three corners, or over the
-30 fixed-seed mismatch samples at typ where the row says so.
+30 fixed-seed mismatch samples at typ where the row says so. The trim target is the one
+constant of the procedure, 591.7 mV, within 0.1 mV of the zero-slope output of the typical
+schematic.
 
-@TABLE_TRIMMED@
+| characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
+|---|---|---|---|---|---|
+| trim target: zero slope of the typical schematic at 27 C | 585 to 615 mV | 591.8 | | 591.8 mV | [S] |
+| VREF after trim, from the target 591.7 mV | 3 mV | 0.233 | 0.233 / 0.541 / 0.368 | 0.541 mV | [E] |
+| the same, 30 mismatch samples at typ | 3 mV | | | 0.498 mV | [E] |
+| trim step, largest of the 31 | 2 mV | 1.5 | 1.5 / 1.48 / 1.52 | 1.52 mV | [E] |
+| TC after trim, box, -20 to 120 C | 60 ppm/C | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
+| the same, 30 mismatch samples at typ | 60 ppm/C | | | 115 ppm/C (6 of 30 above 60) | [E] |
+| line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 0.608 | 0.608 / 0.479 / 1.54 | 1.54 mV/V | [E] |
+| the same at codes 0 and 31 | 3 mV/V | 0.646 | 0.646 / 0.492 / 1.76 | 1.76 mV/V | [E] |
+| PSRR at 100 Hz, nominal code | 46 dB | 64.6 | 64.6 / 62.2 / 56.7 | 56.7 dB | [E] |
+| the same at codes 0 and 31 | 46 dB | 64 | 64 / 61.8 / 55.1 | 55.1 dB | [E] |
+| the same, 30 mismatch samples at typ | 46 dB | | | 63.8 dB | [E] |
+| VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0014 | 0.0014 / 0.00048 / 0.0032 | 0.0032 mV | [E] |
 
 ### 4.2 Untrimmed output
 
 The untrimmed output (blank fuses, nominal code 12) against the trim target, kept apart from
 the trimmed figures.
 
-@TABLE_UNTRIMMED@
+| characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
+|---|---|---|---|---|---|
+| untrimmed VREF from the target, nominal code | 6 mV (design) | 0.232 | 0.232 / 5.87 / 4.96 | 5.87 mV | [E] |
+| the same, 30 mismatch samples at typ, mean +- 3 sigma | +-6 mV (design) | | | -13.5 / 13.4 mV | [E] |
+| trim range above the nominal code | 12 mV (design) | 14.7 | 14.7 / 14.5 / 14.8 | 14.5 mV | [E] |
+| trim range below the nominal code | 12 mV (design) | 14.6 | 14.6 / 14.4 / 14.7 | 14.4 mV | [E] |
 
 ### 4.3 Supply, output and dynamics
 
-@TABLE_DYNAMIC@
+Supply current, start-up, the output and the loops; limits marked design are the project's own
+checks, not rows of the specification.
+
+| characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
+|---|---|---|---|---|---|
+| supply current, 1.2 V, 27 C, test mode off | 12 uA | 7.62 | | 7.62 uA | [E] |
+| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 21.7 | 21.7 / 32.9 / 31 | 32.9 us | [E] |
+| the same, 30 samples at each supply and temperature extreme | 50 us | | | 23.3 us | [E] |
+| recovery from a held false state, six states | 50 us (design) | 17.6 | 17.6 / 42.2 / 20.2 | 42.2 us | [E] |
+| output resistance at low frequency | 150 to 250 kOhm (design) | 192 | 192 / 201 / 202 | 202 kOhm | [E] |
+| phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 54.4 | 54.4 / 54.3 / 91.3 | 54.3 deg | [E] |
+| phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.5 | 64.5 / 62 / 61.2 | 61.2 deg | [E] |
+| fold loop: swing back after a kick into VREF | 23 % (design) | 0.403 | 0.403 / 12.3 / 0.106 | 12.3 % | [E] |
+| output noise, 0.1 to 10 Hz (stretch) | 20 uV (stretch) | 42.5 | 42.5 / 40.3 / 40.2 | 42.5 uV rms | [E] |
 
 ### 4.4 Limits not met
 
 These rows of the specification and design checks are missed; each stays on the pending list
 with its attempts (failure notes, section 3).
 
-@TABLE_MISSED@
+| characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
+|---|---|---|---|---|---|
+| TC after trim (missed at slow_cold) | 60 ppm/C | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
+| TC after trim over the mismatch samples | 60 ppm/C | | | 115 ppm/C | [E] |
+| untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | | -13.5 / 13.4 mV | [E] |
+| saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -114 | -114 / -148 / -71.8 | -148 mV | [E] |
+| TC after trim, stretch | 25 ppm/C (stretch) | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
 
 ## 5. Test and trim procedure
 
@@ -92,17 +131,47 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
 5. Reset with the override off and read VREF with test mode off (sel 0): the trimmed figure.
 
 `make trim CORNER=typ` runs this procedure in simulation and prints the code and the fuse word.
-@TRIM_COSIM@
+The simulated trim drives the tester's edges (10 MHz, 50 ohm, 2 ns) into the test port's RTL
+under ngspice's d_cosim and reads VREF after each wait; at every corner it lands on the code the
+search asks for, and the read after the burn and reset gives the trimmed figure above.
 
 ## 6. Behavioural model
 
-@MODEL@
+`model/vref.va` is a continuous-time Verilog-A model for OpenVAF: VREF against temperature, supply
+and trim code (VREF = X + V3 with V3 PTAT and the segments' weights), the supply rejection as a
+transfer with one pole, the output resistance and capacitance, and start-up as a time constant
+after the supply crosses its threshold. `model/vref.spice` wraps it as a drop-in for the macro.
+Its parameters come from block simulations of the same corner (`make model-check CORNER=...`,
+bench `model`). The table gives the model against the transistors at each corner of the run.
+
+| figure | typ | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.078 mV | 0.3 mV | 0.1 mV | [M] against [E] |
+| PSRR at 100 Hz, transistors / model | 64.59 / 64.77 dB | 62.18 / 63.43 dB | 56.66 / 56.9 dB | [E] / [M] |
+| supply rejection pole | 2055 Hz | 2552 Hz | 5171 Hz | [M] |
+| settling after the ramp, transistors / model | 15.2 / 15.5 us | 32.9 / 33.6 us | 29.2 / 30 us | [E] / [M] |
+| start-up threshold / time constant | 0.686 V / 4.22 us | 0.903 V / 7.5 us | 0.575 V / 7.57 us | [M] |
+
+Range: npn13G2's model is characterised for VBE 0.65 to 0.96 V at 27 C (the kit's model file
+gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to 0.39 V at 120 C, below that
+range, so the transistor figures themselves rest on the kit's model outside its characterised
+range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
+
+Trim yield on the model (stretch row trim_yield, bench `yield`, 500 fixed-seed parts at typ):
+69.6 % of parts meet both |VREF - target| <= 3 mV after trim and TC <= 60 ppm/C; every part trims
+to within 3 mV (trimmed error sigma 0.29 mV, worst 0.69 mV; untrimmed sigma 4.92 mV, worst
+14.3 mV), and TC after trim has mean 50.5 ppm/C, sigma 23.9 ppm/C and worst 154 ppm/C; codes
+run from 0 to 27, one part at the rail. The spreads are those of
+the transistors in the CI run of commit f2ea244: the ss and ff corners taken as 3 sigma of one
+process variable, and the 30 mismatch samples at typ (benches/yield.tcl).
 
 ## 7. Layout
 
 The macro's drawn core is the PTAT generator with amp1, 114.5 x 113.2 um (doc/layout.md); the
 other blocks are not drawn yet. The test port is a routed block of the kit's standard cells
-(flow/), signed off at a 100 ns clock with @FLOW@.
+(flow/), signed off at a 100 ns clock with setup slack 8.99 ns and hold slack 0.131 ns over
+the kit's slow and fast corners with a 5 % derate, no DRC marker of the kit's deck (density
+rules left to the chip), and its bench passing on the routed netlist (0 failures).
 
 ![layout of the PTAT core](layout.png)
 

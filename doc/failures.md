@@ -167,6 +167,22 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   and take the checked op by Newton from that solution: sample 19 reads 65.1 dB, and every
   later analysis still stops with no figure if it falls back (Design condition 13).
 
+### 2.7 d_cosim lost its image, and an altered PWL skipped its edges
+- Seen (the test port's helper runs of the trim bench, before commit 29549a2): the port's
+  outputs stayed at 0, with 'Unable to open input file'; later, after `alter` of a tester PWL,
+  edges between the old and the new corners were stepped over.
+- Cause: ngspice lowercases the whole `.model` line, the path in d_cosim's sim_args among it;
+  and after `alter` of a PWL it keeps the breakpoint it had already scheduled.
+- Fix: the deck names the Icarus image relative to the run's folder, in lower case; the tester's
+  PWLs keep every corner at fixed times and `alter` changes only their levels.
+
+### 2.8 A hint with an expression on a missing node stops ngspice
+- Seen (the model's helper, a core deck without the output stage): '.nodeset syntax error'.
+- Cause: ngspice skips a .nodeset on a missing node only when its value is a number; an
+  expression such as `{vdd-0.365}` on a missing node is a syntax error.
+- Fix: the model bench's core deck keeps only the hints of the nodes it has; every deck that
+  includes benches/hints.inc holds the whole macro.
+
 ## 3. Open
 
 ### 3.1 Untrimmed mismatch spread against the trim span (F3)
