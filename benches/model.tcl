@@ -9,25 +9,40 @@
 # runs the transistors:
 #   err_mv = max |VREF model - VREF transistors|, -20..120 C
 #
-# Block simulations, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-#   core     startup, ptat, halfvbe at 1.2 V, -20..120 C in 7 C steps:
-#            core current, VBE2, mid -> I0 MI D2..D5, VBE0 VG0 ETA NI, KH VH
-#   output   the macro (cells/vref.spice) at NOMINAL on the same grid: x and
-#            V3 = VREF - x -> VX0..VX2, V3I K3 C32 C33 G3; codes 0, 1, 2, 4,
-#            8, 16, 31 at 27 C -> N50, R0..R4 (codes 7, 12, 25 check them);
-#            codes 0 and 31 at -20, 50, 120 C -> N51 N52; 1.08 and 1.32 V at
-#            -20, 27, 50, 120 C -> LS0..LS2 LQ; supply current -> KDD
-#   ac       the macro at the corner: supply to VREF -> PSRR's low-frequency
-#            gain and its pole (TZ); output impedance -> ROUT, COUT
-#   startup  the macro at the corner: 10 us ramp -> settling, TSU, ISU;
-#            400 us ramp -> VON, the supply at which the core starts
-#   testmux  the mux alone, en5 on -> RON
-# The fit grid meets the check's 10 C steps only at -20, 50 and 120 C, so
-# err_mv also checks the model between its fit points. Every operating point
-# of the macro is checked for the working state (VREF 0.5..0.7 V, core
-# current >= 0.3 uA, start-up under 10 nA), the core block's for its current
-# and start-up. The run folder keeps the fitted card (vref_model.spice), the
-# check's points (model_match.csv) and the AC and start-up curves.
+# Block decks, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, each parameter
+# from one of them:
+#   model_core    startup, ptat, halfvbe: 1.2 V on -20..120 C in 7 C steps
+#                 and at 27 C; 1.08 and 1.32 V at -20, 27, 50, 120 C
+#     core current on the grid                   I0 MI D2..D5
+#     VBE2 on the grid                           VBE0 VG0 ETA NI
+#     mid against VBE2 on the grid               KH VH
+#     pg, pb2, vbe at every point                model_output's inputs
+#   model_output  outstage alone: pg, pb2, vbe ideal at model_core's values
+#                 at the same supply and temperature, trim bits from VDD
+#     x - mid at NOMINAL on the grid             VX0 VX1 VX2
+#     V3 = VREF - x at NOMINAL on the grid       V3I K3 C32 C33 G3
+#     V3 at codes 0 1 2 4 8 16 31, 27 C          N50 R0..R4 (7 12 25 check)
+#     V3 at codes 0, 31 at -20, 50, 120 C        N51 N52
+#     VREF at 1.08, 1.32 V at the line points    LS0 LS1 LS2 LQ
+#     supply current with model_core's, 27 C     KDD
+#   model_ac      the macro at the corner's supply and temperature
+#     supply to VREF, the pole of its gain       TZ
+#     output impedance and its pole              ROUT COUT
+#   model_su      the macro at the corner's supply and temperature
+#     10 us ramp: settling, start-up current     TSU ISU
+#     400 us ramp: supply the core starts at     VON
+#   model_mux     testmux alone, en5 on
+#     1 mV across the switch                     RON
+# mid in x - mid is model_core's. No DC parameter comes from the macro, so
+# err_mv checks the composition: the blocks' loads on each other (M7's well
+# on vbe, the mux's off switches on VREF and x), and the model between its
+# fit points (the grid meets the check's 10 C steps only at -20, 50, 120 C).
+# Every operating point is checked for the working state: the macro's (VREF
+# 0.5..0.7 V, core current >= 0.3 uA, start-up under 10 nA), the core
+# block's (its current, VBE2 and start-up), the output block's (its VREF,
+# with the core's state at that point). The run folder keeps the fitted
+# card (vref_model.spice), the check's points (model_match.csv) and the AC
+# and start-up curves.
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] .. model vref.tcl]
@@ -70,23 +85,6 @@ proc ::model::control {{osdi {}}} {
 proc ::model::bench {where title kind} {
     if {$kind eq "model"} {return [::vref::deck $where $title [file join [dict get $where dir] vref_model.spice]]}
     return [::trim::circuit $where $title]
-}
-
-# One operating point of the macro with its inner nodes, as a record of
-# scripts/trim.tcl (@rec TAG CODE en 0, values, @end); fresh 0 keeps the
-# circuit and starts from the last point, only the temperature changing.
-proc ::model::probe {tag code at vdd {fresh 1}} {
-    set lines {}
-    if {$fresh} {
-        lappend lines "alterparam code=$code" "alterparam vdd=$vdd"
-        foreach k {1 2 3 4 5} {lappend lines "alterparam en${k}v=0"}
-        lappend lines "reset" "save v(VREF) v(TP) v(VDD) v(xd.x) v(xd.mid) v(xd.vbe) i(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)"
-    }
-    lappend lines "option temp=$at" "op" \
-        "let tp = v(TP)" "let vr = v(VREF)" "let vd = v(VDD)" "let x = v(xd.x)" "let mid = v(xd.mid)" \
-        "let vbe = v(xd.vbe)" "let idd = -i(VDD)" "let ic = i(v.xd.vcore)" "let isu = i(v.xd.vsu)" \
-        "let isp = i(v.xd.vsp)" "echo @rec $tag $code en 0" "print tp vr vd x mid vbe idd ic isu isp" "echo @end"
-    return "[join $lines \n]\n"
 }
 
 # Records of one tag, each checked for the working state at its temperature and supply.
@@ -167,7 +165,20 @@ proc ::model::hints {re} {
     return ".nodeset [join $keep { }]"
 }
 
-# Core: startup, ptat and halfvbe as in the top, over the fit grid at 1.2 V.
+# The core block's points: the fit grid at 1.2 V, 27 C at 1.2 V, and the line points at
+# 1.08 and 1.32 V; each a {vdd temp} pair, grouped by supply.
+proc ::model::core_points {} {
+    variable grid; variable vdd0; variable vlo; variable vhi; variable lines
+    set pts [lmap t [concat $grid 27] {list $vdd0 $t}]
+    foreach v [list $vlo $vhi] {foreach t $lines {lappend pts [list $v $t]}}
+    return $pts
+}
+
+# Key of a core point: supply and temperature.
+proc ::model::key {vdd t} {return [format "%.4f/%g" $vdd $t]}
+
+# Core: startup, ptat and halfvbe as in the top, at core_points. Each record, checked for the
+# working state, keeps pg, pb2 and vbe (the output stage's inputs), mid and the supply current.
 proc ::model::core {where} {
     variable grid; variable vdd0
     set deck "* murex-vref model: core and half-VBE blocks at [dict get $where corner]
@@ -186,55 +197,119 @@ xhv   VDD  VSS  ng vbe pb2 mid halfvbe
 VDD   VDD  0    {vdd}
 xd    VDD  0    core
 "
-    append deck [control] "alterparam vdd=$vdd0\nreset\n"
-    append deck "save v(VDD) v(xd.vbe) v(xd.mid) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)\n"
-    foreach t $grid {
-        append deck "option temp=$t\nop\nlet vd = v(VDD)\nlet vbe = v(xd.vbe)\nlet mid = v(xd.mid)\n" \
-            "let ic = i(v.xd.vcore)\nlet isu = i(v.xd.vsu)\nlet isp = i(v.xd.vsp)\n" \
-            "echo @rec core 0 en 0\nprint vd vbe mid ic isu isp\necho @end\n"
+    append deck [control]
+    set last {}
+    set pts [core_points]
+    foreach pt $pts {
+        lassign $pt v t
+        if {$v != $last} {
+            append deck "alterparam vdd=$v\nreset\n" \
+                "save v(VDD) v(xd.pg) v(xd.pb2) v(xd.vbe) v(xd.mid) i(VDD) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)\n"
+            set last $v
+        }
+        append deck "option temp=$t\nop\nlet vd = v(VDD)\nlet pg = v(xd.pg)\nlet pb2 = v(xd.pb2)\n" \
+            "let vbe = v(xd.vbe)\nlet mid = v(xd.mid)\nlet idd = -i(VDD)\nlet ic = i(v.xd.vcore)\n" \
+            "let isu = i(v.xd.vsu)\nlet isp = i(v.xd.vsp)\n" \
+            "echo @rec core 0 en 0\nprint vd pg pb2 vbe mid idd ic isu isp\necho @end\n"
     }
     set recs [::trim::records [::trim::simulate $where model_core $deck]]
-    if {[llength $recs] != [llength $grid]} {error "core: [llength $recs] of [llength $grid] points read"}
-    foreach rec $recs t $grid {
-        foreach name {vd vbe mid ic isu isp} {if {![dict exists $rec $name]} {error "core at $t C printed no $name"}}
+    if {[llength $recs] != [llength $pts]} {error "core: [llength $recs] of [llength $pts] points read"}
+    set at {}
+    foreach rec $recs pt $pts {
+        lassign $pt v t
+        foreach name {vd pg pb2 vbe mid idd ic isu isp} {if {![dict exists $rec $name]} {error "core at $t C printed no $name"}}
         if {abs([dict get $rec temp] - $t) > 1e-6} {error "core point ran at [dict get $rec temp] C, not $t C"}
-        set what [format "core at %g C" $t]
+        if {abs([dict get $rec vd] - $v) > 1e-9} {error "core point ran at VDD [dict get $rec vd] V, not $v V"}
+        set what [format "core at %g C, %g V" $t $v]
         if {[dict get $rec ic] < $::trim::icore_min || abs([dict get $rec isu]) >= $::trim::istart_max \
                 || abs([dict get $rec isp]) >= $::trim::istart_max || [dict get $rec vbe] < $::model::vlow} {
             error [format "%s is not in the working state: core %.3g A, VBE2 %.4f V, start-up %.3g A and %.3g A" \
                        $what [dict get $rec ic] [dict get $rec vbe] [dict get $rec isu] [dict get $rec isp]]
         }
+        dict set at [key $v $t] $rec
     }
-    return $recs
+    return [dict create grid [lmap t $grid {dict get $at [key $vdd0 $t]}] at $at]
 }
 
-# Output: the macro at NOMINAL over the grid, the trim codes, N5's temperature, the line points.
-proc ::model::output {where nominal} {
+# One operating point of the output-stage block: its inputs from the core block's record at
+# the same supply and temperature, as a record (@rec TAG CODE en 0, values, @end). fresh 1
+# sets the code and the supply (alterparam, reset); fresh 0 keeps the circuit and starts
+# from the last point.
+proc ::model::stage {tag code at vdd feed {fresh 1}} {
+    set lines {}
+    if {$fresh} {
+        lappend lines "alterparam code=$code" "alterparam vdd=$vdd" "reset" "save v(VREF) v(VDD) v(xd.x) i(VDD)"
+    }
+    foreach src {pg pb2 vbe} {lappend lines "alter v$src dc = [dict get $feed $src]"}
+    lappend lines "option temp=$at" "op" "let vr = v(VREF)" "let vd = v(VDD)" "let x = v(xd.x)" \
+        "let idd = -i(VDD)" "echo @rec $tag $code en 0" "print vr vd x idd" "echo @end"
+    return "[join $lines \n]\n"
+}
+
+# Output: the output stage alone, cells/outstage.spice with ideal sources on pg, pb2 and vbe at
+# the core block's values, temperature by temperature and at each supply, and the trim bits
+# from VDD. At NOMINAL over the grid, the trim codes at 27 C, codes 0 and 31 for N5's
+# temperature, NOMINAL at the line points. Each record gets the core's mid, vbe and working
+# state at its point, and idd becomes the two blocks' supply current together.
+proc ::model::output {where nominal core} {
     variable grid; variable codes; variable verify; variable spans; variable lines
     variable vdd0; variable vlo; variable vhi
-    set deck [bench $where "murex-vref model: output stage in the macro at [dict get $where corner]" macro]
+    set deck "* murex-vref model: output-stage block at [dict get $where corner]
+.include [dict get $where header]
+.include [dict get $where netlist]
+[hints {^(VREF|xd\.x|xd\.xos\..*)$}]
+.param code=$nominal
+* the top's output stage, named as cells/vref.spice has it, so the hints reach it
+.subckt stage VDD VSS pg pb2 vbe t0 t1 t2 t3 t4 VREF
+xos   VDD  VSS  pg pb2 vbe t0 t1 t2 t3 t4 VREF x outstage
+.ends
+* inputs from the core block, altered at each point
+VDD   VDD  0    {vdd}
+Vpg   pg   0    {vdd-0.6}
+Vpb2  pb2  0    {vdd-0.3}
+Vvbe  vbe  0    0.6
+* code at t0..t4
+Et0   t0   0    VDD 0 {floor(code/1)-2*floor(code/2)}
+Et1   t1   0    VDD 0 {floor(code/2)-2*floor(code/4)}
+Et2   t2   0    VDD 0 {floor(code/4)-2*floor(code/8)}
+Et3   t3   0    VDD 0 {floor(code/8)-2*floor(code/16)}
+Et4   t4   0    VDD 0 {floor(code/16)-2*floor(code/32)}
+xd    VDD  0    pg pb2 vbe t0 t1 t2 t3 t4 VREF stage
+"
     append deck [control]
-    set fresh 1
-    foreach t $grid {append deck [probe grid $nominal $t $vdd0 $fresh]; set fresh 0}
-    foreach c [lsort -integer -unique [concat $codes $verify]] {append deck [probe code $c 27 $vdd0]}
-    foreach c {0 31} {
-        set fresh 1
-        foreach t $spans {append deck [probe span$c $c $t $vdd0 $fresh]; set fresh 0}
-    }
-    foreach v [list $vlo $vhi] tag {linelo linehi} {
-        set fresh 1
-        foreach t $lines {append deck [probe $tag $nominal $t $v $fresh]; set fresh 0}
+    # plan: tag, code, temperature, supply; a new code or supply starts afresh
+    set plan {}
+    foreach t $grid {lappend plan [list grid $nominal $t $vdd0]}
+    set cs [lsort -integer -unique [concat $codes $verify]]
+    foreach c $cs {lappend plan [list code $c 27 $vdd0]}
+    foreach c {0 31} {foreach t $spans {lappend plan [list span$c $c $t $vdd0]}}
+    foreach v [list $vlo $vhi] tag {linelo linehi} {foreach t $lines {lappend plan [list $tag $nominal $t $v]}}
+    set prev {}
+    foreach step $plan {
+        lassign $step tag c t v
+        set fresh [expr {$prev ne [list $tag $c $v]}]
+        append deck [stage $tag $c $t $v [dict get $core at [key $v $t]] $fresh]
+        set prev [list $tag $c $v]
     }
     set recs [::trim::records [::trim::simulate $where model_output $deck]]
-    set out [dict create grid [taken $recs grid $grid $vdd0]]
-    set cs [lsort -integer -unique [concat $codes $verify]]
-    foreach rec [taken $recs code [lrepeat [llength $cs] 27] $vdd0] c $cs {
-        if {[dict get $rec code] != $c} {error "code point [dict get $rec code] is out of order"}
-        dict set out code $c $rec
+    if {[llength $recs] != [llength $plan]} {error "output: [llength $recs] of [llength $plan] points read"}
+    set got {}
+    foreach rec $recs step $plan {
+        lassign $step tag c t v
+        set feed [dict get $core at [key $v $t]]
+        set what "output block, $tag at code $c, [format %g $t] C, $v V"
+        foreach name {vr vd x idd} {if {![dict exists $rec $name]} {error "$what printed no $name"}}
+        if {[dict get $rec tag] ne $tag || [dict get $rec code] != $c} {error "$what: its record is out of order"}
+        if {abs([dict get $rec temp] - $t) > 1e-6} {error "$what ran at [dict get $rec temp] C"}
+        if {abs([dict get $rec vd] - $v) > 1e-9} {error "$what ran at VDD [dict get $rec vd] V"}
+        ::trim::state $what [dict get $rec vr] [dict get $feed ic] [dict get $feed isu] [dict get $feed isp]
+        foreach name {mid vbe ic} {dict set rec $name [dict get $feed $name]}
+        dict set rec idd [expr {[dict get $rec idd] + [dict get $feed idd]}]
+        dict lappend got $tag $rec
     }
-    foreach c {0 31} {dict set out span$c [taken $recs span$c $spans $vdd0]}
-    dict set out linelo [taken $recs linelo $lines $vlo]
-    dict set out linehi [taken $recs linehi $lines $vhi]
+    set out [dict create grid [dict get $got grid]]
+    foreach rec [dict get $got code] c $cs {dict set out code $c $rec}
+    foreach tag {span0 span31 linelo linehi} {dict set out $tag [dict get $got $tag]}
     return $out
 }
 
@@ -539,11 +614,11 @@ proc main {} {
 
     # block simulations and fits
     set core [::model::core $where]
-    set p [::model::fit_core $core]
+    set p [::model::fit_core [dict get $core grid]]
     dict set p T0 $::model::T0
     dict set p NOM $nominal
     dict set p VDD0 $::model::vdd0
-    set out [::model::output $where $nominal]
+    set out [::model::output $where $nominal $core]
     set p [::model::fit_output $p $out]
     set p [::model::fit_trim $p $out]
     set p [::model::fit_line $p $out $nominal]
