@@ -9,10 +9,11 @@
 #   make drc, make lvs            the kit's DRC deck, and LVS against cells/ptat.spice
 #   make pex                      its extraction, as the macro's benches simulate it
 #   make rules                    LU.b tie distance and wide-metal spaces of the drawn core
+#   make rules-test               the same script on layouts of known figures (tests/cases)
 #   make check                    every sign-off configuration, then the pending list
 #
 #   make model-check CORNER=typ   the Verilog-A model against the transistors (bench model)
-#   make testport                 the test port through the OpenROAD flow (flow/)
+#   make testport                 the test port's logic bench, then its OpenROAD flow (flow/)
 
 CORNER ?= typ
 TEMP   ?= 27
@@ -23,7 +24,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: netlist sim trim check corner-ok layout drc lvs pex rules model-check testport
+.PHONY: netlist sim trim check corner-ok layout drc lvs pex rules rules-test model-check testport
 
 netlist:
 	sh scripts/netlist.sh
@@ -42,10 +43,12 @@ model-check: corner-ok pex
 	$(SIGNOFF) sim signoff/murex-vref.toml model --corner $(CORNER) --samples 0
 
 testport:
+	sh benches/testport.sh
 	sh flow/run.sh
 
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/ptat.gds
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/ptat.tcl > build/layout/magic.log 2>&1 \
 	  || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s build/layout/ptat.gds || { echo "make: magic wrote no build/layout/ptat.gds" >&2; exit 1; }
@@ -65,7 +68,10 @@ rules: layout
 	  > build/layout/rules.log 2>&1 || { cat build/layout/rules.log; exit 1; }
 	@grep -E '^(LU|M[0-9]|TM)' build/layout/rules.log
 
-check: pex rules
+rules-test:
+	sh tests/rules_test.sh
+
+check: pex rules rules-test
 	sh scripts/netlist.sh build/cells
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$c"; \

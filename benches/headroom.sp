@@ -31,6 +31,9 @@ Btk   tk  0 V = temper + 273.15                      $ analysis temperature, K
 
 * ---- Analysis ----------------------------------------------------------------
 .control
+* the checked op may come from the transient fallback: at ss, 120 C, 1.08 V
+* Newton fails from the hints, and the row's miss there (about -148 mV) is
+* far beyond the fallback's millivolts (failure notes, section 2.5)
 op
 let vref_v   = v(VREF)
 let icore_ua = i(v.xd.vcore)*1e6

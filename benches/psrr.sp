@@ -38,8 +38,8 @@ let isp_op = abs(i(v.xd.vsp))
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
   ac dec 10 1 1meg
   * the curve for the datasheet's plot, in the run's folder
-wrdata psrr.csv vdb(VREF)
-meas ac vdb_100 find vdb(VREF) at=100
+  wrdata psrr.csv vdb(VREF)
+  meas ac vdb_100 find vdb(VREF) at=100
   meas ac vdb_10k find vdb(VREF) at=10k
   let psrr = -vdb_100
   let psrr_10k = -vdb_10k

@@ -128,8 +128,9 @@ flow issue; F10 to F13 were lesser points.
      - node s has no window: M3 short at slow_cold
      - weak-inversion tail mirror without cascode, cascoded reference (outstage); bench
        ``headroom`` (hr_m3_mv); rows psrr_mismatch and line_mismatch over 30 samples
-     - covered: M3 saturated at every point of the headroom bench; psrr_mismatch 61.9 dB and
-       line_mismatch 0.85 mV/V worst
+     - covered at typ and fast_hot: M3 saturated at every point of the headroom bench;
+       psrr_mismatch and line_mismatch met in every sample there; at slow_cold 11 and 9 of 30
+       samples give no figure (section 7, LR1)
    * - F3
      - the trim span cannot cover the spread
      - Q1 of 8 units, I_P = 3 I_N, larger sinks, amp1 and M1/M2; the budget in
@@ -140,7 +141,8 @@ flow issue; F10 to F13 were lesser points.
      - the start-up stays on in slow, cold parts at high supply
      - the sense compares a pg copy with a weak pull-down (startup); row startup_mismatch
        (unlocked) over 30 samples at -20 and 120 C, 1.08 and 1.32 V
-     - covered: startup_mismatch 22.2 us worst over 120 runs, start-up off at the end
+     - covered: startup_mismatch over 120 runs at each corner, start-up off at the end
+       (section 7, LR1)
    * - F5
      - the test mux's off switches leak into VREF when hot
      - one low-leakage tap on VREF (testmux); benches ``trim``, ``tc`` and ``testmode`` hold TP
@@ -153,8 +155,9 @@ flow issue; F10 to F13 were lesser points.
      - covered
    * - F7
      - rows that matter per part are judged only on the nominal netlist
-     - rows line_mismatch, psrr_mismatch, startup_mismatch (unlocked), 30 samples each
-     - covered
+     - rows line_mismatch, psrr_mismatch, startup_mismatch (unlocked), 30 samples each at
+       every corner (at typ only until the review of section 7, LR1)
+     - open: psrr and line at slow_cold (failure notes, section 3.4)
    * - F8
      - the schematics carry no wire loads
      - CW* capacitors in every leaf from one rule (scripts/wireload.tcl) and on the top's nets
@@ -257,8 +260,8 @@ a 25 us budget; the output group's mismatch share is 0.94 mV sigma at typ (20 sa
 5. The drawn core
 =================
 
-No review found faults in the layout; this section records how the specification's parts on the
-drawn core are covered and which figures are extracted. From commit 58aba79 on, every bench of
+This section records how the specification's parts on the drawn core are covered and which
+figures are extracted; section 7 holds the review of the drawn core, the model and the flow. From commit 58aba79 on, every bench of
 ``signoff/murex-vref.toml`` simulates ptat (with amp1) as its extraction, edited as the layout
 notes say (doc/layout.md, section 5); startup, halfvbe, outstage and testmux stay schematics with
 their wire loads, which the tool's table marks "on the schematic" for the whole run. The rows
@@ -327,3 +330,95 @@ that the datasheet's conditions cover, not a change.
        nine density markers (metal, active and poly density) and no other
      - density is judged on the chip after fill; row testport_drc counts every other marker
      - accepted
+
+7. Review of the drawn core, the model and the flow
+===================================================
+
+A reviewer with no part in the work read commits 83c18ed to 7b0360d against the specification,
+the architecture, the tool notes and the issues' texts, and checked the README's and the
+datasheet's figures against the CI run of commit 6225a2a (it found them equal, and
+scripts/plots.py and model/spreads.tcl reproduce the plots and the yield's spreads from that
+run). It read the layout script, the configurations, the new benches, the model, the flow and
+the documents in full, and the changed AC benches as diffs. Its findings, most serious first:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - #
+     - finding
+     - fix, and the test or run
+     - status
+   * - LR1
+     - line_mismatch, psrr_mismatch and startup_mismatch ran at typ only, though their texts
+       and F7 said every corner
+     - the rows run at the three corners; startup_mismatch meets 50 us in all 360 runs (worst
+       35.6 us, slow_cold); psrr and line give no figure in 11 and 9 of 30 samples at
+       slow_cold, where Newton fails (failure notes, section 3.4)
+     - open: psrr and line at slow_cold
+   * - LR2
+     - the model's output-stage terms were fitted from the whole macro's nodes, so model_match
+       at typ tested the fit against itself
+     - X, V3, the trim and the line terms are fitted from outstage alone, driven by the core
+       block's nodes; the check is the only DC run of the whole macro (commit b6a03d0)
+     - covered
+   * - LR3
+     - ``make testport`` ran the flow only; the specification asks the logic bench too
+     - it runs benches/testport.sh, then the flow
+     - covered
+   * - LR4
+     - the tester's 800 us wait rested on an older run, and no row held it
+     - row tester_wait: the worst recovery at each corner at most 160 us (a fifth of the
+       wait); the datasheet names the crossings run of commit cd7b4ba beside 159.5 us
+     - covered
+   * - LR5
+     - scripts/rules.tcl printed negative margins and exited 0; its test cases were not kept
+     - it exits 1 on a broken rule or no tie; tests/rules_test.sh runs it on two layouts of
+       known figures (tests/cases/rules_cases.py), one of them broken, in ``make check``
+     - covered
+   * - LR6
+     - the review table implied a layout review that had not been held
+     - the text says what the section records; this section is the review
+     - covered
+   * - LR7
+     - the layout notes claimed amp1's pair and the sinks met their mismatch shares
+     - doc/layout.md gives their shares against the budget and the pending row they feed
+     - covered
+   * - LR8
+     - ptat_ratio's text said one unit more or less on either side fails; a Q2 unit moves it
+       by 0.016 UT
+     - the text says one Q1 unit, and that lvs catches a Q2 unit
+     - covered
+   * - LR9
+     - the headroom figure came from the transient fallback
+     - a Newton re-solve fails at ss, 120 C, 1.08 V; the bench keeps the fallback's op and
+       says so; the row misses there by about 148 mV, far beyond the fallback's millivolts
+     - accepted
+   * - LR10
+     - the trim's bridges keep XSPICE's 1 ns edges
+     - the library says why 1 ns serves: each read comes 800 us after the edge
+     - accepted
+   * - LR11
+     - the trim_segment fault's text said 0.03 %; the run read 0.038 %
+     - 0.04 %
+     - covered
+   * - LR12
+     - doc/layout.md gave one well per group 1.8 um apart (five wells, 2.0 um apart); the
+       layout script's comment gave the old height
+     - both corrected
+     - covered
+   * - LR13
+     - the datasheet did not say that 495 of the 500 yield parts run on the Tcl equations;
+       Q2's hot VBE read 0.39 V against the model's 0.38 V; its layout picture came from
+       another script
+     - said; about 0.38 V; scripts/plots.py draws the layout too, from the run's checkout
+     - covered
+   * - LR14
+     - the review table's header named an older run; two lines of the psrr bench unindented
+     - corrected
+     - covered
+   * - LR15
+     - ``make layout`` kept an old GDS if Magic wrote none
+     - it deletes the GDS first
+     - covered
+

@@ -5,7 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ptat.tcl
 # writes build/layout/ptat.gds. Sizes are those of xschem/ptat.sch and amp1.sch.
 #
-# Floor plan (um, lower left at 0 0), 114.5 x 101.4:
+# Floor plan (um, lower left at 0 0), 114.5 x 113.2:
 #   row D   MPR MPA MPB MT MPRc MPAc MPBc        PMOS, one VDD well
 #   row C   M2a M1a M2b M1b M2c                  M1/M2 interdigitated, own wells
 #   row A   MN1 MN2 MNR2 MNR1a MNR1b             sinks, one orientation

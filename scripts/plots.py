@@ -1,9 +1,10 @@
 #------------------------------------------------------------------------------
 # plots.py - the datasheet's curves from one sign-off run
 #------------------------------------------------------------------------------
-# usage   python3 scripts/plots.py RUN DOC
-#         RUN: a run's folder, e.g. build/signoff/murex-vref; DOC: doc
-# needs   matplotlib
+# usage   python3 scripts/plots.py RUN DOC [GDS]
+#         RUN: a run's folder, e.g. build/signoff/murex-vref; DOC: doc;
+#         GDS: the drawn core, default build/layout/ptat.gds (make layout)
+# needs   matplotlib, KLayout's Python module
 # Each curve is read from files the benches leave in RUN/spec/BENCH/CASE/; a
 # missing file stops the script.
 import csv
@@ -106,8 +107,45 @@ def startup(spec, doc):
     save(fig, doc, "startup.png")
 
 
-if len(sys.argv) != 3:
-    sys.exit("usage: python3 scripts/plots.py RUN DOC")
+# ---- Layout ---------------------------------------------------------------------
+#          GDS      colour     name
+SHOWN = {(1, 0):   0x2e8b57,  # Activ
+         (5, 0):   0xd62728,  # GatPoly
+         (31, 0):  0xe8d44d,  # NWell
+         (8, 0):   0x1f77b4,  # Metal1
+         (10, 0):  0x9467bd,  # Metal2
+         (30, 0):  0x17becf,  # Metal3
+         (50, 0):  0xff7f0e,  # Metal4
+         (67, 0):  0x8c564b,  # Metal5
+         (36, 0):  0x7f7f7f,  # MIM
+         (126, 0): 0x404040}  # TopMetal1
+
+
+def layout(gds, doc):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(need(gds), True)
+    view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current().dup()
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in SHOWN
+        if props.visible:
+            props.fill_color = props.frame_color = SHOWN[key]
+            props.dither_pattern = 5
+        view.set_layer_properties(it, props)
+        it.next()
+    view.zoom_fit()
+    view.save_image(os.path.join(doc, "layout.png"), 900, 800)
+    print("plots.py: wrote %s" % os.path.join(doc, "layout.png"))
+
+
+if len(sys.argv) not in (3, 4):
+    sys.exit("usage: python3 scripts/plots.py RUN DOC [GDS]")
 spec = os.path.join(sys.argv[1], "spec")
 for plot in (vref_temp, trim_codes, psrr, startup):
     plot(spec, sys.argv[2])
+layout(sys.argv[3] if len(sys.argv) == 4 else "build/layout/ptat.gds", sys.argv[2])

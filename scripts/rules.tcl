@@ -9,7 +9,8 @@
 #         scripts/rules.tcl GDS CELL
 #
 # GDS and CELL may come from $RULES_GDS and $RULES_CELL instead. One line a
-# rule on stdout; a layout it cannot read stops it with exit 1 and a message
+# rule on stdout; a layout it cannot read, or a rule broken (a margin below
+# zero, no tie at all), stops it with exit 1 and a message
 # on stderr.
 #
 # N+ active: Magic's *ndiff, nfet, *ndiode, npn emitter kinds (nemitter, nec,
@@ -474,12 +475,14 @@ proc main {} {
         foreach r $S c $comp {if {[dict exists $keep $c]} {lappend T $r}}
         if {[llength $T] == 0} {
             puts [format "LU.b lu_b_max_um inf limit %.2f margin -inf (no substrate tie with a contact)" $lu_b_limit]
+            incr ::broken
         } else {
             lassign [lu_b $N $T 0.2] d px py tx ty
             set d [expr {$d * $um}]
             puts [format "LU.b lu_b_max_um %.2f limit %.2f margin %.2f at %.3f %.3f tie %.3f %.3f" \
                 $d $lu_b_limit [expr {$lu_b_limit - $d}] \
                 [expr {$px * $um}] [expr {$py * $um}] [expr {$tx * $um}] [expr {$ty * $um}]]
+            if {$d > $lu_b_limit} {incr ::broken}
         }
     }
 
@@ -506,11 +509,17 @@ proc main {} {
                 set g [expr {$g * $um}]
                 puts [format "%s space_min_um %.2f limit %.2f margin %.2f at %.3f %.3f" \
                     $head $g $s [expr {$g - $s}] [expr {$x * $um}] [expr {$y * $um}]]
+                if {$g < $s - 1e-9} {incr ::broken}
             }
         }
     }
     file delete -force $tmpdir
 }
 
+set broken 0
 if {[catch main msg]} {fail $msg}
+if {$broken} {
+    puts stderr "rules.tcl: $broken rule(s) broken"
+    exit 1
+}
 exit 0

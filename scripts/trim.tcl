@@ -366,6 +366,8 @@ namespace eval ::trim {
     variable slots      12      ;# five sources, six probes, the written code
     # port and bridges
     variable t_bridge   1e-9    ;# s, bridge edges and delays (XSPICE defaults)
+    # 1 ns: a standard-cell edge into the route's 10 fF; the core settles in
+    # microseconds and each read comes t_wait later, so the edge's shape is moot
     variable sel_vref   5       ;# mux source of the search: VREF on TP
 }
 

@@ -123,7 +123,9 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
 2. Read the mux sources: shift sel (1 V3's top, 2 V3's bottom x, 3 mid = VBE/2, 4 VBE,
    5 VREF; 0, 6 and 7 off), ovr and code, 9 bits MSB first with tp_en high, then one tp_clk edge
    with tp_en low to load; wait **800 us** before each read (at least five times the worst
-   recovery of the pin's 10 pF, 159.5 us at the ss MOS, bcs cap and hbt crossing, -20 C, 1.08 V).
+   recovery of the pin's 10 pF: 159.5 us at the ss MOS, bcs cap and hbt crossing, -20 C,
+   1.08 V, in the crossings run of commit cd7b4ba; row tester_wait holds the worst recovery at
+   each corner under 160 us).
 3. Binary search on VREF through the mux (sel 5, ovr 1): MSB first, a probe at or below the trim
    target 591.7 mV keeps its bit, the last step takes the nearer of the two codes that bracket
    the target; six probes at most.
@@ -153,11 +155,13 @@ bench `model`). The table gives the model against the transistors at each corner
 | start-up threshold / time constant | 0.686 V / 4.22 us | 0.903 V / 7.5 us | 0.575 V / 7.57 us | [M] |
 
 Range: npn13G2's model is characterised for VBE 0.65 to 0.96 V at 27 C (the kit's model file
-gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to 0.39 V at 120 C, below that
+gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to about 0.38 V at 120 C, below that
 range, so the transistor figures themselves rest on the kit's model outside its characterised
 range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
 
-Trim yield on the model (stretch row trim_yield, bench `yield`, 500 fixed-seed parts at typ):
+Trim yield on the model (stretch row trim_yield, bench `yield`, 500 fixed-seed parts at typ;
+the parts run on the model's equations in Tcl, model/vref.tcl, and the first five also through
+ngspice on the compiled model/vref.va, within 0.04 uV of them):
 69.6 % of parts meet both |VREF - target| <= 3 mV after trim and TC <= 60 ppm/C; every part trims
 to within 3 mV (trimmed error sigma 0.29 mV, worst 0.69 mV; untrimmed sigma 4.92 mV, worst
 14.3 mV), and TC after trim has mean 50.5 ppm/C, sigma 23.9 ppm/C and worst 154 ppm/C; codes
@@ -177,7 +181,8 @@ rules left to the chip), and its bench passing on the routed netlist (0 failures
 
 ## 8. Curves
 
-Each plot is made by `python3 scripts/plots.py build/signoff/murex-vref doc` from the same run.
+Each plot, the layout's above among them, is made by `python3 scripts/plots.py
+build/signoff/murex-vref doc build/layout/ptat.gds` from the same run and its checkout.
 
 ![VREF against temperature after trim](vref_temp.png)
 ![VREF against the trim code](trim_codes.png)

@@ -242,6 +242,21 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   slow_cold / typ / fast_hot (CI run of commit f2ea244).
 - Status: open, on signoff/pending.
 
+### 3.4 Mismatch samples at slow_cold without an operating point by Newton (F7)
+- Seen (`signoff sim ... psrr` and `line` with --samples 30 at slow_cold, working tree after
+  commit b6a03d0, once the three mismatch rows ran at every corner as F7 asks; before, they ran
+  at typ only, though their texts said every corner): psrr_mismatch gave no figure in 11 of 30
+  samples, line_mismatch in 9; typ and fast_hot met in all 30, startup_mismatch at every corner.
+- Cause, as far as found: in those samples ngspice's Newton, gmin stepping and source stepping
+  all fail from the hints, while the transient fallback ends in the working state (sample 3:
+  VREF 587.6 mV, every hinted node within 15 mV of its hint). Design condition 13 forbids taking
+  the AC's or the sweep's own operating point from the fallback, so the bench prints nothing.
+- Attempts on sample 3 (hand decks of the psrr bench): (1) gminsteps and srcsteps 100;
+  (2) reltol 1e-4; (3) gmin 1e-10, abstol 1e-11 with vntol 1e-5, rshunt 1e12, itl1 1000;
+  (4) every hint reset to the fallback's own solution (alterparam, reset), then Newton;
+  (5) a 1 TOhm path from TP to ground, and the KLU solver. None converged.
+- Status: open, on signoff/pending (psrr_mismatch, line_mismatch at slow_cold).
+
 ## 4. Layout
 
 ### 4.1 First cut against the kit's DRC deck
@@ -265,4 +280,3 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   schematic takes M1 and M2 as the drawn 6u units (2 + 6), which the B B A B B A B B
   interdigitation needs. The trim target moved from 591.69 to 591.80 mV (target bench), within
   0.1 mV of the constant 591.7. Extracted and schematic then agree within 0.01 mV at typ.
-

@@ -21,7 +21,8 @@ budget. The floor plan holds three MOS rows above the npn array and three beside
 
 ![layout of ptat](layout.png)
 
-The picture is made by `scripts/layout_png.py` from build/layout/ptat.gds of that commit.
+The picture is made by `scripts/plots.py` (with the datasheet's curves) from the
+build/layout/ptat.gds of the datasheet's run.
 
 ## 2. Devices and matching
 
@@ -32,9 +33,9 @@ finger: the extraction of a 24u/1u cascode drawn as two 12u fingers moved VREF b
 | group | schematic | drawn | matching |
 |---|---|---|---|
 | Q1 : Q2 | 8 + 64 npn13G2, Nx = 1 | 11 x 10 array at 5.80 x 6.21 um pitch, the outer ring of 38 dummies with C, B and E on VSS | common centroid: Q1 at inner (2,1) (6,6) (6,1) (2,6) (4,3) (4,4) (1,3) (7,4), four pairs symmetric about the centre; a substrate tie on every ring line of every row (120) |
-| M1 : M2 | 2 + 6 PMOS 6u/8u, bulk on source | one row B B A B B A B B, a well for each group (1.8 um apart, NW.b1) | interdigitated and common centroid; equal 6u units on both sides |
-| MP1, MP2 (amp1) | 16u/8u each, bulk on tail | side by side in one tail well, one orientation | random mismatch by area only, as their share of the budget (mismatch notes) |
-| MN1, MN2 and MNR1, MNR2 | 5u/20u | one row, one orientation, MN1 beside MN2 | random mismatch by area only |
+| M1 : M2 | 2 + 6 PMOS 6u/8u, bulk on source | one row B B A B B A B B: five devices (three of two fingers, two of one), each in its own well, 2.0 um apart (NW.b1 asks 1.8 um) | interdigitated and common centroid; equal 6u units on both sides |
+| MP1, MP2 (amp1) | 16u/8u each, bulk on tail | side by side in one tail well, one orientation | by area only, no common centroid: their random share is 1.46 mV sigma at typ against the 1.1 mV budget (mismatch notes), part of the pending untrimmed_mismatch |
+| MN1, MN2 and MNR1, MNR2 | 5u/20u | one row, one orientation, MN1 beside MN2 | by area only, no common centroid: the sinks' share is 2.12 mV against 1.3 mV, part of the same pending row |
 | MPR, MPA, MPB | 12u/16u | one row in one VDD well | by area |
 
 ## 3. Wiring
