@@ -145,7 +145,7 @@ extraction, which they make first (`make pex`). The model for an SoC's simulatio
 datasheet gives its range.
 
 The datasheet's plots come from one run: `python3 scripts/plots.py build/signoff/murex-vref
-doc` (matplotlib). Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
+doc` (matplotlib; the layout's picture from build/layout/ptat.gds of the same checkout). Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
 (doc/mismatch.md) and `sh scripts/crossings.sh` runs the plain benches at the process
 crossings (doc/crossings.md).
 
@@ -173,7 +173,7 @@ in $FLOW_HOME, tclsh, GNU make.
     flow/      the test port's ORFS configuration, SDC and run.sh
     scripts/   netlist.sh, trim.tcl (the trim procedure), pex.tcl (the extraction as simulated),
                rules.tcl (two kit rules measured), mismatch.tcl, crossings.sh, wireload.tcl,
-               layout_png.py (the layout's picture), plots.py (the datasheet's curves)
+               plots.py (the datasheet's curves and the layout's picture)
     rtl/ tb/   testport.sv and its bench
     signoff/   configurations, locked limits, pending
     doc/       datasheet.md, design_review.rst (review table), failures.md (design failures),
