@@ -6,7 +6,7 @@ Each finding of the reviews, the bench, row or test of this project that covers 
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
 part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
-in the README (``signoff run`` through ``.ci/run`` on commit f2ea244, ptat as the drawn core's
+in the README (``signoff run`` through ``.ci/run`` on commit 1ad3088, ptat as the drawn core's
 extraction, the other leaves schematics with wire loads) unless another run is named; sections
 1 to 4 were written on the schematic run of commit 394aa85, and their figures are that run's
 where they differ.
@@ -360,7 +360,8 @@ the documents in full, and the changed AC benches as diffs. Its findings, most s
      - the model's output-stage terms were fitted from the whole macro's nodes, so model_match
        at typ tested the fit against itself
      - X, V3, the trim and the line terms are fitted from outstage alone, driven by the core
-       block's nodes; the check is the only DC run of the whole macro (commit b6a03d0)
+       block's nodes; the check is the only DC run of the whole macro (commit b6a03d0):
+       model_match 0.083 / 0.291 / 0.084 mV at typ / slow_cold / fast_hot
      - covered
    * - LR3
      - ``make testport`` ran the flow only; the specification asks the logic bench too
@@ -369,7 +370,8 @@ the documents in full, and the changed AC benches as diffs. Its findings, most s
    * - LR4
      - the tester's 800 us wait rested on an older run, and no row held it
      - row tester_wait: the worst recovery at each corner at most 160 us (a fifth of the
-       wait); the datasheet names the crossings run of commit cd7b4ba beside 159.5 us
+       wait; 91.0 us worst, slow_cold); the datasheet names the crossings run of commit
+       cd7b4ba beside 159.5 us
      - covered
    * - LR5
      - scripts/rules.tcl printed negative margins and exited 0; its test cases were not kept

@@ -55,19 +55,21 @@ code ^ NOMINAL, not the code: at power-up the override is off and trim = trim_in
 ## 2. Results
 
 The table gives every row of the specification and the project's design checks from one whole
-run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 6225a2a
+run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 1ad3088
 (2026-12-25). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
 startup, halfvbe, outstage and testmux are schematics with wire loads. So every transistor
 figure is taken on the extracted core, the rows the specification marks extracted (tc with the
 trim re-run, line, psrr) among them; the tool's own table says "on the schematic" of the whole
-run, since four leaves are schematics. model_match compares the Verilog-A model with those
-transistors; the testport rows come from the logic bench and the OpenROAD flow. Columns typ,
-slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C, 1.32 V) give each corner's figure, or
-its range over a row's supply, temperature or code points; rows with samples run the 30
-fixed-seed mismatch samples at typ. Rows from pm_amp1 down are the project's own design checks.
-Every missed row is on signoff/pending with its reason; the run ends SIGNOFF OPEN, and `signoff
-run signoff/ptat.toml` (the drawn core alone: drc, lvs, extraction, row ptat_ratio 2.111 to
-2.163 UT) ends SIGNOFF PASS in the same CI run, which took 14 min 30 s.
+run, since four leaves are schematics. model_match compares the Verilog-A model, fitted from
+block simulations, with those transistors; the testport rows come from the logic bench and the
+OpenROAD flow. Columns typ, slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C, 1.32 V) give
+each corner's figure, or its range over a row's supply, temperature or code points; rows with
+samples run 30 fixed-seed mismatch samples at typ, and line_mismatch, psrr_mismatch and
+startup_mismatch at each corner. Rows from pm_amp1 down are the project's own design checks.
+Every missed row, and every run without a figure, is on signoff/pending with its reason; the run
+ends SIGNOFF OPEN, and `signoff run signoff/ptat.toml` (the drawn core alone: drc, lvs,
+extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI run, which took
+16 min 2 s.
 
 | row | limit | typ | slow_cold | fast_hot | worst, where | status |
 |---|---|---|---|---|---|---|
@@ -80,7 +82,7 @@ run signoff/ptat.toml` (the drawn core alone: drc, lvs, extraction, row ptat_rat
 | supply_current | at most 12 uA | 7.623 |  |  | 7.6231 uA, typ temp=27 vdd=1.2 | met |
 | startup | at most 50 us | 13.07 to 21.74 | 14.45 to 32.88 | 11.91 to 31.04 | 32.879 us, slow_cold temp=-20 vdd=1.08 | met |
 | test_mode | at most 0.5 mV | 0.001361 | 0.0004751 | 0.003247 | 0.003247 mV, fast_hot temp=27 | met |
-| model_match | at most 1 mV | 0.078 | 0.3043 | 0.1003 | 0.3043 mV, slow_cold | met |
+| model_match | at most 1 mV | 0.0832 | 0.2909 | 0.084 | 0.2909 mV, slow_cold | met |
 | testport_bench | at most 0 | 0 |  |  | 0, typ | met |
 | testport_period | at most 100 ns | 100 |  |  | 100 ns, typ | met |
 | testport_setup | at least 0 ns | 8.99 |  |  | 8.99 ns, typ | met |
@@ -91,7 +93,8 @@ run signoff/ptat.toml` (the drawn core alone: drc, lvs, extraction, row ptat_rat
 | fold_kick | at most 23 % | 0.4029 | 12.3 | 0.1061 | 12.305 %, slow_cold | met |
 | states_recover | at most 50 us | 17.57 | 42.16 | 20.18 | 42.161 us, slow_cold | met |
 | testport_gates | at most 0 | 0 |  |  | 0, typ | met |
-| model_segments | at most 2 % | 0.008 | 0.014 | 0.038 | 0.038 %, fast_hot | met |
+| model_segments | at most 2 % | 0.008 | 0.015 | 0.036 | 0.036 %, fast_hot | met |
+| tester_wait | at most 160 us | 35.74 | 90.99 | 38.37 | 90.988 us, slow_cold temp=27 | met |
 | headroom | at least 0 mV | -114.4 to 48.87 | -148.1 to 32.85 | -71.84 to 61.97 | -148.14 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
 | trim_step | at most 2 mV | 1.502 | 1.485 | 1.516 | 1.5156 mV, fast_hot temp=27 vdd=1.2 | met |
 | trim_span_up | at least 12 mV | 14.7 | 14.54 | 14.78 | 14.539 mV, slow_cold temp=27 vdd=1.2 | met |
@@ -101,9 +104,9 @@ run signoff/ptat.toml` (the drawn core alone: drc, lvs, extraction, row ptat_rat
 | target_slow_cold | at most 4 mV | 1.844 |  |  | 1.844 mV, typ | met |
 | target_fast_hot | at most 4 mV | 2.706 |  |  | 2.706 mV, typ | met |
 | rout | at least 150, at most 250 kOhm | 192.1 | 201.3 | 201.8 | 192.1 kOhm, typ | met |
-| line_mismatch | at most 3 mV/V | 30 samples |  |  | 0.675 mV/V, typ sample 20 | met |
-| psrr_mismatch | at least 46 dB | 30 samples |  |  | 63.75 dB, typ sample 20 | met |
-| startup_mismatch | at most 50 us | 120 samples |  |  | 23.268 us, typ temp=120 vdd=1.08 sample 20 | met |
+| line_mismatch | at most 3 mV/V | 30 samples | 21 of 30 samples | 30 samples | 1.658 mV/V, fast_hot (typ 0.675, slow_cold 0.592 where a figure came) | 9 runs at slow_cold without a figure (pending) |
+| psrr_mismatch | at least 46 dB | 30 samples | 19 of 30 samples | 30 samples | 56.27 dB, fast_hot (typ 63.75, slow_cold 60.22 where a figure came) | 11 runs at slow_cold without a figure (pending) |
+| startup_mismatch | at most 50 us | 360 runs, 3 corners |  |  | 35.611 us, slow_cold temp=-20 vdd=1.08 sample 22 | met |
 | psrr_codes | at least 46 dB | 64.04 to 65.59 | 61.78 to 64.47 | 55.12 to 59.91 | 55.117 dB, fast_hot code=0 | met |
 | line_codes | at most 3 mV/V | 0.5417 to 0.6458 | 0.4458 to 0.4917 | 1.183 to 1.758 | 1.7583 mV/V, fast_hot code=0 | met |
 | tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 114.65 ppm/C, typ sample 3 | missed (pending) |
@@ -113,10 +116,12 @@ The stretch rows read: tc_stretch 71.34 ppm/C at slow_cold (limit 25), noise 42.
 (limit 20), trim_yield 69.6 % of 500 parts on the model (no bound; every part trims within
 3 mV, TC decides). In short, every row is met at every corner and over the samples but tc at
 slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch samples; the core's
-sinks are in triode when hot (failure notes, section 3.2). Drawn at the schematic's finger
-widths, the extracted core gives the schematic's operating point within 0.01 mV at typ
-(doc/layout.md, section 5). All five planted faults are caught: startup_disabled, core_dead
-(twice), fuse_xor and trim_segment in this configuration, npn_dummy in signoff/ptat.toml.
+sinks are in triode when hot (failure notes, section 3.2); and in 11 and 9 of the 30 samples at
+slow_cold the psrr and line benches find no operating point by Newton (section 3.4). Drawn at
+the schematic's finger widths, the extracted core gives the schematic's operating point within
+0.01 mV at typ (doc/layout.md, section 5). All six planted faults are caught: startup_disabled,
+core_dead (twice), fuse_xor and trim_segment in this configuration, npn_dummy in
+signoff/ptat.toml.
 
 ## 3. Using it
 

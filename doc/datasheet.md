@@ -4,7 +4,7 @@ Datasheet of the hard macro. Every figure names its source: **[E]** a transistor
 the macro with the drawn PTAT core extracted (the other blocks schematics with wire loads),
 **[S]** a schematic-only simulation, **[M]** the Verilog-A model. Unless a line names another
 run, [E] figures come from `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean
-clone of commit 6225a2a (2026-12-25), at the three corners of the specification: typ (tt,
+clone of commit 1ad3088 (2026-12-25), at the three corners of the specification: typ (tt,
 27 C, 1.2 V), slow_cold (ss, -20 C, 1.08 V, wcs) and fast_hot (ff, 120 C, 1.32 V, bcs).
 
 ## 1. Description
@@ -68,9 +68,10 @@ schematic.
 | the same, 30 mismatch samples at typ | 60 ppm/C | | | 115 ppm/C (6 of 30 above 60) | [E] |
 | line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 0.608 | 0.608 / 0.479 / 1.54 | 1.54 mV/V | [E] |
 | the same at codes 0 and 31 | 3 mV/V | 0.646 | 0.646 / 0.492 / 1.76 | 1.76 mV/V | [E] |
+| the same, mismatch samples with a figure (count), each corner | 3 mV/V | | 0.675 (30) / 0.592 (21) / 1.66 (30) | 1.66 mV/V | [E] |
 | PSRR at 100 Hz, nominal code | 46 dB | 64.6 | 64.6 / 62.2 / 56.7 | 56.7 dB | [E] |
 | the same at codes 0 and 31 | 46 dB | 64 | 64 / 61.8 / 55.1 | 55.1 dB | [E] |
-| the same, 30 mismatch samples at typ | 46 dB | | | 63.8 dB | [E] |
+| the same, mismatch samples with a figure (count), each corner | 46 dB | | 63.8 (30) / 60.2 (19) / 56.3 (30) | 56.3 dB | [E] |
 | VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0014 | 0.0014 / 0.00048 / 0.0032 | 0.0032 mV | [E] |
 
 ### 4.2 Untrimmed output
@@ -94,8 +95,9 @@ checks, not rows of the specification.
 |---|---|---|---|---|---|
 | supply current, 1.2 V, 27 C, test mode off | 12 uA | 7.62 | | 7.62 uA | [E] |
 | settling within 1 % after a 10 us ramp, 27 runs | 50 us | 21.7 | 21.7 / 32.9 / 31 | 32.9 us | [E] |
-| the same, 30 samples at each supply and temperature extreme | 50 us | | | 23.3 us | [E] |
+| the same, 120 mismatch runs (count) at each corner's supply and temperature extremes | 50 us | | 23.3 (120) / 35.6 (120) / 31.8 (120) | 35.6 us | [E] |
 | recovery from a held false state, six states | 50 us (design) | 17.6 | 17.6 / 42.2 / 20.2 | 42.2 us | [E] |
+| recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 35.7 | 35.7 / 91 / 38.4 | 91 us | [E] |
 | output resistance at low frequency | 150 to 250 kOhm (design) | 192 | 192 / 201 / 202 | 202 kOhm | [E] |
 | phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 54.4 | 54.4 / 54.3 / 91.3 | 54.3 deg | [E] |
 | phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.5 | 64.5 / 62 / 61.2 | 61.2 deg | [E] |
@@ -113,6 +115,7 @@ with its attempts (failure notes, section 3).
 | TC after trim over the mismatch samples | 60 ppm/C | | | 115 ppm/C | [E] |
 | untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | | -13.5 / 13.4 mV | [E] |
 | saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -114 | -114 / -148 / -71.8 | -148 mV | [E] |
+| psrr and line over the mismatch samples at slow_cold: samples with no figure (Newton fails) | every sample | | | 11 and 9 of 30 | [E] |
 | TC after trim, stretch | 25 ppm/C (stretch) | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
 
 ## 5. Test and trim procedure
@@ -134,8 +137,9 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
 
 `make trim CORNER=typ` runs this procedure in simulation and prints the code and the fuse word.
 The simulated trim drives the tester's edges (10 MHz, 50 ohm, 2 ns) into the test port's RTL
-under ngspice's d_cosim and reads VREF after each wait; at every corner it lands on the code the
-search asks for, and the read after the burn and reset gives the trimmed figure above.
+under ngspice's d_cosim and reads VREF after each wait; at every read the core's trim bits and
+mux enables are the code and source the search asked for, and the read after the burn and reset
+gives the trimmed figure above.
 
 ## 6. Behavioural model
 
@@ -143,39 +147,43 @@ search asks for, and the read after the burn and reset gives the trimmed figure 
 and trim code (VREF = X + V3 with V3 PTAT and the segments' weights), the supply rejection as a
 transfer with one pole, the output resistance and capacitance, and start-up as a time constant
 after the supply crosses its threshold. `model/vref.spice` wraps it as a drop-in for the macro.
-Its parameters come from block simulations of the same corner (`make model-check CORNER=...`,
-bench `model`). The table gives the model against the transistors at each corner of the run.
+The bench `model` (`make model-check CORNER=...`) fits its parameters at the same corner: VBE,
+the core current and the half-VBE ratio from the core block (startup, ptat, halfvbe); X, V3,
+the trim's weights and the supply terms from outstage alone, driven by the core block's nodes;
+the supply rejection, the output's pole and the start-up from runs of the macro; then it
+compares the model with the whole macro after the same trim. The table gives the model against
+the transistors at each corner of the run.
 
 | figure | typ | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.078 mV | 0.3 mV | 0.1 mV | [M] against [E] |
-| PSRR at 100 Hz, transistors / model | 64.59 / 64.77 dB | 62.18 / 63.43 dB | 56.66 / 56.9 dB | [E] / [M] |
+| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.083 mV | 0.29 mV | 0.084 mV | [M] against [E] |
+| PSRR at 100 Hz, transistors / model | 64.59 / 64.8 dB | 62.18 / 63.44 dB | 56.66 / 57.16 dB | [E] / [M] |
 | supply rejection pole | 2055 Hz | 2552 Hz | 5171 Hz | [M] |
-| settling after the ramp, transistors / model | 15.2 / 15.5 us | 32.9 / 33.6 us | 29.2 / 30 us | [E] / [M] |
+| settling after the ramp, transistors / model | 15.2 / 16 us | 32.9 / 33.6 us | 29.2 / 29.7 us | [E] / [M] |
 | start-up threshold / time constant | 0.686 V / 4.22 us | 0.903 V / 7.5 us | 0.575 V / 7.57 us | [M] |
 
 Range: npn13G2's model is characterised for VBE 0.65 to 0.96 V at 27 C (the kit's model file
-gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to about 0.38 V at 120 C, below that
-range, so the transistor figures themselves rest on the kit's model outside its characterised
-range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
+gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to about 0.38 V at 120 C,
+below that range, so the transistor figures themselves rest on the kit's model outside its
+characterised range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
 
 Trim yield on the model (stretch row trim_yield, bench `yield`, 500 fixed-seed parts at typ;
 the parts run on the model's equations in Tcl, model/vref.tcl, and the first five also through
-ngspice on the compiled model/vref.va, within 0.04 uV of them):
-69.6 % of parts meet both |VREF - target| <= 3 mV after trim and TC <= 60 ppm/C; every part trims
-to within 3 mV (trimmed error sigma 0.29 mV, worst 0.69 mV; untrimmed sigma 4.92 mV, worst
-14.3 mV), and TC after trim has mean 50.5 ppm/C, sigma 23.9 ppm/C and worst 154 ppm/C; codes
-run from 0 to 27, one part at the rail. The spreads are those of
-the transistors in the CI run of commit f2ea244: the ss and ff corners taken as 3 sigma of one
-process variable, and the 30 mismatch samples at typ (benches/yield.tcl).
+ngspice on the compiled model/vref.va, within 0.042 uV of them): 69.6 % of parts meet both
+|VREF - target| <= 3 mV after trim and TC <= 60 ppm/C. Every part trims to within 3 mV
+(trimmed error mean -0.0094 mV, sigma 0.29 mV, worst 0.69 mV); untrimmed, mean 0.32 mV, sigma 4.92 mV,
+worst 14.3 mV; TC after trim has mean 50.5 ppm/C, sigma 23.9 ppm/C and worst 154 ppm/C; codes run
+from 0 to 27, 1 at the rail. The spreads are those of the transistors in the CI run of
+commit f2ea244: the ss and ff corners taken as 3 sigma of one process variable, and the 30
+mismatch samples at typ (benches/yield.tcl).
 
 ## 7. Layout
 
 The macro's drawn core is the PTAT generator with amp1, 114.5 x 113.2 um (doc/layout.md); the
 other blocks are not drawn yet. The test port is a routed block of the kit's standard cells
-(flow/), signed off at a 100 ns clock with setup slack 8.99 ns and hold slack 0.131 ns over
-the kit's slow and fast corners with a 5 % derate, no DRC marker of the kit's deck (density
-rules left to the chip), and its bench passing on the routed netlist (0 failures).
+(flow/), signed off at a 100 ns clock with setup slack 8.99 ns and hold slack 0.131 ns
+over the kit's slow and fast corners with a 5 % derate, no DRC marker of the kit's deck
+(density rules left to the chip), and its bench passing on the routed netlist (0 failures).
 
 ![layout of the PTAT core](layout.png)
 
