@@ -26,7 +26,8 @@ load ptat
 edit
 
 set pins   {}   ;# {net x y kind}: kind m2 (contact), ring (Metal1), m5, tm1
-set placed {}   ;# {name x1 y1 x2 y2}
+set rows   {}   ;# {y1 y2} of each row, for its tracks
+set bbox   {}   ;# name -> {x1 y1 x2 y2}
 
 proc snap {v} { expr {round($v / 0.005) * 0.005} }
 
@@ -46,7 +47,7 @@ proc cut {t x y {w 0.4} {h 0.4}} {
 # {drain gate source bulk}; even diffusion columns are drains, odd sources.
 
 proc mos {name type w l nf x y nets} {
-    global pins placed
+    global pins
     lassign $nets nd ng ns nb
     box [snap [expr {$x + 0.46}]] [snap [expr {$y + 0.46}]] \
         [snap [expr {$x + 0.46}]] [snap [expr {$y + 0.46}]]
@@ -100,13 +101,13 @@ proc mos {name type w l nf x y nets} {
     }
     # guard ring: lower-left corner, the pad just outside the ring's centre line
     lappend pins [list $nb [expr {$bx1 + 0.30}] [expr {$by1 + 0.46}] ring]
-    lappend placed [list $name $bx1 $by1 $bx2 $by2]
+    dict set ::bbox $name [list $bx1 $by1 $bx2 $by2]
     return [list $bx1 $by1 $bx2 $by2]
 }
 
 # MIM capacitor: top plate (TopMetal1) first, bottom plate (Metal5)
 proc mim {name w l x y top bot} {
-    global pins placed
+    global pins
     box [snap $x] [snap $y] [snap $x] [snap $y]
     magic::gencell sg13g2::cap_cmim $name w $w l $l m 1
     select cell $name
@@ -126,27 +127,22 @@ proc mim {name w l x y top bot} {
     lappend pins [list $top $ix $cy m5]
     # bottom plate: its Metal5 rim left of the MIM, below the tab
     lappend pins [list $bot [expr {$bx1 + 0.3}] [expr {$cy - 3.0}] m5]
-    lappend placed [list $name [expr {$ix - 0.9}] $by1 $bx2 $by2]
     return [list [expr {$ix - 0.9}] $by1 $bx2 $by2]
 }
 
-# a row of devices from x, abutting, gap after each; returns its right x
+# a row of devices from x, abutting, gap after each; its span in y joins the
+# tracks' rows; returns {right top}
 proc row {x y gap devs} {
+    global rows
+    set top $y
     foreach d $devs {
         lassign $d name type w l nf nets
-        set bb [mos $name $type $w $l $nf $x $y $nets]
-        set x [expr {[lindex $bb 2] + $gap}]
+        lassign [mos $name $type $w $l $nf $x $y $nets] - - x2 y2
+        set x   [expr {$x2 + $gap}]
+        set top [expr {max($top, $y2)}]
     }
-    return [expr {$x - $gap}]
-}
-
-proc top_of {names} {
-    global placed
-    set t -1e9
-    foreach p $placed {
-        if {[lindex $p 0] in $names} { set t [expr {max($t, [lindex $p 4])}] }
-    }
-    return $t
+    lappend rows [list $y $top]
+    return [list [expr {$x - $gap}] $top]
 }
 
 # ---- npn array ------------------------------------------------------------------
@@ -268,10 +264,13 @@ set arr [npn_array 0 0]
 set aw  [dict get $arr w]
 set ah  [dict get $arr h]
 set xr  [expr {$aw + 2.0}]     ;# right region
-set ntr 12                     ;# Metal5 trunks
 set xt0 [expr {$xr + 0.6}]     ;# first trunk
 set tp  1.0                    ;# trunk pitch
 
+# Sizes are the schematic's (xschem/ptat.sch, amp1.sch), each device one
+# finger of the schematic's width: PSP reads a device by its width per finger,
+# and two 12u fingers for a 24u/1u cascode moved VREF by 2.8 mV (failure
+# notes, section 4.2). Rows R1 to R3 beside the array, A, C, D above it.
 #          name   type  w   l   nf  {drain gate source bulk}
 set r1 {
     {ML1   nmos  4  32  1  {dn  dn  VSS VSS}}
@@ -310,25 +309,14 @@ set rd {
     {MPBc  pmos  24 1   1  {vbe pg  db  VDD}}
 }
 
-set rows {}
-row $xr 0 0 $r1
-lappend rows [list 0 [top_of {ML1 MNC}] $r1]
-set y2 [expr {[top_of {ML1 MNC}] + 1.0}]
-row $xr $y2 0 $r2
-lappend rows [list $y2 [top_of {ML2 MNCt}] $r2]
-set y3 [expr {[top_of {ML2 MNCt}] + 2.0}]
-set x3 [row $xr $y3 0 $r3]
-mim Cc 20 20 [expr {$x3 + 6.0}] $y3 ng VSS
-lappend rows [list $y3 [top_of {MP1 MP2 Cc}] $r3]
-set ya [expr {max($ah, [top_of {MP1 MP2 Cc}]) + 1.0}]
-row 0 $ya 0 $ra
-lappend rows [list $ya [top_of {MN1}] $ra]
-set yc [expr {[top_of {MN1}] + 2.0}]
-row 0 $yc 2.0 $rc
-lappend rows [list $yc [top_of {M2a M1a}] $rc]
-set yd [expr {[top_of {M2a M1a}] + 2.0}]
-row 0 $yd 0 $rd
-lappend rows [list $yd [top_of {MPR MPRc}] $rd]
+lassign [row $xr 0 0 $r1] - t1
+lassign [row $xr [expr {$t1 + 1.0}] 0 $r2] - t2
+lassign [row $xr [expr {$t2 + 2.0}] 0 $r3] x3 t3
+set cc [mim Cc 20 20 [expr {$x3 + 6.0}] [expr {$t2 + 2.0}] ng VSS]
+set ya [expr {max($ah, $t3, [lindex $cc 3]) + 1.0}]
+lassign [row 0 $ya 0 $ra] - ta
+lassign [row 0 [expr {$ta + 2.0}] 2.0 $rc] - tc
+row 0 [expr {$tc + 2.0}] 0 $rd
 
 # ---- Wiring -------------------------------------------------------------------
 
@@ -390,10 +378,7 @@ proc tracks {y1 y2} {
     }
 }
 
-foreach r $rows {
-    lassign $r y1 y2
-    tracks $y1 $y2
-}
+foreach r $rows {tracks {*}$r}
 
 # npn array: its Metal4 bars out to the trunks
 foreach net {e1 vbe VSS} {
@@ -404,8 +389,8 @@ foreach net {e1 vbe VSS} {
     reach $net [expr {($y1 + $y2) / 2}]
 }
 
-# trunks, with the ports at their top
-set ytop [top_of {MPR}]
+# trunks, with the ports at their top: at the mirror's top edge
+set ytop [lindex [dict get $bbox MPR] 3]
 foreach net $trunks {
     if {![dict exists $reach $net]} { error "trunk $net joins nothing" }
     lassign [dict get $reach $net] a b

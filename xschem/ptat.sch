@@ -11,8 +11,8 @@ T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg, each under a cascode M
 gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 3 I_N in the reference branch
 (MNR1[1:0] + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,
 so I_P = 3 I_N: M1 and M2 each carry I_N, Q1 and Q2 each 2 I_N. amp1 drives ng until v1 = v2, that is
-VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 eight units against Q2 sixty-four (N = 8) and M1 one
-device against M2 three (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
+VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 eight units against Q2 sixty-four (N = 8) and M1 two
+6u units against M2 six (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
 NMOS bulks on VSS; the mirror's PMOS bulks on VDD; M1 and M2 each in its own well (bulk on source).
 The npn instances carry selft=0 (their format line adds it): at microamps the HBT self-heating is
 millikelvin, and its thermal node stalled the operating point at -20 C.} -700 -960 0 0 0.4 0.4 {}
@@ -361,8 +361,9 @@ C {devices/lab_pin.sym} -380 330 3 0 {name=l63 sig_type=std_logic lab=y}
 N -380 260 -340 260 {lab=VSS}
 C {devices/lab_pin.sym} -340 260 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {Cascodes for line sensitivity (the lines above connect by label)} -700 80 0 0 0.3 0.3 {}
-T {MPRc, MPAc, MPBc: PMOS 24u/1u cascodes,
-gates on pg: wide and short, so they run in
+T {MPRc, MPAc, MPBc: PMOS 24u/1u cascodes, one
+finger each as drawn (two 12u fingers moved
+VREF 2.8 mV): gates on pg, wide and short, so they run in
 weak inversion about 0.2 V of VSG below the
 mirror devices, which all sit at that same
 VSD at any supply. Without them the outputs
@@ -370,7 +371,7 @@ MPA, MPB followed VDD while the diode MPR
 did not: 1.2 %/V more I_P than 2 I_N, so
 vbe moved 1.15 mV/V. They need about 0.3 V
 above e1 (0.36 V at slow_cold, 1.08 V)} 120 200 0 0 0.25 0.25 {}
-T {MNCt: NMOS 24u/2u, gate on e1, over MNC:
+T {MNCt: NMOS 24u/2u, one finger as drawn, gate on e1, over MNC:
 wide and short, it takes the swing of pg, so r
 moves about 2 mV/V (MNC alone: 20 mV/V, which
 the sinks, in triode at 120 C, turned into
