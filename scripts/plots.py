@@ -48,63 +48,36 @@ def save(fig, doc, name):
     print("plots.py: wrote %s" % os.path.join(doc, name))
 
 
-# ---- VREF against temperature, after trim -------------------------------------
-def vref_temp(spec, doc):
+# ---- Curves ---------------------------------------------------------------------
+# name: (case folder, file, header line, x scale, y scale, log x, marker, title, x label,
+#        y label); one curve a corner, read from RUN/spec/BENCH/CASE/FILE
+CURVES = {
+    "vref_temp.png":  ("tc/{c}", "tc_float.csv", True, 1, 1e3, False, ".",
+                       "VREF after a 27 C trim, test pin floating", "temperature, C", "VREF, mV"),
+    "trim_codes.png": ("trim/{c}_temp_27_vdd_1.2", "trim_codes.csv", True, 1, 1e3, False, "o",
+                       "VREF against the trim code, 27 C, 1.2 V", "trim code", "VREF, mV"),
+    "psrr.png":       ("psrr/{c}", "psrr.csv", False, 1, -1, True, None,
+                       "supply rejection, nominal code", "frequency, Hz", "PSRR, dB"),
+    "startup.png":    ("startup/{c}_temp_27_vdd_1.2", "startup.csv", False, 1e6, 1e3, False, None,
+                       "start-up, 27 C, 1.2 V", "time from the start of the 10 us ramp, us",
+                       "VREF, mV"),
+}
+
+
+def curves(spec, doc, name):
+    case, fname, header, kx, ky, logx, marker, title, xlabel, ylabel = CURVES[name]
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        t, v = columns(os.path.join(spec, "tc", corner, "tc_float.csv"), skip_header=True)
-        pts = sorted(zip(t, v))
-        ax.plot([p[0] for p in pts], [1e3 * p[1] for p in pts], marker=".", label=corner)
-    ax.set_xlabel("temperature, C")
-    ax.set_ylabel("VREF, mV")
-    ax.set_title("VREF after a 27 C trim, test pin floating")
-    ax.grid(True, alpha=0.3)
+        x, y = columns(os.path.join(spec, case.format(c=corner), fname), skip_header=header)
+        pts = sorted(zip(x, y))
+        draw = ax.semilogx if logx else ax.plot
+        draw([kx * p[0] for p in pts], [ky * p[1] for p in pts], marker=marker, label=corner)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.set_title(title)
+    ax.grid(True, which="both" if logx else "major", alpha=0.3)
     ax.legend()
-    save(fig, doc, "vref_temp.png")
-
-
-# ---- Trim: VREF against code ----------------------------------------------------
-def trim_codes(spec, doc):
-    fig, ax = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        code, v = columns(os.path.join(spec, "trim", "%s_temp_27_vdd_1.2" % corner, "trim_codes.csv"), skip_header=True)
-        pts = sorted(zip(code, v))
-        ax.plot([p[0] for p in pts], [1e3 * p[1] for p in pts], marker="o", label=corner)
-    ax.set_xlabel("trim code")
-    ax.set_ylabel("VREF, mV")
-    ax.set_title("VREF against the trim code, 27 C, 1.2 V")
-    ax.grid(True, alpha=0.3)
-    ax.legend()
-    save(fig, doc, "trim_codes.png")
-
-
-# ---- PSRR against frequency -----------------------------------------------------
-def psrr(spec, doc):
-    fig, ax = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        f, vdb = columns(os.path.join(spec, "psrr", corner, "psrr.csv"))
-        ax.semilogx(f, [-x for x in vdb], label=corner)
-    ax.set_xlabel("frequency, Hz")
-    ax.set_ylabel("PSRR, dB")
-    ax.set_title("supply rejection, nominal code")
-    ax.grid(True, which="both", alpha=0.3)
-    ax.legend()
-    save(fig, doc, "psrr.png")
-
-
-# ---- Start-up -------------------------------------------------------------------
-def startup(spec, doc):
-    fig, ax = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        case = "%s_temp_27_vdd_1.2" % corner
-        t, v = columns(os.path.join(spec, "startup", case, "startup.csv"))
-        ax.plot([1e6 * x for x in t], [1e3 * x for x in v], label=corner)
-    ax.set_xlabel("time from the start of the 10 us ramp, us")
-    ax.set_ylabel("VREF, mV")
-    ax.set_title("start-up, 27 C, 1.2 V")
-    ax.grid(True, alpha=0.3)
-    ax.legend()
-    save(fig, doc, "startup.png")
+    save(fig, doc, name)
 
 
 # ---- Layout ---------------------------------------------------------------------
@@ -146,6 +119,6 @@ def layout(gds, doc):
 if len(sys.argv) not in (3, 4):
     sys.exit("usage: python3 scripts/plots.py RUN DOC [GDS]")
 spec = os.path.join(sys.argv[1], "spec")
-for plot in (vref_temp, trim_codes, psrr, startup):
-    plot(spec, sys.argv[2])
+for name in CURVES:
+    curves(spec, sys.argv[2], name)
 layout(sys.argv[3] if len(sys.argv) == 4 else "build/layout/ptat.gds", sys.argv[2])
