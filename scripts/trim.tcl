@@ -165,6 +165,28 @@ proc ::trim::probe {tag code en {at {}} {fresh 1}} {
     return "[join $lines \n]\n"
 }
 
+# One probe's decision on the read in vector READ: at or below the target
+# keeps the bit; dlo and dhi keep the last distances below and above, in mV.
+proc ::trim::decide {read} {
+    set t [format %.9g [target]]
+    return [string map [list @T@ $t @R@ $read] {if @R@ <= @T@
+set code = $try
+set acc = 1
+let d = (@T@ - @R@)*1e3
+set dlo = "$&d"
+else
+set rej = 1
+let d = (@R@ - @T@)*1e3
+set dhi = "$&d"
+end
+}]
+}
+
+# The last step: the nearer of code and code + 1 (distances in mV) as $final.
+proc ::trim::nearer {} {
+    return "set final = \$code\nif \$rej = 1\nif \$dhi < \$dlo\nlet f = \$code + 1\nset final = \"\$&f\"\nend\nend\n"
+}
+
 # The production procedure: optional reads of the five mux sources at the power-up code
 # (blank fuses give NOMINAL), the binary search through the mux, the written code read back with
 # test mode off. It leaves the written code in the ngspice variable $final.
@@ -178,27 +200,16 @@ proc ::trim::control_search {{nodes 0}} {
     append text "* binary search on VREF through the mux, MSB first\n"
     append text "set code = 0\nset bit = 16\nset acc = 0\nset rej = 0\nset dlo = 0\nset dhi = 0\n"
     append text "repeat 5\nlet t = \$code + \$bit\nset try = \"\$&t\"\n"
-    append text [probe search {$try} 5]
-    append text [string map [list @T@ $t] {if tp <= @T@
-set code = $try
-set acc = 1
-let d = (@T@ - tp)*1e3
-set dlo = "$&d"
-else
-set rej = 1
-let d = (tp - @T@)*1e3
-set dhi = "$&d"
-end
-let b = $bit / 2
+    append text [probe search {$try} 5] [decide tp]
+    append text {let b = $bit / 2
 set bit = "$&b"
 end
-}]
+}
     append text "* every probe read above the target: code 0 is the sixth and last\n"
     append text "if \$acc = 0\n"
     append text [probe search 0 5]
     append text "let d = ($t - tp)*1e3\nset dlo = \"\$&d\"\nend\n"
-    append text "* the nearer of code and code + 1 (distances in mV)\n"
-    append text "set final = \$code\nif \$rej = 1\nif \$dhi < \$dlo\nlet f = \$code + 1\nset final = \"\$&f\"\nend\nend\n"
+    append text "* the nearer of code and code + 1 (distances in mV)\n" [nearer]
     append text "* the written code, test mode off\n"
     append text [probe written {$final} 0]
     return $text
@@ -613,17 +624,7 @@ proc ::trim::port_control {} {
         append text [port_read node $nominal $k $s [expr {$s == 0}]]
         incr s
     }
-    set decide [string map [list @T@ $target] {if pin <= @T@
-set code = $try
-set acc = 1
-let d = (@T@ - pin)*1e3
-set dlo = "$&d"
-else
-set rej = 1
-let d = (pin - @T@)*1e3
-set dhi = "$&d"
-end
-}]
+    set decide [decide pin]
     append text "* ---- binary search on VREF through the mux, MSB first\n"
     foreach bit {16 8 4 2 1} {
         append text "let t = \$code + $bit\nset try = \"\$&t\"\n"
@@ -632,7 +633,7 @@ end
         append text [port_read search {$try} $sel_vref $s] $decide
         incr s
     }
-    set nearer "set final = \$code\nif \$rej = 1\nif \$dhi < \$dlo\nlet f = \$code + 1\nset final = \"\$&f\"\nend\nend\n"
+    set nearer [nearer]
     lassign [port_fuses {$final}] fpre flevels
     set port [list {*}$tester vrst vf0 vf1 vf2 vf3 vf4]
     append text "* every probe read above the target: code 0 is the sixth and last\nif \$acc = 0\n"
