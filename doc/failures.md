@@ -254,7 +254,10 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
 - Attempts on sample 3 (hand decks of the psrr bench): (1) gminsteps and srcsteps 100;
   (2) reltol 1e-4; (3) gmin 1e-10, abstol 1e-11 with vntol 1e-5, rshunt 1e12, itl1 1000;
   (4) every hint reset to the fallback's own solution (alterparam, reset), then Newton;
-  (5) a 1 TOhm path from TP to ground, and the KLU solver. None converged.
+  (5) a 1 TOhm path from TP to ground, and the KLU solver. None converged. (6) In the line
+  bench, a first op with the fallback allowed before the sweeps, as psrr takes: 11 of 30
+  samples then gave no figure, against 9 without (`signoff sim`, working tree of commit
+  3988856); not kept.
 - Status: open, on signoff/pending (psrr_mismatch, line_mismatch at slow_cold).
 
 ## 4. Layout
