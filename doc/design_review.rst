@@ -424,3 +424,143 @@ the documents in full, and the changed AC benches as diffs. Its findings, most s
      - it deletes the GDS first
      - covered
 
+
+8. Reviews of two proposed fixes of the core (not built)
+========================================================
+
+Row tc misses at slow_cold (failure notes, section 3.3). Hand decks on the schematic traced the
+miss to two causes in ptat: the reference branch's sinks (drain r = e1 - VGS(MNC)) leave the
+core sinks' VDS (v1 = e1 - VSG(M1)) when hot, so I_R / 3 I_N rises from 1.02 at -20 C to 1.14 at
+120 C (ss, 1.08 V); and amp1's pair runs short of VSD when hot, so its offset v1 - v2 grows from
+-45 uV to 1.96 mV. Two fixes were proposed, each reviewed before it was built by a reviewer with
+no part in the work, against the specification and the design conditions, with its own hand
+decks on the proposed netlists. Neither was built. Their cases stay here for the next form.
+
+The first form: amp3, a second instance of amp1, forcing r = v1 through MNC's gate (gc), MNC
+12u/8u, and amp1's pair bulk on VDD. On the schematic (``signoff sim`` target, then tc at three
+corners): tc 27.19 / 25.33 / 54.12 ppm/C at typ / slow_cold / fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - #
+     - finding
+     - test or run that shows it
+     - status
+   * - CA1
+     - gc low at start: ss, -20 C, 1.08 V settles in 112.5 us; over 30 samples every run over
+       50 us, one held at 0.083 uA core current (recovered at 186 us in a 2 ms run)
+     - bench ``states`` with gc clamped at 0 V, 0.15 V and VDD, every corner, 30 samples
+     - blocking; not built
+   * - CA2
+     - amp3's own loop: 21.4 deg at typ (crossover 1.86 MHz), 17.8 to 37.3 deg over the corners;
+       a kick into gc rings at 2 MHz
+     - a phase-margin row for amp3 (45 deg) and a kick into gc, every corner and tester load
+     - blocking; not built
+   * - CA3
+     - pm_amp1 with 10 pF on vbe 46.5 deg at typ and 46.3 deg at slow_cold (54.4 and 54.3 deg
+       now)
+     - bench ``loop`` at three corners, extracted core
+     - not built
+   * - CA4
+     - amp3's low-frequency loop gain falls from 50 dB (27 C) to 10 dB (120 C) at ss: the
+       triode sinks send a change at r back into v1
+     - that loop gain over 27 to 120 C at ss and ff, 30 samples; tc with the fallback off
+     - not built
+   * - CA5
+     - the pair bulk on VDD: line 2.73 mV/V and PSRR 47.5 dB at ss, 120 C, 1.08 V (1.15 mV/V and
+       54.9 dB now)
+     - line and psrr at ss, 120 C, 30 samples
+     - not built
+   * - CA6
+     - amp3's offset (0.36 mV sigma) becomes slope: about 7 ppm/C at 3 sigma at typ, 15 at
+       slow_cold; untrimmed sigma 4.19 to 4.43 mV
+     - rows tc_mismatch, untrimmed_mismatch; a line in the mismatch budget
+     - not built
+   * - CA7
+     - fast_hot's 54.1 ppm/C leaves 5.9 ppm/C before extraction and mismatch; the rise above
+       90 C is junction leakage into d5
+     - tc on the extracted core, three corners
+     - not built
+   * - CA8
+     - margins of amp3's pair, its load, MNC and MNCt at the crossings (MNCt -39 mV at ss, -20 C,
+       1.08 V, as now)
+     - amp3, MNC and MNCt in bench ``headroom``
+     - not built
+   * - CA9
+     - hints for the drawn core's names of amp3's nodes; trim target, model fit and ptat_ratio
+       follow the change
+     - bench ``target``, ``model``; signoff/ptat.toml
+     - not built
+   * - CA10
+     - amp3's five devices and a wider MNC have no room in the 120 x 120 um cell
+     - a floor plan first; ``make layout drc lvs pex``
+     - not built
+
+The second form: a replica level shift. A diode NMOS MND1 (2u/4u) with its source on v1, fed by a
+pg copy MPD1 (0.39u/16u), sets MNC's gate g1; MNC is eight MND units (16u/4u), so r sits within a
+few mV of v1; a dummy MPD2/MND2 on v2. The reference branch carries I_S (one sink MNR, MPR
+4.27u/16u); sinks 10u/20u and amp1's load 8u/32u for the offset; the output stage re-centred (M4
+16u/10u, M5 eight 32u/0.5u units, segment unit 12.16u, M7 L 0.32u). On the schematic: tc 27.01 /
+42.14 / 43.98 ppm/C, trim target 587.79 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - #
+     - finding
+     - test or run that shows it
+     - status
+   * - CR1
+     - a start-up latch: the start-up's pull on ng takes v1 to 0 V, g1 follows it, MNC is off and
+       the reference branch cannot pull pg (ss, -20 C, 1.32 V: VREF 0.216 V, core 0.06 uA);
+       startup 91.2 us at typ, -20 C, 1.08 V (old cells 15.5 us)
+     - bench ``startup`` at every corner, supply and temperature; startup_mismatch at -20 C with
+       30 samples
+     - blocking; not built
+   * - CR2
+     - states_recover 59.7 us at typ; at slow_cold three held cases end in the latch of CR1
+     - bench ``states`` at three corners, plus v1 and g1 clamped near 0 V
+     - blocking; not built
+   * - CR3
+     - pm_amp1 48.3 deg at slow_cold with 10 pF on vbe (54.0 deg now): the wider load ML1, ML2;
+       4u/32u gives 58.8 deg
+     - bench ``loop`` at three corners, every tester load
+     - not built
+   * - CR4
+     - MND1's offset (1.46 mV, 1 sigma) moves VREF 1.7 mV at ss, 120 C: about 64 ppm/C at -1 sigma
+       at ss, against 0.26 mV for the same draw on today's MNC gate
+     - tc_mismatch at slow_cold and typ; a mismatch.tcl group run of MPD1, MPD2, MND1, MNC, MNR
+     - not built
+   * - CR5
+     - line 1.85 mV/V at fast_hot (1.46 now) and 2.27 mV/V at ss, 120 C; PSRR 60.9 dB at typ
+       (64.6 now)
+     - line, psrr and their code and mismatch rows at fast_hot, extracted core
+     - not built
+   * - CR6
+     - MNCt -49 mV at ss, -20 C, 1.08 V and -6.7 mV at ff, 120 C, 1.08 V
+     - MNC, MNCt and MPD1 in bench ``headroom``
+     - not built
+   * - CR7
+     - the start-up sense sees pg 10 mV higher at ss, -20 C (condition 10)
+     - startup_mismatch at ss, -20 C, 1.32 V
+     - not built
+   * - CR8
+     - row D with MPD1, MPD2 and row R1 with an eight-finger MNC exceed the 120 um cell
+     - a floor plan first; ``make layout drc lvs pex``
+     - not built
+   * - CR9
+     - the target 2.8 mV above its 585 mV floor, reached through M7's L
+     - bench ``target`` after each fix; trim at three corners; untrimmed_mismatch
+     - not built
+   * - CR10
+     - supply 6.31 uA (7.62 now); noise 46.0 uV (42.5 now; stretch row)
+     - rows supply_current, noise
+     - note
+
+A start-up leg into g1 (a PMOS on the start-up's k node, 0.15u/10u, a port added to startup and
+ptat; hand runs of ``signoff sim`` on a copy) brought startup to 15.7 to 48.0 us at typ and
+slow_cold, but states_recover stayed at 56.5 to 57.9 us at slow_cold with the leg at 0.15u/4u and
+0.3u/2u (limit 50 us). That amendment had no review of its own.

@@ -116,8 +116,10 @@ The stretch rows read: tc_stretch 71.34 ppm/C at slow_cold (limit 25), noise 42.
 (limit 20), trim_yield 69.6 % of 500 parts on the model (no bound; every part trims within
 3 mV, TC decides). In short, every row is met at every corner and over the samples but tc at
 slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch samples; the core's
-sinks are in triode when hot (failure notes, section 3.2); and in 11 and 9 of the 30 samples at
-slow_cold the psrr and line benches find no operating point by Newton (section 3.4). Drawn at
+sinks are in triode when hot (failure notes, section 3.2), so the reference branch's current
+drifts from the core's and amp1's offset grows (section 3.3; two reviewed fixes, not built, are
+in the review table, section 8); and in 11 and 9 of the 30 samples at slow_cold the psrr and
+line benches find no operating point by Newton (section 3.4). Drawn at
 the schematic's finger widths, the extracted core gives the schematic's operating point within
 0.01 mV at typ (doc/layout.md, section 5). All six planted faults are caught: startup_disabled,
 core_dead (twice), fuse_xor and trim_segment in this configuration, npn_dummy in

@@ -239,7 +239,32 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   inversion level of 1.5 for M4 takes about 1,700 squares of M5. Weak inversion for M4 needs
   a threshold difference or a stacked V3, or the core's hot current held (section 3.2).
 - Since the drawn core (commit 58aba79, M1 and M2 as 6u units): 71.34 / 33.70 / 19.08 ppm/C at
-  slow_cold / typ / fast_hot (CI run of commit f2ea244).
+  slow_cold / typ / fast_hot (CI run of commit f2ea244; `signoff sim` tc at slow_cold on commit
+  6ecccd8 read the same 71.34).
+- Causes, traced by hand decks on the schematic (ss, 1.08 V, code 6, -20 to 120 C): VREF is flat
+  to 30 C, rises 5.9 mV to 100 C and falls 4.5 mV to 120 C. (a) The reference branch's sinks sit
+  at r = e1 - VGS(MNC), the core sinks at v1 = e1 - VSG(M1); r - v1 falls from 52 to 15 mV, and
+  once the sinks enter triode I_R / 3 I_N rises from 1.02 to 1.14, which feeds the npn pair and
+  the output stage. (b) amp1's pair runs short of VSD when hot (tail 0.43 V, ng 0.31 V), and its
+  offset v1 - v2 grows from -45 uV at 27 C to 1.96 mV at 120 C, so the core current falls above
+  100 C. (c) Junction leakage of M5's and the segments' drains into d5 adds a rise above 90 C (2.35
+  mV at typ, 0.94 mV with the 19 off segment units removed). With an ideal r = v1 (a controlled
+  source in the deck) VREF stays within 1.7 mV from -20 to 90 C.
+- Further attempts (`signoff sim` target, then tc at three corners, schematic core, copies
+  of the tree at commit 6ecccd8): (5) the output stage alone on today's core, M4 12u to 24u
+  with M5 and the segments rescaled (Wu/W0 kept): slow_cold 71.9 to 97.4 ppm/C. (6) amp3, a
+  second amp1 forcing r = v1 through MNC's gate, with amp1's pair bulk on VDD: 27.19 / 25.33 /
+  54.12 ppm/C at typ / slow_cold / fast_hot; its review found amp3's loop at 18 to 37 deg and a
+  slow or stuck start with amp3's output low (review table, section 8); not built. (7) a replica
+  level shift (MNC's gate from a diode on v1 fed by a pg copy), sinks 10u/20u, amp1's load
+  8u/32u and the output stage re-centred: 27.01 / 42.14 / 43.98 ppm/C, target 587.79 mV; its
+  review found a start-up latch with MNC off, states_recover 59.7 us at typ and pm_amp1 48 deg;
+  not built. (8) as (7) with a start-up leg into MNC's gate: startup 15.7 to 48.0 us, but
+  states_recover 56.5 to 57.9 us at slow_cold (limit 50 us); not built.
+- Analysis: both causes sit in ptat, so a fix redraws the core. Each form that holds r at v1
+  added a node that starts low with v1 (g1, gc): the start-up's pull on ng sends v1 to 0 V. A
+  next form needs a reference for MNC's gate that does not fall with v1 at start, or a start-up
+  leg into it that is reviewed with the states bench, inside the 120 um cell.
 - Status: open, on signoff/pending.
 
 ### 3.4 Mismatch samples at slow_cold without an operating point by Newton (F7)
