@@ -247,10 +247,11 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   once the sinks enter triode I_R / 3 I_N rises from 1.02 to 1.14, which feeds the npn pair and
   the output stage. (b) amp1's pair runs short of VSD when hot (tail 0.43 V, ng 0.31 V), and its
   offset v1 - v2 grows from -45 uV at 27 C to 1.96 mV at 120 C, so the core current falls above
-  100 C. (c) Junction leakage of M5's and the segments' drains into d5 adds a rise above 90 C (2.35
-  mV at typ, 0.94 mV with the 19 off segment units removed). With an ideal r = v1 (a controlled
+  100 C. (c) Junction leakage of M5's and the segments' drains into d5 adds a rise when hot: in a
+  deck with r held at v1 and amp1's pair bulk on VDD, VREF at typ rose 2.35 mV from 27 to 120 C,
+  and 0.94 mV with the 19 off segment units removed. With an ideal r = v1 (a controlled
   source in the deck) VREF stays within 1.7 mV from -20 to 90 C.
-- Further attempts (`signoff sim` target, then tc at three corners, schematic core, copies
+- Further attempts (`signoff sim` target, then tc at three corners, schematic core, on copies
   of the tree at commit 6ecccd8): (5) the output stage alone on today's core, M4 12u to 24u
   with M5 and the segments rescaled (Wu/W0 kept): slow_cold 71.9 to 97.4 ppm/C. (6) amp3, a
   second amp1 forcing r = v1 through MNC's gate, with amp1's pair bulk on VDD: 27.19 / 25.33 /
@@ -260,7 +261,10 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   8u/32u and the output stage re-centred: 27.01 / 42.14 / 43.98 ppm/C, target 587.79 mV; its
   review found a start-up latch with MNC off, states_recover 59.7 us at typ and pm_amp1 48 deg;
   not built. (8) as (7) with a start-up leg into MNC's gate: startup 15.7 to 48.0 us, but
-  states_recover 56.5 to 57.9 us at slow_cold (limit 50 us); not built.
+  states_recover 56.5 to 57.9 us at slow_cold (limit 50 us); not built. (9) more npn current
+  per M1 current, to lift V1 (MPA, MPB and their cascodes 1.5 and 2 times wider): the rise at
+  slow_cold stayed (+5.4 mV from 30 to 110 C at 1.5 times); 66.8 and 95.3 ppm/C at codes 1 and
+  0, before any re-centring; not kept.
 - Analysis: both causes sit in ptat, so a fix redraws the core. Each form that holds r at v1
   added a node that starts low with v1 (g1, gc): the start-up's pull on ng sends v1 to 0 V. A
   next form needs a reference for MNC's gate that does not fall with v1 at start, or a start-up
