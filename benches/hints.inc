@@ -23,7 +23,7 @@
 + v(VREF)=0.605                   v(xd.x)=0.361            v(xd.mid)=0.32
 + v(xd.pb2)={vdd-0.32}
 + v(xd.xpt.e1)=0.686              v(xd.xpt.v1)=0.22        v(xd.xpt.v2)=0.22
-+ v(xd.xpt.r)=0.273               v(xd.xpt.y)=0.42
++ v(xd.xpt.nd)=0.26              v(xd.xpt.y)=0.42
 + v(xd.xpt.dr)={vdd-0.12}         v(xd.xpt.da)={vdd-0.12}  v(xd.xpt.db)={vdd-0.12}
 + v(xd.xpt.xa1.tail)=0.65         v(xd.xpt.xa1.dn)=0.307
 + v(xd.xpt.xa1_tail)=0.65         v(xd.xpt.xa1_dn)=0.307

@@ -7,7 +7,9 @@
 *               target bench's figure, fixed here once (one 27 C trim sets
 *               level and slope); target bench at typ, ops by Newton
 *               (output stage of I4/3, M5 320u): 591.68 mV at code 12.76;
-*               591.80 mV at code 11.86 with M1, M2 as the drawn 6u units
+*               591.80 mV at code 11.86 with M1, M2 as the drawn 6u units;
+*               592.11 mV at code 12.13 with the reference current copied
+*               from M1 (MR1, MNd, MNP), M4 14.6u and M5 six units
 * code_nominal  trim code of blank fuses; must equal NOMINAL of the test
 *               port's RTL (scripts/trim.tcl stops if they differ)
 * c_tester      tester load on the test pin TP
@@ -17,7 +19,7 @@
 *               of ss MOS with bcs cap and hbt, -20 C, 1.08 V (testmode
 *               bench by scripts/crossings.sh, commit cd7b4ba); the
 *               recovery is the output stage's, not the switch's
-.param trim_target  = 0.5917
+.param trim_target  = 0.5921
 .param code_nominal = 12
 .param c_tester     = 10p
 .param t_wait       = 800u

@@ -5,13 +5,13 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ptat.tcl
 # writes build/layout/ptat.gds. Sizes are those of xschem/ptat.sch and amp1.sch.
 #
-# Floor plan (um, lower left at 0 0), 114.5 x 113.2:
+# Floor plan (um, lower left at 0 0), 114.5 x 107.2:
 #   row D   MPR MPA MPB MT MPRc MPAc MPBc        PMOS, one VDD well
-#   row C   M2a M1a M2b M1b M2c                  M1/M2 interdigitated, own wells
-#   row A   MN1 MN2 MNR2 MNR1a MNR1b             sinks, one orientation
+#   row C   M2a M1a M2b M1b M2c MR2              M1/M2 interdigitated, own wells
+#   row A   MN1 MN2 MNd MNP                      sinks and the copy's mirror
 #   npn array, 11 x 10            | R3  MP1 MP2   Cc
 #                                | R2  ML2 MNCt
-#   trunks on Metal5 at its side | R1  ML1 MNC
+#   trunks on Metal5 at its side | R1  ML1 MR1
 #
 # Wiring: each pin gets a via stack up to Metal3 and a Metal3 stub to its net's
 # Metal4 track, which runs along the pin's own row; Metal5 trunks beside the
@@ -274,39 +274,40 @@ set tp  1.0                    ;# trunk pitch
 #          name   type  w   l   nf  {drain gate source bulk}
 set r1 {
     {ML1   nmos  4  32  1  {dn  dn  VSS VSS}}
-    {MNC   nmos  3  8   1  {y   e1  r   VSS}}
+    {MR1   pmos  6  8   1  {nd  v1  e1  e1}}
 }
 set r2 {
     {ML2   nmos  4  32  1  {ng  dn  VSS VSS}}
-    {MNCt  nmos  24 2   1  {pg  e1  y   VSS}}
+    {MNCt  nmos  6  4   1  {pg  e1  y   VSS}}
 }
 set r3 {
-    {MP1   pmos  16 8   1  {dn  v1  tail tail}}
-    {MP2   pmos  16 8   1  {ng  v2  tail tail}}
+    {MP1   pmos  16 8   1  {dn  v1  tail VDD}}
+    {MP2   pmos  16 8   1  {ng  v2  tail VDD}}
 }
 set ra {
     {MN1   nmos  5  20  1  {v1  ng  VSS VSS}}
     {MN2   nmos  5  20  1  {v2  ng  VSS VSS}}
-    {MNR2  nmos  5  20  1  {r   ng  VSS VSS}}
-    {MNR1a nmos  5  20  1  {r   ng  VSS VSS}}
-    {MNR1b nmos  5  20  1  {r   ng  VSS VSS}}
+    {MNd   nmos  1  8   1  {nd  nd  VSS VSS}}
+    {MNP   nmos  1  8   3  {y   nd  VSS VSS}}
 }
-# M1 : M2 = 1 : 3 as 2 + 6 units of 6u/8u, B B A B B A B B
+# M1 : M2 = 1 : 3 as 2 + 6 units of 6u/8u, B B A B B A B B; MR2, three M2
+# units, beside them
 set rc {
     {M2a   pmos  6  8   2  {v2  v2  vbe vbe}}
     {M1a   pmos  6  8   1  {v1  v1  e1  e1}}
     {M2b   pmos  6  8   2  {v2  v2  vbe vbe}}
     {M1b   pmos  6  8   1  {v1  v1  e1  e1}}
     {M2c   pmos  6  8   2  {v2  v2  vbe vbe}}
+    {MR2   pmos  6  8   3  {VSS v2  vbe vbe}}
 }
 set rd {
-    {MPR   pmos  12 16  1  {dr  pg  VDD VDD}}
-    {MPA   pmos  12 16  1  {da  pg  VDD VDD}}
-    {MPB   pmos  12 16  1  {db  pg  VDD VDD}}
+    {MPR   pmos  6  16  1  {dr  pg  VDD VDD}}
+    {MPA   pmos  18 16  1  {da  pg  VDD VDD}}
+    {MPB   pmos  18 16  1  {db  pg  VDD VDD}}
     {MT    pmos  4  16  1  {tail pg VDD VDD}}
-    {MPRc  pmos  24 1   1  {pg  pg  dr  VDD}}
-    {MPAc  pmos  24 1   1  {e1  pg  da  VDD}}
-    {MPBc  pmos  24 1   1  {vbe pg  db  VDD}}
+    {MPRc  pmos  12 1   1  {pg  pg  dr  VDD}}
+    {MPAc  pmos  18 1   2  {e1  pg  da  VDD}}
+    {MPBc  pmos  18 1   2  {vbe pg  db  VDD}}
 }
 
 lassign [row $xr 0 0 $r1] - t1
@@ -330,7 +331,7 @@ proc lift {kind x y} {
     }
 }
 
-set trunks {VSS VDD e1 vbe pg ng dn y r v1 v2 tail}
+set trunks {VSS VDD e1 vbe pg ng dn y nd v1 v2 tail}
 set tx {}
 set i 0
 foreach n $trunks { dict set tx $n [expr {$xt0 + $i * $tp}]; incr i }

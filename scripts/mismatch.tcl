@@ -9,7 +9,7 @@
 #
 #   tclsh scripts/mismatch.tcl [--corner typ] [--samples 30] GROUP ...
 #
-# GROUP: npn amp1 sinks m12 mirror output stack startup testmux all
+# GROUP: npn amp1 sinks copy m12 mirror output stack startup testmux all
 # Prints for each group: mean, sigma and range of VREF, and of the core current;
 # stops at a sample outside the working state (VREF 0.5..0.7 V, core >= 0.3 uA,
 # start-up under 10 nA).
@@ -20,7 +20,8 @@
 set groups {
     npn     {ptat:XQ*}
     amp1    {amp1:*}
-    sinks   {ptat:XMN*}
+    sinks   {ptat:XMN1 ptat:XMN2}
+    copy    {ptat:XMR* ptat:XMNd ptat:XMNP* ptat:XMNCt}
     m12     {ptat:XM1 ptat:XM2*}
     mirror  {ptat:XMP*}
     output  {outstage:*}

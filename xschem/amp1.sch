@@ -9,13 +9,15 @@ amp1.sch: PMOS-input OTA of the PTAT loop
 --------------------------------------------------------------------------------} -640 -680 0 0 0.4 0.4 {}
 T {amp1: PMOS-input five-transistor OTA of the PTAT loop (inp = v1, inn = v2,
 out drives ng, tail biased from pg). The diode load is on the inp side,
-so out follows inp - inn. Loads' bulks on VSS, tail bulk on VDD,
-the pair's bulks on the tail.} -640 -520 0 0 0.4 0.4 {}
+so out follows inp - inn. Loads' bulks on VSS, tail and pair bulks
+on VDD.} -640 -520 0 0 0.4 0.4 {}
 T {MT: PMOS tail 4u/16u, gate pb = pg: a copy
 of the core's mirror current; long L for output
 resistance (common-mode and supply rejection)} 120 -270 0 0 0.25 0.25 {}
 T {MP1, MP2: PMOS pair 16u/8u, bulks on
-the tail (no body effect on the pair);
+VDD: the reverse body bias lifts the tail,
+so the pair keeps its VSD when hot (offset
+1.96 to about 1.3 mV at ss, 120 C);
 128 um2: amp1's offset moves VREF
 about 3.7 mV a mV (its share: 1.46 mV
 sigma at typ, mismatch budget)} 320 -110 0 0 0.25 0.25 {}
@@ -27,9 +29,9 @@ N -40 -220 -60 -220 {lab=pb}
 N 0 -250 0 -280 {lab=VDD}
 N 0 -220 60 -220 {lab=VDD}
 N -220 -70 -240 -70 {lab=inp}
-N -180 -70 -120 -70 {lab=tail}
+N -180 -70 -120 -70 {lab=VDD}
 N 220 -70 240 -70 {lab=inn}
-N 180 -70 120 -70 {lab=tail}
+N 180 -70 120 -70 {lab=VDD}
 N 0 -190 0 -140 {lab=tail}
 N 0 -140 -90 -140 {lab=tail}
 N -90 -140 -180 -140 {lab=tail}
@@ -75,7 +77,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} -240 -70 0 0 {name=l10 sig_type=std_logic lab=inp}
-C {devices/lab_pin.sym} -120 -70 2 0 {name=l11 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} -120 -70 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 0 1 {name=MP2
 l=8u
 w=16u
@@ -85,7 +87,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 240 -70 2 0 {name=l12 sig_type=std_logic lab=inn}
-C {devices/lab_pin.sym} 120 -70 0 0 {name=l13 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -90 -140 1 0 {name=l14 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 80 0 1 {name=ML1
 l=32u

@@ -17,7 +17,7 @@ I5 = I4/3 - I_MP; its one high-impedance node is VREF, so loads on VREF only slo
 d5 sits near 0.2 V, so M5's VSD is VSG5 + VREF - d5, not VSG5 (F1). I_MP does not follow I4,
 so a change of the tail current moves I4/I5 and V3: the tail's reference is cascoded against
 the supply for that reason (output-stage review). Segment k is 2^k
-PMOS 15.2u/0.5u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
+PMOS 9.12u/0.5u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
 NMOS bulks on VSS; PMOS bulks on VDD except M7 (vbe) and the s-side devices (s).} -760 -1000 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -700 -620 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 -580 0 0 {name=p2 lab=VSS}
@@ -165,7 +165,7 @@ T {MNA, MNB: NMOS 4u/16u, a 1:1 mirror
 that turns MB's current into MPT's} -300 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M4
 l=10u
-w=18u
+w=14.6u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -179,9 +179,10 @@ N 720 -470 720 -440 {lab=n4}
 C {devices/lab_pin.sym} 720 -440 3 0 {name=l31 sig_type=std_logic lab=n4}
 N 720 -500 780 -500 {lab=s}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l32 sig_type=std_logic lab=s}
-T {M4: PMOS 18u/10u (two 9u fingers), gate x:
-moderate inversion, I4/gm4 71 mV; wider
-lowers it but costs V3 that M5 cannot return} 820 -540 0 0 0.25 0.25 {}
+T {M4: PMOS 14.6u/10u (two 7.3u fingers), gate x:
+moderate inversion; with M5 six units it puts the
+zero-slope code at 12 (15u: 14, 14.2u: 10); fewer
+M5 units leak less into d5 when hot} 820 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MD[2:0]
 l=24u
 w=3u
@@ -258,7 +259,7 @@ C {devices/lab_pin.sym} 1380 -760 2 0 {name=l48 sig_type=std_logic lab=VDD}
 T {MP: PMOS 2u/32u from pg, about
 0.15 uA into VREF: the fold current
 and VREF's pull-up; I5 = 0.33 - 0.15 uA} 1420 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[9:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[5:0]
 l=0.5u
 w=32u
 ng=4
@@ -274,10 +275,11 @@ N 2020 -470 2020 -440 {lab=d5}
 C {devices/lab_pin.sym} 2020 -440 3 0 {name=l51 sig_type=std_logic lab=d5}
 N 2020 -500 2080 -500 {lab=s}
 C {devices/lab_pin.sym} 2080 -500 2 0 {name=l52 sig_type=std_logic lab=s}
-T {M5: ten PMOS 32u/0.5u (four 8u fingers),
+T {M5: six PMOS 32u/0.5u (four 8u fingers),
 gate VREF, drain d5, bulk s;
-W0 = 320u in weak inversion: four times
-the width for 2.6 times I5 (rout);
+W0 = 192u in weak inversion; its drain's
+junction leakage into d5 lifts VREF when hot,
+so no wider than V3 needs;
 L 0.5u doubles the squares, not the leakage} 2120 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=MS
 l=4u
@@ -311,15 +313,15 @@ N 2700 -730 2700 -700 {lab=VSS}
 C {devices/lab_pin.sym} 2700 -700 3 0 {name=l58 sig_type=std_logic lab=VSS}
 T {Cout: cap_cmim 40u x 40u
 (2.4 pF) on VREF} 2780 -800 0 0 0.25 0.25 {}
-T {Trim segment k: 2^k PMOS 15.2u/0.5u, drain d5, source and bulk s;
-Wu/W0 = 0.047, so the first step is under 2 mV (design condition 5).
+T {Trim segment k: 2^k PMOS 9.12u/0.5u, drain d5, source and bulk s;
+Wu/W0 = 0.0475, so the first step is under 2 mV (design condition 5).
 tk high: SNk ties gk to VREF and the segment joins M5; tk low: SPk ties gk to VDD
 and it is off. SNk 0.5u/0.13u; SPk 0.15u/1u: an off SPk's leakage runs through the on
 SNk into VREF (4.9 nA each at ff, 120 C with 0.5u/0.13u, +68 %/V: line 4.5 mV/V at
 fast_hot); the long SPk leaks 27 times less. The gates are switched, not the drains.} 2600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MT0
 l=0.5u
-w=15.2u
+w=9.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -365,11 +367,11 @@ N 2720 210 2720 240 {lab=VREF}
 C {devices/lab_pin.sym} 2720 240 3 0 {name=l69 sig_type=std_logic lab=VREF}
 N 2720 180 2780 180 {lab=VSS}
 C {devices/lab_pin.sym} 2780 180 2 0 {name=l70 sig_type=std_logic lab=VSS}
-T {segment 0: 1 x PMOS 15.2u/0.5u
+T {segment 0: 1 x PMOS 9.12u/0.5u
 switches SP0 0.15u/1u, SN0 0.5u/0.13u} 2820 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MT1[1:0]
 l=0.5u
-w=15.2u
+w=9.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -415,11 +417,11 @@ N 3320 210 3320 240 {lab=VREF}
 C {devices/lab_pin.sym} 3320 240 3 0 {name=l81 sig_type=std_logic lab=VREF}
 N 3320 180 3380 180 {lab=VSS}
 C {devices/lab_pin.sym} 3380 180 2 0 {name=l82 sig_type=std_logic lab=VSS}
-T {segment 1: 2 x PMOS 15.2u/0.5u
+T {segment 1: 2 x PMOS 9.12u/0.5u
 switches SP1 0.15u/1u, SN1 0.5u/0.13u} 3420 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -300 0 0 {name=MT2[3:0]
 l=0.5u
-w=15.2u
+w=9.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -465,11 +467,11 @@ N 3920 210 3920 240 {lab=VREF}
 C {devices/lab_pin.sym} 3920 240 3 0 {name=l93 sig_type=std_logic lab=VREF}
 N 3920 180 3980 180 {lab=VSS}
 C {devices/lab_pin.sym} 3980 180 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {segment 2: 4 x PMOS 15.2u/0.5u
+T {segment 2: 4 x PMOS 9.12u/0.5u
 switches SP2 0.15u/1u, SN2 0.5u/0.13u} 4020 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -300 0 0 {name=MT3[7:0]
 l=0.5u
-w=15.2u
+w=9.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -515,11 +517,11 @@ N 4520 210 4520 240 {lab=VREF}
 C {devices/lab_pin.sym} 4520 240 3 0 {name=l105 sig_type=std_logic lab=VREF}
 N 4520 180 4580 180 {lab=VSS}
 C {devices/lab_pin.sym} 4580 180 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {segment 3: 8 x PMOS 15.2u/0.5u
+T {segment 3: 8 x PMOS 9.12u/0.5u
 switches SP3 0.15u/1u, SN3 0.5u/0.13u} 4620 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -300 0 0 {name=MT4[15:0]
 l=0.5u
-w=15.2u
+w=9.12u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -565,7 +567,7 @@ N 5120 210 5120 240 {lab=VREF}
 C {devices/lab_pin.sym} 5120 240 3 0 {name=l117 sig_type=std_logic lab=VREF}
 N 5120 180 5180 180 {lab=VSS}
 C {devices/lab_pin.sym} 5180 180 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {segment 4: 16 x PMOS 15.2u/0.5u
+T {segment 4: 16 x PMOS 9.12u/0.5u
 switches SP4 0.15u/1u, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=MBc
 l=1u

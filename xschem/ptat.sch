@@ -8,36 +8,25 @@ T {-----------------------------------------------------------------------------
 ptat.sch: PTAT core with its npn pair
 --------------------------------------------------------------------------------} -700 -1120 0 0 0.4 0.4 {}
 T {PTAT core. The PMOS mirror MPR, MPA, MPB (gates on pg, each under a cascode MPRc, MPAc, MPBc whose
-gate is on pg too) gives each branch I_P. The NMOS sinks on ng take 3 I_N in the reference branch
-(MNR1[1:0] + MNR2 under the stacked cascode MNC, MNCt) and I_N from each of v1 and v2,
-so I_P = 3 I_N: M1 and M2 each carry I_N, Q1 and Q2 each 2 I_N. amp1 drives ng until v1 = v2, that is
+gate is on pg too) gives the npn branches I_P and the reference branch I_R. The sinks MN1, MN2 on ng take
+I_M from each of v1 and v2; MR1, a copy of M1, puts I_M/2 into the diode MNd, and MNP (three MNd units,
+under the cascode MNCt) takes I_R = 1.5 I_M from the diode MPR: so I_P = 4.5 I_M, and Q1 and Q2 each
+carry 3 I_M (MR2 draws from vbe what MR1 draws from e1). amp1 drives ng until v1 = v2, that is
 VBE(Q1) - VSG(M1) = VBE(Q2) - VSG(M2), with Q1 eight units against Q2 sixty-four (N = 8) and M1 two
 6u units against M2 six (K = 3). Outputs: the bias lines pg and ng, and vbe = VBE of Q2.
 NMOS bulks on VSS; the mirror's PMOS bulks on VDD; M1 and M2 each in its own well (bulk on source).
 The npn instances carry selft=0 (their format line adds it): at microamps the HBT self-heating is
 millikelvin, and its thermal node stalled the operating point at -20 C.} -700 -960 0 0 0.4 0.4 {}
-T {MPR, MPA, MPB: PMOS 12u/16u, the mirror
-from pg, 1.5 uA each (I_P = 3 I_N): 8u/16u
+T {MPR 6u/16u, MPA, MPB 18u/16u: the mirror
+from pg, 0.74 and 2.13 uA at typ: 8u/16u
 per uA, as every pg copy; long L for matching; their drains
 dr, da, db sit under the cascodes MPRc,
-MPAc, MPBc (below the sheet)} 120 -650 0 0 0.25 0.25 {}
-T {MNC: NMOS cascode 3u/8u, gate on e1, on the
-reference branch: r = e1 - VGS(MNC) follows
-v1 over temperature (the sinks are in triode
-at 120 C); its drain y sits under MNCt} 120 -390 0 0 0.25 0.25 {}
-T {MNR1[1:0], MNR2: NMOS sinks 5u/20u on ng,
-three in parallel: I_P = 3 I_N, so Q1 and Q2
-carry 2 I_N. 100 um2 each: the sinks' share
-of the mismatch budget against their gate
-capacitance on ng, which amp1 slews at
-start-up (8u/32u: 66 us to settle hot).
-W/L 1/4 holds ng at amp1's load VGS: 10u/10u
-drops ng 76 mV and moves VREF +5 mV at typ.
-In triode hot: v1 (72 to 134 mV at 120 C) is
-under VDSsat's floor, 4.2 UT (140 to 144 mV),
-so no size saturates them there. MN1 and MN2
-share one VDS, so their ratio holds; r tracks
-v1 to within 15 % of current (ss, 120 C)} 120 -260 0 0 0.25 0.25 {}
+MPAc, MPBc (below the sheet). I_P = 4.5 I_M lifts
+VBE, so V1 and amp1's inputs sit higher when hot} 120 -650 0 0 0.25 0.25 {}
+T {MNP[2:0]: NMOS 1u/8u, three units of MNd,
+gate nd: the reference sink, I_R = 1.5 I_M from
+M1's own current, so the sinks' triode when hot
+does not move it; drain y under MNCt} 120 -390 0 0 0.25 0.25 {}
 T {Q1: eight npn13G2 units (Nx = 1 each), the
 1 of N = 8, each its own Is draw: the npn
 share of the mismatch budget. selft=0 (in its
@@ -48,8 +37,10 @@ T {M1: two PMOS 6u/8u, bulk on source
 (own well); the 1 of K = 3; 96 um2
 for the M1/M2 share of the budget;
 6u units as drawn, B B A B B A B B} 1110 -380 0 0 0.25 0.25 {}
-T {MN1: NMOS sink 5u/20u on ng, I_N;
-sized as MNR1, MNR2 (mismatch, ng level)} 1110 -180 0 0 0.25 0.25 {}
+T {MN1: NMOS sink 5u/20u on ng, I_M;
+100 um2 for the sinks' share of the mismatch
+budget; in triode when hot (V1 under VDSsat's
+4.2 UT floor), as MN2, so their ratio holds} 1110 -180 0 0 0.25 0.25 {}
 T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
 mismatch draw. selft=0 (in its format), as
@@ -58,8 +49,8 @@ T {M2: six PMOS 6u/8u in parallel, each
 bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
-T {MN2: NMOS sink 5u/20u on ng, I_N;
-sized as MNR1, MNR2 (mismatch, ng level)} 2160 -180 0 0 0.25 0.25 {}
+T {MN2: NMOS sink 5u/20u on ng, I_M;
+as MN1} 2160 -180 0 0 0.25 0.25 {}
 T {amp1: drives ng until v1 = v2; its
 tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
 T {Cc: cap_cmim 20u x 20u on ng,
@@ -75,21 +66,10 @@ N 20 -500 60 -500 {lab=pg}
 N 60 -500 480 -500 {lab=pg}
 N 60 -500 60 -440 {lab=pg}
 N 60 -440 -20 -440 {lab=pg}
-N 20 -340 40 -340 {lab=e1}
+N 20 -340 40 -340 {lab=nd}
 N -20 -340 -80 -340 {lab=VSS}
 N -20 -440 -20 -400 {lab=pg}
 N -20 -400 -120 -400 {lab=pg}
-N 20 -220 40 -220 {lab=ng}
-N -20 -190 -20 -160 {lab=VSS}
-N -20 -220 -80 -220 {lab=VSS}
-N -220 -220 -200 -220 {lab=ng}
-N -260 -190 -260 -160 {lab=VSS}
-N -260 -220 -320 -220 {lab=VSS}
-N -20 -310 -20 -270 {lab=r}
-N -20 -270 -20 -250 {lab=r}
-N -20 -270 -140 -270 {lab=r}
-N -140 -270 -260 -270 {lab=r}
-N -260 -270 -260 -250 {lab=r}
 N 520 -430 520 -390 {lab=e1}
 N 520 -300 520 -270 {lab=VSS}
 N 520 -330 540 -330 {lab=VSS}
@@ -149,13 +129,63 @@ N 2700 -220 2700 -190 {lab=VSS}
 N 3300 -330 3300 -360 {lab=ng}
 N 3300 -270 3300 -240 {lab=VSS}
 C {devices/iopin.sym} -660 -520 0 0 {name=p1 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 260 0 0 {name=MR1
+l=8u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 260 0 0 {name=l101 sig_type=std_logic lab=v1}
+C {devices/lab_pin.sym} 2720 230 1 0 {name=l102 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 2720 290 3 0 {name=l103 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2720 260 2 0 {name=l104 sig_type=std_logic lab=e1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 260 0 0 {name=MR2[2:0]
+l=8u
+w=6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3080 260 0 0 {name=l105 sig_type=std_logic lab=v2}
+C {devices/lab_pin.sym} 3120 230 1 0 {name=l106 sig_type=std_logic lab=vbe}
+C {devices/lab_pin.sym} 3120 290 3 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3120 260 2 0 {name=l108 sig_type=std_logic lab=vbe}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 520 0 0 {name=MNd
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2680 520 0 0 {name=l109 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2720 490 1 0 {name=l110 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 2720 550 3 0 {name=l111 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 520 2 0 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -20 -310 3 0 {name=l113 sig_type=std_logic lab=VSS}
+T {MR1: PMOS 6u/8u, one unit of M1, source and
+well on e1, gate v1: copies I_M/2 (M1 is two
+units) into MNd, so the reference current follows
+M1's own current, not a sink's VDS (the sinks are
+in triode when hot: failure notes, section 3.3)} 2820 220 0 0 0.25 0.25 {}
+T {MR2[2:0]: three PMOS 6u/8u, units of M2,
+source and well on vbe, gate v2, drain VSS:
+draw I_M/2 from vbe as MR1 does from e1,
+so Q1 and Q2 keep equal currents} 3220 220 0 0 0.25 0.25 {}
+T {MNd: NMOS diode 1u/8u on nd, I_M/2;
+small units: nd's gate capacitance, charged by
+MR1 at start, sets part of the start-up time
+(5u/20u units: 64.6 us at slow_cold)} 2820 480 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -660 -480 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -660 -440 0 0 {name=p3 lab=pg}
 C {devices/iopin.sym} -660 -400 0 0 {name=p4 lab=ng}
 C {devices/iopin.sym} -660 -360 0 0 {name=p5 lab=vbe}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 1 {name=MPR
 l=16u
-w=12u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -165,7 +195,7 @@ C {devices/lab_pin.sym} -20 -560 1 0 {name=l6 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 -500 0 0 {name=l7 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MPA
 l=16u
-w=12u
+w=18u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -175,7 +205,7 @@ C {devices/lab_pin.sym} 520 -560 1 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 -500 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 -500 0 0 {name=MPB
 l=16u
-w=12u
+w=18u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -184,40 +214,17 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1510 -500 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1570 -560 1 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1630 -500 2 0 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNC
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNP[2:0]
 l=8u
-w=3u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=e1}
+C {devices/lab_pin.sym} 40 -340 2 0 {name=l13 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} -80 -340 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -120 -400 0 0 {name=l15 sig_type=std_logic lab=pg}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -220 0 1 {name=MNR1[1:0]
-l=20u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 40 -220 2 0 {name=l16 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -20 -160 3 0 {name=l17 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -80 -220 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -240 -220 0 1 {name=MNR2
-l=20u
-w=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} -200 -220 2 0 {name=l19 sig_type=std_logic lab=ng}
-C {devices/lab_pin.sym} -260 -160 3 0 {name=l20 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -320 -220 0 0 {name=l21 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} -140 -270 1 0 {name=l22 sig_type=std_logic lab=r}
 C {sg13g2_pr/npn13G2.sym} 500 -330 0 0 {name=Q1[7:0]
 Nx=1
 model=npn13G2
@@ -298,7 +305,7 @@ C {devices/lab_pin.sym} 1570 -470 3 0 {name=l47 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} -20 -370 1 0 {name=l48 sig_type=std_logic lab=y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPRc
 l=1u
-w=24u
+w=12u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -314,8 +321,8 @@ N 20 260 60 260 {lab=VDD}
 C {devices/lab_pin.sym} 60 260 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 260 0 0 {name=MPAc
 l=1u
-w=24u
-ng=1
+w=36u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -330,8 +337,8 @@ N 520 260 560 260 {lab=VDD}
 C {devices/lab_pin.sym} 560 260 2 0 {name=l56 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1550 260 0 0 {name=MPBc
 l=1u
-w=24u
-ng=1
+w=36u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -345,8 +352,8 @@ C {devices/lab_pin.sym} 1570 330 3 0 {name=l59 sig_type=std_logic lab=vbe}
 N 1570 260 1610 260 {lab=VDD}
 C {devices/lab_pin.sym} 1610 260 2 0 {name=l60 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 260 0 0 {name=MNCt
-l=2u
-w=24u
+l=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -361,9 +368,10 @@ C {devices/lab_pin.sym} -380 330 3 0 {name=l63 sig_type=std_logic lab=y}
 N -380 260 -340 260 {lab=VSS}
 C {devices/lab_pin.sym} -340 260 2 0 {name=l64 sig_type=std_logic lab=VSS}
 T {Cascodes for line sensitivity (the lines above connect by label)} -700 80 0 0 0.3 0.3 {}
-T {MPRc, MPAc, MPBc: PMOS 24u/1u cascodes, one
-finger each as drawn (two 12u fingers moved
-VREF 2.8 mV): gates on pg, wide and short, so they run in
+T {MPRc 12u/1u, MPAc, MPBc 36u/1u (two 18u fingers)
+cascodes, drawn at the schematic's finger widths
+(a finger width changed as drawn moved VREF 2.8 mV):
+gates on pg, wide and short, so they run in
 weak inversion about 0.2 V of VSG below the
 mirror devices, which all sit at that same
 VSD at any supply. Without them the outputs
@@ -371,9 +379,8 @@ MPA, MPB followed VDD while the diode MPR
 did not: 1.2 %/V more I_P than 2 I_N, so
 vbe moved 1.15 mV/V. They need about 0.3 V
 above e1 (0.36 V at slow_cold, 1.08 V)} 120 200 0 0 0.25 0.25 {}
-T {MNCt: NMOS 24u/2u, one finger as drawn, gate on e1, over MNC:
-wide and short, it takes the swing of pg, so r
-moves about 2 mV/V (MNC alone: 20 mV/V, which
-the sinks, in triode at 120 C, turned into
-1.5 %/V of reference current)} -700 380 0 0 0.25 0.25 {}
+T {MNCt: NMOS 6u/4u, gate on e1, over MNP: it takes
+the swing of pg; narrow, so y sits low enough that
+it stays out of triode at 1.08 V (24u/2u: PSRR
+48.4 dB at slow_cold; 6u/4u: 58.5 dB)} -700 380 0 0 0.25 0.25 {}
 T {Wire loads: none, the block is drawn (layout/ptat.tcl) and its extraction carries them} 3600 -640 0 0 0.3 0.3 {}

@@ -27,9 +27,12 @@ start at ss, 120 C, 1.08 V} 260 -180 0 0 0.25 0.25 {}
 T {MJ: PMOS 0.15u/10u (VDD to ng, gate k):
 injects into ng while k is low; VSG = 0
 once the core runs (30 pA at ff, 120 C)} 660 -430 0 0 0.25 0.25 {}
-T {MK: PMOS 0.15u/4u (pg to VSS, gate k):
+T {MK: PMOS 0.6u/1u (pg to VSS, gate k):
 pulls pg down while k is low; reverse
-VGS once the core runs} 660 -180 0 0 0.25 0.25 {}
+VGS once the core runs. Strong, since the
+reference branch copies M1's current and
+starts only once pg is low (0.15u/4u: 45.9 us
+at slow_cold; 0.6u/1u: 38.9 us)} 660 -180 0 0 0.25 0.25 {}
 N 80 -360 40 -360 {lab=pg}
 N 120 -390 120 -420 {lab=VDD}
 N 120 -330 120 -300 {lab=k}
@@ -87,8 +90,8 @@ C {devices/lab_pin.sym} 520 -420 3 0 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 -300 1 0 {name=l11 sig_type=std_logic lab=ng}
 C {devices/lab_pin.sym} 560 -360 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -110 0 0 {name=MK
-l=4u
-w=0.15u
+l=1u
+w=0.6u
 ng=1
 m=1
 model=sg13_lv_pmos
