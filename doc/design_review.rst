@@ -425,16 +425,17 @@ the documents in full, and the changed AC benches as diffs. Its findings, most s
      - covered
 
 
-8. Reviews of two proposed fixes of the core (not built)
-========================================================
+8. Reviews of three proposed fixes of the core
+==============================================
 
 Row tc misses at slow_cold (failure notes, section 3.3). Hand decks on the schematic traced the
 miss to two causes in ptat: the reference branch's sinks (drain r = e1 - VGS(MNC)) leave the
 core sinks' VDS (v1 = e1 - VSG(M1)) when hot, so I_R / 3 I_N rises from 1.02 at -20 C to 1.14 at
 120 C (ss, 1.08 V); and amp1's pair runs short of VSD when hot, so its offset v1 - v2 grows from
--45 uV to 1.96 mV. Two fixes were proposed, each reviewed before it was built by a reviewer with
-no part in the work, against the specification and the design conditions, with its own hand
-decks on the proposed netlists. Neither was built. Their cases stay here for the next form.
+-45 uV to 1.96 mV. Three fixes were proposed, each reviewed before it was built by a reviewer
+with no part in the work, against the specification and the design conditions, with its own
+hand decks and runs on the proposed netlists. The first two were not built; the third was
+built, with the amendments its review asked for (commit e4f0524).
 
 The first form: amp3, a second instance of amp1, forcing r = v1 through MNC's gate (gc), MNC
 12u/8u, and amp1's pair bulk on VDD. On the schematic (``signoff sim`` target, then tc at three
@@ -564,3 +565,74 @@ A start-up leg into g1 (a PMOS on the start-up's k node, 0.15u/10u, a port added
 ptat; hand runs of ``signoff sim`` on a copy) brought startup to 15.7 to 48.0 us at typ and
 slow_cold, but states_recover stayed at 56.5 to 57.9 us at slow_cold with the leg at 0.15u/4u and
 0.3u/2u (limit 50 us). That amendment had no review of its own.
+
+The third form: the reference current copied from M1's own current. MR1, one M1 unit (source and
+well on e1, gate v1), puts I_M/2 into the diode MNd; units of MNd (MNP, gate nd, under the
+cascode MNCt) sink I_R from the diode MPR, so the sinks' triode when hot no longer moves I_R;
+MR2, three M2 units, draws the same I_M/2 from vbe. MPA, MPB 18u/16u for more npn current, amp1's
+pair bulk on VDD, and the output stage re-centred. As reviewed: MNP six 1.5u/6u units, MPR
+12u/16u, MNCt 24u/2u, M4 15u; tc 18.74 / 14.11 / 43.50 ppm/C at typ / slow_cold / fast_hot on the
+schematic. The reviewer ran the project's benches on a copy of that tree and its own hand decks
+and held-state bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 35 20
+
+   * - #
+     - finding
+     - fix, and the test or run
+     - status
+   * - CT1
+     - PSRR at slow_cold 44.45 dB (limit 46; 62.18 before): MNCt in triode at 1.08 V lets y,
+       the reference sink's drain, follow pg
+     - MNCt 6u/4u, so y sits about 90 mV lower: psrr 58.48 / 59.37 / 54.66 dB at slow_cold /
+       typ / fast_hot (``signoff sim`` psrr on the tree of commit e4f0524, extracted core)
+     - covered (psrr; psrr_mismatch pending)
+   * - CT2
+     - line close to its limit: 2.40 mV/V at fast_hot (1.54 before)
+     - with MNCt 6u/4u: 0.89 / 1.09 / 1.98 mV/V, 2.11 at code 0 (same runs)
+     - covered (line, line_codes)
+   * - CT3
+     - pm_amp1 with 10 pF on vbe 39.9 deg at typ, 42.9 deg at slow_cold; crossover 90 kHz
+     - the reference branch at I_R = 1.5 I_M (MNP three units, MPR 6u/16u): 50.0 / 51.5 / 62.6
+       deg at typ / slow_cold / fast_hot (bench ``loop``, same tree)
+     - covered (pm_amp1)
+   * - CT4
+     - MNCt -52.7 mV from saturation at ss, -20 C, 1.08 V
+     - MNCt 6u/4u; MNCt is not among the headroom bench's devices
+     - open: not in bench ``headroom``
+   * - CT5
+     - margins of MR1, MR2, MNP at the crossings: at least +67 mV (reviewer's hand decks)
+     - none needed; not in bench ``headroom``
+     - note
+   * - CT6
+     - MNP drains to y and MNd to nd, so I_R / I_M is 3 to 8 % off its ratio, drifting 2.2 %
+       at ss over temperature (12 % before)
+     - accepted: the drift is what the tc bench sees
+     - covered (tc)
+   * - CT7
+     - mismatch of the small units MNd, MNP and of MR1 against MR2 (Q1 against Q2)
+     - scripts/mismatch.tcl group ``copy`` (MR1, MR2, MNd, MNP, MNCt); ``sinks`` is MN1, MN2 only
+     - group runs (doc/mismatch.md): copy 1.98 / 2.00 / 1.89 mV sigma at typ / slow_cold /
+       fast_hot, all 5.17 / 4.60 / 6.10 mV; untrimmed_mismatch and tc_mismatch stay pending
+   * - CT8
+     - start-up and held states: no latch (nd, v1, e1 held at 0 V, nd at 0.9 V; reviewer's own
+       bench); slow_cold states 45.1 us against 50
+     - MK 0.6u/1u (was 0.15u/4u), MNd and MNP 1u/8u: startup at most 40.4 us, states_recover at
+       most 37.0 us over the three corners (benches ``startup``, ``states``, same tree)
+     - covered (startup, states_recover); nd clamps not in bench ``states``
+   * - CT9
+     - supply 9.98 uA at typ against the 9 uA budget of the architecture
+     - with I_R = 1.5 I_M: 8.04 uA at typ (bench ``idd``, same tree)
+     - covered (supply_current)
+   * - CT10
+     - MR1 and MR2 do not fit in row C of the 120 um cell
+     - MR2 in row C beside M2c, MR1 in row R1: 114.5 x 107.2 um; drc, lvs, pex and ptat_ratio
+       pass (``signoff run signoff/ptat.toml``, SIGNOFF PASS)
+     - covered; MR1 sits apart from M1 (gradient not measured)
+   * - CT11
+     - stale names: hints of r, not nd; layout and mismatch notes; trim target
+     - hint on nd; doc/layout.md, doc/mismatch.md and scripts/mismatch.tcl name the copy;
+       trim target 592.11 mV at code 12.13
+     - covered

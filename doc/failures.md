@@ -223,7 +223,7 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   fast_hot 64.3 to 55.0 deg.
 - Status: the sinks stay on signoff/pending (row headroom), with this analysis.
 
-### 3.3 TC after trim at slow_cold (review OS1)
+### 3.3 TC after trim at slow_cold (review OS1), fixed
 - Seen: box TC 89.8 ppm/C at slow_cold (tc bench in the sign-off run of commit 3b8c61a; typ
   36.6, fast_hot 17.9).
 - Cause: at the ss process the core current peaks near 100 C and falls as the sinks enter
@@ -269,7 +269,14 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   added a node that starts low with v1 (g1, gc): the start-up's pull on ng sends v1 to 0 V. A
   next form needs a reference for MNC's gate that does not fall with v1 at start, or a start-up
   leg into it that is reviewed with the states bench, inside the 120 um cell.
-- Status: open, on signoff/pending.
+- Fix (commit e4f0524, the third form of the review table, section 8): the reference current is
+  copied from M1's own current: MR1 (one M1 unit, gate v1) feeds the diode MNd, and MNP (three
+  MNd units) sinks I_R = 1.5 I_M under MNCt; MR2 draws the same from vbe. No node of it falls
+  with v1 at start: v1 low turns MR1 on. MPA, MPB 18u/16u (more npn current), amp1's pair bulk on
+  VDD (its tail higher when hot), MNCt 6u/4u, the output stage at M4 14.6u and M5 six units, and
+  the start-up's MK 0.6u/1u. tc 10.51 / 33.02 / 36.39 ppm/C at typ / slow_cold / fast_hot
+  (`signoff sim` tc on the tree of commit e4f0524, extracted core).
+- Status: fixed; the sinks stay in triode when hot (section 3.2).
 
 ### 3.4 Mismatch samples at slow_cold without an operating point by Newton (F7)
 - Seen (`signoff sim ... psrr` and `line` with --samples 30 at slow_cold, working tree after

@@ -14,7 +14,7 @@ splits it by group; the shares add as squares.
 | group | devices | budget sigma, mV |
 |---|---|---|
 | npn | Q1, Q2 (npn13G2, 10 % Is sigma a unit) | 2.4 |
-| sinks | MN1, MN2, MNR1, MNR2 | 1.3 |
+| sinks | MN1, MN2 (before commit e4f0524 also the reference sinks MNR1, MNR2) | 1.3 |
 | amp1 | amp1's pair, loads and tail | 1.1 |
 | m12 | M1, M2 | 0.8 |
 | output | the output stage, trim segments included | 0.8 |
@@ -53,6 +53,28 @@ simulates the drawn core's extraction, whose device names draw the mismatch in a
 The group runs above were not repeated on it. The sign-off run of that commit reads
 untrimmed_mismatch at mean +- 3 sigma -13.54 / +13.43 mV at typ, against -17.05 / +15.56 mV on
 commit 394aa85.
+
+Commit e4f0524 copies the reference current from M1 (MR1 into MNd, MNP; MR2 on the vbe side):
+the reference sinks on ng are gone, and the group ``copy`` (MR1, MR2, MNd, MNP, MNCt) is new.
+The group runs on its tree, schematic netlists with wire loads, 30 samples (`tclsh
+scripts/mismatch.tcl --corner C --samples 30 all npn sinks copy amp1 m12 mirror output stack`
+at each corner). Sigma of VREF in mV:
+
+| group | typ | slow_cold | fast_hot | budget |
+|---|---|---|---|---|
+| npn | 3.80 | 3.16 | 4.79 | 2.4 |
+| sinks (MN1, MN2) | 1.55 | 1.59 | 1.23 | 1.3 |
+| copy | 1.98 | 2.00 | 1.89 | - |
+| amp1 | 1.55 | 1.55 | 1.64 | 1.1 |
+| m12 | 0.50 | 0.50 | 0.48 | 0.8 |
+| output | 1.02 | 1.02 | 1.01 | 0.8 |
+| stack | 0.52 | 0.52 | 0.49 | 0.5 |
+| mirror | 0.25 | 0.25 | 0.24 | 0.3 |
+| groups, as squares | 4.98 | 4.53 | 5.68 | 3.3 |
+| all | 5.17 | 4.60 | 6.10 | 3.3 |
+
+The copy takes the share the reference sinks held, and more: MR1 against MR2 sets Q1's current
+against Q2's, and its units are small (failure notes, section 3.1).
 
 ## 3. What closing it takes
 
