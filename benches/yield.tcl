@@ -16,17 +16,16 @@
 # A part's curve is the typical one plus dv + ds (T - 27 C) + h times the
 # model's hot-end term (KH NI UT + G3) D(T): V3I, K3 and D2..D5 carry them.
 # The spreads come from the transistors of the sign-off run of commit
-# f2ea244 (README, section 2), split by model/spreads.tcl:
+# 558cb4e (README, section 2), split by model/spreads.tcl:
 #   process    its ss and ff corners (trim and tc benches, against typ), each
 #              taken as 3 sigma of one process variable g: g < 0 moves
 #              towards ss, g > 0 towards ff, in proportion
 #   mismatch   its 30 samples at typ (rows untrimmed_mismatch, tc_mismatch):
 #              sigmas and correlations of dv, ds and h, mean zero
-# Not in it: the corners' own curvature beyond h (up to 0.84 mV left in the
-# split) and the samples' (up to 0.59 mV). Drawn at the 30 samples' own dv,
-# ds and h, the equations give each sample's TC within -0.9 to +6.0 ppm/C of
-# its transistors (2.2 above on average), and its code in 28 of 30 (the two
-# others one step off, each at a near tie of the search).
+# Not in it: the corners' own curvature beyond h (up to 0.14 mV left in the
+# split) and the samples' (up to 0.11 mV). The check of each sample's TC and
+# code against its transistors, made on the split of commit f2ea244 (TC
+# within -0.9 to +6.0 ppm/C, code in 28 of 30), was not repeated on this one.
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] .. model vref.tcl]
@@ -44,11 +43,11 @@ namespace eval ::yield {
     for {set t -20} {$t <= 120} {incr t 10} {lappend temps $t}
 
     # corners against typ: dv mV, ds uV/K, h
-    variable ss       {6.266  42.206  2.050}
-    variable ff       {-5.365 -26.811 -0.099}
+    variable ss       {4.036  12.883  -1.144}
+    variable ff       {-3.736 -4.190  0.272}
     # mismatch: sigmas of dv mV, ds uV/K, h; correlations dv-ds, dv-h, ds-h
-    variable sigma    {4.472  9.587   0.619}
-    variable rho      {-0.016 0.939   0.135}
+    variable sigma    {4.404  11.887  0.204}
+    variable rho      {0.662  -0.508  -0.574}
 }
 
 # ---- Draws -------------------------------------------------------------------
@@ -225,7 +224,7 @@ proc main {} {
     puts "yield of the production trim on the model: $n parts (seed $::yield::seed); a part passes with\
           |VREF - target| <= 3 mV at 27 C, 1.2 V (trim_error) and box TC <= 60 ppm/C over -20..120 C at 1.2 V (tc)"
     puts "spreads: corners ss {$::yield::ss} and ff {$::yield::ff} as 3 sigma, mismatch sigma {$::yield::sigma}\
-          rho {$::yield::rho} (dv mV, ds uV/K, h), from the sign-off run of commit f2ea244"
+          rho {$::yield::rho} (dv mV, ds uV/K, h), from the sign-off run of commit 558cb4e"
     foreach {name values unit} [list untrimmed $untrimmed mv trimmed $trimmed mv tc $tcs ppm] {
         lassign [::yield::stats $values] m s w
         puts [format "%s_mean_%s = %.4f" $name $unit $m]

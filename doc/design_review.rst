@@ -5,8 +5,8 @@ murex-vref: review table
 Each finding of the reviews, the bench, row or test of this project that covers it, and its
 status. Status words: *covered* (the bench or test exists and runs in CI, and its row is met
 where it has one), *open* (it runs, its row is unmet and on signoff/pending), *not built* (the
-part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run named
-in the README (``signoff run`` through ``.ci/run`` on commit 1ad3088, ptat as the drawn core's
+part it needs does not exist yet; on signoff/pending). Figures are from the sign-off run of
+commit 1ad3088 (``signoff run`` through ``.ci/run``, ptat as the drawn core's
 extraction, the other leaves schematics with wire loads) unless another run is named; sections
 1 to 4 were written on the schematic run of commit 394aa85, and their figures are that run's
 where they differ.
@@ -29,7 +29,7 @@ Findings R1 to R11 of the design review of the plan (its table of findings).
      - M7's n-well on vbe (outstage); bench ``target``: rows trim_target, target_slow_cold,
        target_fast_hot (unlocked); row tc
      - covered: target 591.7 mV, the ss and ff processes 1.88 and 2.69 mV from it; row tc
-       open (R8)
+       open (R8); since commit e4f0524 target 592.1 mV, 0.11 and 2.31 mV, tc met (section 8)
    * - R2
      - amp2's NMOS tail had no NMOS bias
      - halfvbe takes ng, amp2's tail gate on ng; rows supply_current, line, psrr
@@ -63,7 +63,8 @@ Findings R1 to R11 of the design review of the plan (its table of findings).
      - TC budget left out curvature and the slope of intercept error
      - row tc at every corner; row tc_mismatch (unlocked)
      - open: tc 41.7 / 80.4 / 31.8 ppm/C at typ / slow_cold / fast_hot; tc_mismatch 11 of 30
-       samples above 60
+       samples above 60. Since commit e4f0524 (section 8), covered: tc 10.51 / 33.02 / 36.39
+       ppm/C, tc_mismatch 59.4 ppm/C worst of 30 (CI run of commit 558cb4e)
    * - R9
      - trim span, LSB and centring did not close
      - bench ``trim``: rows trim_step, trim_span_up, trim_span_down, untrimmed_corner,
@@ -136,7 +137,8 @@ flow issue; F10 to F13 were lesser points.
      - Q1 of 8 units, I_P = 3 I_N, larger sinks, amp1 and M1/M2; the budget in
        doc/mismatch.md; rows trim_error_mismatch, tc_mismatch, untrimmed_corner,
        untrimmed_mismatch
-     - open: trim_error_mismatch met; untrimmed_mismatch and tc_mismatch on signoff/pending
+     - open: trim_error_mismatch met; untrimmed_mismatch on signoff/pending; tc_mismatch met
+       since commit e4f0524 (59.4 ppm/C worst, CI run of commit 558cb4e)
    * - F4
      - the start-up stays on in slow, cold parts at high supply
      - the sense compares a pg copy with a weak pull-down (startup); row startup_mismatch
@@ -212,7 +214,8 @@ serious findings, each with the reviewer's run; the lesser points follow.
        enter triode, and M4 in moderate inversion passes the current level into V3
      - the core's sinks kept in saturation when hot, or M4 toward weak inversion; row tc at
        slow_cold; attempts in the failure notes, sections 3.2 and 3.3
-     - open: 80.4 ppm/C
+     - open: 80.4 ppm/C; covered since commit e4f0524, the reference current copied from M1
+       (section 8): 33.02 ppm/C at slow_cold (CI run of commit 558cb4e)
    * - OS2
      - output resistance 439 to 517 kOhm at the corners against the 150 to 250 kOhm budget:
        I5 is only 0.29 to 0.35 of I6 since MP was widened

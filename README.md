@@ -39,9 +39,9 @@ reason for every size beside the device.
 | block | file | what it does |
 |---|---|---|
 | startup | xschem/startup.sch | injects into ng (MJ) and pulls pg down (MK) while no PTAT current flows; senses the core by a pg copy (MS) against a weak pull-down (MD), off once the current flows |
-| ptat (with amp1) | xschem/ptat.sch, xschem/amp1.sch | Q1 : Q2 = 8 : 64 npn13G2 units (N = 8), each group under a PMOS diode, M1 : M2 = 1 : 3; I_P = 3 I_N; amp1 (PMOS-pair 5T OTA) holds V1 = V2; pg and ng bias every other block; vbe = VBE2 |
+| ptat (with amp1) | xschem/ptat.sch, xschem/amp1.sch | Q1 : Q2 = 8 : 64 npn13G2 units (N = 8), each group under a PMOS diode, M1 : M2 = 1 : 3; MR1, a copy of M1, sets the reference current (I_R = 1.5 I_M, I_P = 4.5 I_M); amp1 (PMOS-pair 5T OTA, pair bulks on VDD) holds V1 = V2; pg and ng bias every other block; vbe = VBE2 |
 | halfvbe (with amp2) | xschem/halfvbe.sch, xschem/amp2.sch | amp2 (NMOS-pair 5T OTA, tail on ng) forces VBE2 across M9 over M8, each in its own n-well: mid = VBE2/2 |
-| outstage | xschem/outstage.sch | M10 feeds M7 (n-well on vbe), x = VSG7; M3 (weak-inversion mirror of a pg copy) feeds s; M4 (gate x) sinks I4 into the diodes MD; M5 and its segments (gate VREF) take I5 into d5, held low by M6 (I4/5) and MC, so V3 = VREF - x = VSG4 - VSG5; MP feeds VREF; Cout on VREF |
+| outstage | xschem/outstage.sch | M10 feeds M7 (n-well on vbe), x = VSG7; M3 (weak-inversion mirror of a pg copy) feeds s; M4 (gate x) sinks I4 into the diodes MD; M5 and its segments (gate VREF) take I5 into d5, held low by M6 (I4/3) and MC, so V3 = VREF - x = VSG4 - VSG5; MP feeds VREF; Cout on VREF |
 | testmux | xschem/testmux.sch | one low-leakage tap on VREF (en1 or en5), and x (en2), mid (en3), vbe (en4), onto TP |
 | vref (top) | cells/vref.spice | hand-written top: the five leaves, the ammeters the benches read, the top's wire loads |
 | testport | rtl/testport.sv | 9-bit shift register and control register on tp_clk; trim = ovr ? code : trim_in ^ NOMINAL (NOMINAL = 12) |
@@ -55,7 +55,7 @@ code ^ NOMINAL, not the code: at power-up the override is off and trim = trim_in
 ## 2. Results
 
 The table gives every row of the specification and the project's design checks from one whole
-run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 1ad3088
+run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 558cb4e
 (2026-12-25). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
 startup, halfvbe, outstage and testmux are schematics with wire loads. So every transistor
 figure is taken on the extracted core, the rows the specification marks extracted (tc with the
@@ -68,62 +68,64 @@ samples run 30 fixed-seed mismatch samples at typ, and line_mismatch, psrr_misma
 startup_mismatch at each corner. Rows from pm_amp1 down are the project's own design checks.
 Every missed row, and every run without a figure, is on signoff/pending with its reason; the run
 ends SIGNOFF OPEN, and `signoff run signoff/ptat.toml` (the drawn core alone: drc, lvs,
-extraction, row ptat_ratio 2.111 to 2.163 UT) ends SIGNOFF PASS in the same CI run, which took
-16 min 2 s.
+extraction, row ptat_ratio 2.113 to 2.164 UT) ends SIGNOFF PASS in the same CI run, which took
+13 min 50 s.
 
 | row | limit | typ | slow_cold | fast_hot | worst, where | status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 3 mV | 0.2325 | 0.5411 | 0.3681 | 0.5411 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_error_mismatch | at most 3 mV | 30 samples |  |  | 0.4982 mV, typ temp=27 vdd=1.2 sample 14 | met |
-| trim_target | at least 585, at most 615 mV | 591.8 |  |  | 591.8 mV, typ | met |
-| tc | at most 60 ppm/C | 33.7 | 71.34 | 19.08 | 71.34 ppm/C, slow_cold | missed (pending) |
-| line | at most 3 mV/V | 0.6083 | 0.4792 | 1.538 | 1.5375 mV/V, fast_hot | met |
-| psrr | at least 46 dB | 64.59 | 62.18 | 56.66 | 56.663 dB, fast_hot | met |
-| supply_current | at most 12 uA | 7.623 |  |  | 7.6231 uA, typ temp=27 vdd=1.2 | met |
-| startup | at most 50 us | 13.07 to 21.74 | 14.45 to 32.88 | 11.91 to 31.04 | 32.879 us, slow_cold temp=-20 vdd=1.08 | met |
-| test_mode | at most 0.5 mV | 0.001361 | 0.0004751 | 0.003247 | 0.003247 mV, fast_hot temp=27 | met |
-| model_match | at most 1 mV | 0.0832 | 0.2909 | 0.084 | 0.2909 mV, slow_cold | met |
+| trim_error | at most 3 mV | 0.1146 | 0.2851 | 0.1609 | 0.2851 mV, slow_cold temp=27 vdd=1.2 | met |
+| trim_error_mismatch | at most 3 mV | 30 samples |  |  | 0.537 mV, typ temp=27 vdd=1.2 sample 20 | met |
+| trim_target | at least 585, at most 615 mV | 592.1 |  |  | 592.112 mV, typ | met |
+| tc | at most 60 ppm/C | 10.51 | 33.02 | 36.39 | 36.39 ppm/C, fast_hot | met |
+| line | at most 3 mV/V | 1.092 | 0.8917 | 1.983 | 1.98333 mV/V, fast_hot | met |
+| psrr | at least 46 dB | 59.37 | 58.48 | 54.66 | 54.6635 dB, fast_hot | met |
+| supply_current | at most 12 uA | 8.035 |  |  | 8.03503 uA, typ temp=27 vdd=1.2 | met |
+| startup | at most 50 us | 20.53 to 30.02 | 25.47 to 40.39 | 19.98 to 25.63 | 40.3857 us, slow_cold temp=-20 vdd=1.08 | met |
+| test_mode | at most 0.5 mV | 0.001517 | 0.0006192 | 0.003516 | 0.00351649 mV, fast_hot temp=27 | met |
+| model_match | at most 1 mV | 0.0811 | 0.1398 | 0.1101 | 0.1398 mV, slow_cold | met |
 | testport_bench | at most 0 | 0 |  |  | 0, typ | met |
 | testport_period | at most 100 ns | 100 |  |  | 100 ns, typ | met |
 | testport_setup | at least 0 ns | 8.99 |  |  | 8.99 ns, typ | met |
 | testport_hold | at least 0 ns | 0.1306 |  |  | 0.1306 ns, typ | met |
 | testport_drc | at most 0 | 0 |  |  | 0, typ | met |
-| pm_amp1 | at least 45 deg | 54.4 | 54.31 | 91.26 | 54.31 deg, slow_cold | met |
-| pm_amp2 | at least 45 deg | 64.49 | 62.05 | 61.23 | 61.228 deg, fast_hot | met |
-| fold_kick | at most 23 % | 0.4029 | 12.3 | 0.1061 | 12.305 %, slow_cold | met |
-| states_recover | at most 50 us | 17.57 | 42.16 | 20.18 | 42.161 us, slow_cold | met |
+| pm_amp1 | at least 45 deg | 50.05 | 51.48 | 62.58 | 50.0457 deg, typ | met |
+| pm_amp2 | at least 45 deg | 64.3 | 64.49 | 61.7 | 61.6983 deg, fast_hot | met |
+| fold_kick | at most 23 % | 0.2759 | 6.426 | 0.06576 | 6.42566 %, slow_cold | met |
+| states_recover | at most 50 us | 37.01 | 34.16 | 20.86 | 37.0073 us, typ | met |
 | testport_gates | at most 0 | 0 |  |  | 0, typ | met |
-| model_segments | at most 2 % | 0.008 | 0.015 | 0.036 | 0.036 %, fast_hot | met |
-| tester_wait | at most 160 us | 35.74 | 90.99 | 38.37 | 90.988 us, slow_cold temp=27 | met |
-| headroom | at least 0 mV | -114.4 to 48.87 | -148.1 to 32.85 | -71.84 to 61.97 | -148.14 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
-| trim_step | at most 2 mV | 1.502 | 1.485 | 1.516 | 1.5156 mV, fast_hot temp=27 vdd=1.2 | met |
-| trim_span_up | at least 12 mV | 14.7 | 14.54 | 14.78 | 14.539 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_span_down | at least 12 mV | 14.6 | 14.43 | 14.71 | 14.433 mV, slow_cold temp=27 vdd=1.2 | met |
-| untrimmed_corner | at most 6 mV | 0.232 | 5.869 | 4.957 | 5.869 mV, slow_cold temp=27 vdd=1.2 | met |
-| untrimmed_mismatch | at least -6, at most 6 mV | 3 sigma of 30 samples |  |  | -13.539 mV, typ temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
-| target_slow_cold | at most 4 mV | 1.844 |  |  | 1.844 mV, typ | met |
-| target_fast_hot | at most 4 mV | 2.706 |  |  | 2.706 mV, typ | met |
-| rout | at least 150, at most 250 kOhm | 192.1 | 201.3 | 201.8 | 192.1 kOhm, typ | met |
-| line_mismatch | at most 3 mV/V | 30 samples | 21 of 30 samples | 30 samples | 1.658 mV/V, fast_hot (typ 0.675, slow_cold 0.592 where a figure came) | 9 runs at slow_cold without a figure (pending) |
-| psrr_mismatch | at least 46 dB | 30 samples | 19 of 30 samples | 30 samples | 56.27 dB, fast_hot (typ 63.75, slow_cold 60.22 where a figure came) | 11 runs at slow_cold without a figure (pending) |
-| startup_mismatch | at most 50 us | 360 runs, 3 corners |  |  | 35.611 us, slow_cold temp=-20 vdd=1.08 sample 22 | met |
-| psrr_codes | at least 46 dB | 64.04 to 65.59 | 61.78 to 64.47 | 55.12 to 59.91 | 55.117 dB, fast_hot code=0 | met |
-| line_codes | at most 3 mV/V | 0.5417 to 0.6458 | 0.4458 to 0.4917 | 1.183 to 1.758 | 1.7583 mV/V, fast_hot code=0 | met |
-| tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 114.65 ppm/C, typ sample 3 | missed (pending) |
-| trim_target_constant | at least 585, at most 615 mV | 591.7 |  |  | 591.7 mV, typ temp=27 vdd=1.2 | met |
+| model_segments | at most 2 % | 0.013 | 0.015 | 0.05 | 0.05 %, fast_hot | met |
+| tester_wait | at most 160 us | 39.04 | 81.5 | 40.82 | 81.5049 us, slow_cold temp=27 | met |
+| headroom | at least 0 mV | -104.4 to 48.85 | -155.1 to 32.75 | -56.64 to 61.98 | -155.114 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
+| trim_step | at most 2 mV | 1.547 | 1.518 | 1.581 | 1.5809 mV, fast_hot temp=27 vdd=1.2 | met |
+| trim_span_up | at least 12 mV | 14.93 | 14.71 | 15.14 | 14.706 mV, slow_cold temp=27 vdd=1.2 | met |
+| trim_span_down | at least 12 mV | 14.96 | 14.7 | 15.24 | 14.699 mV, slow_cold temp=27 vdd=1.2 | met |
+| untrimmed_corner | at most 6 mV | 0.115 | 3.907 | 3.984 | 3.984 mV, fast_hot temp=27 vdd=1.2 | met |
+| untrimmed_mismatch | at least -6, at most 6 mV | 3 sigma of 30 samples |  |  | -13.844 mV, typ temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
+| target_slow_cold | at most 4 mV | 0.113 |  |  | 0.113 mV, typ | met |
+| target_fast_hot | at most 4 mV | 2.31 |  |  | 2.31 mV, typ | met |
+| rout | at least 150, at most 250 kOhm | 212.1 | 230.7 | 205 | 230.72 kOhm, slow_cold | met |
+| line_mismatch | at most 3 mV/V | 30 samples | 22 of 30 samples | 30 samples | 2.079 mV/V, fast_hot (typ 1.196, slow_cold 1.029 where a figure came) | 8 runs at slow_cold without a figure (pending) |
+| psrr_mismatch | at least 46 dB | 30 samples | 21 of 30 samples | 30 samples | 54.32 dB, fast_hot (typ 58.59, slow_cold 56.64 where a figure came) | 9 runs at slow_cold without a figure (pending) |
+| startup_mismatch | at most 50 us | 360 runs, 3 corners |  |  | 44.915 us, slow_cold temp=-20 vdd=1.08 sample 13 | met |
+| psrr_codes | at least 46 dB | 59.18 to 59.7 | 58.37 to 59.17 | 53.89 to 56.09 | 53.8884 dB, fast_hot code=0 | met |
+| line_codes | at most 3 mV/V | 1.05 to 1.117 | 0.875 to 0.8958 | 1.779 to 2.112 | 2.1125 mV/V, fast_hot code=0 | met |
+| tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 59.4 ppm/C, typ sample 13 | met |
+| trim_target_constant | at least 585, at most 615 mV | 592.1 |  |  | 592.1 mV, typ temp=27 vdd=1.2 | met |
 
-The stretch rows read: tc_stretch 71.34 ppm/C at slow_cold (limit 25), noise 42.50 uV at typ
-(limit 20), trim_yield 69.6 % of 500 parts on the model (no bound; every part trims within
-3 mV, TC decides). In short, every row is met at every corner and over the samples but tc at
-slow_cold, the untrimmed mismatch spread and the TC it leaves in mismatch samples; the core's
-sinks are in triode when hot (failure notes, section 3.2), so the reference branch's current
-drifts from the core's and amp1's offset grows (section 3.3; two reviewed fixes, not built, are
-in the review table, section 8); and in 11 and 9 of the 30 samples at slow_cold the psrr and
-line benches find no operating point by Newton (section 3.4). Drawn at
-the schematic's finger widths, the extracted core gives the schematic's operating point within
-0.01 mV at typ (doc/layout.md, section 5). All six planted faults are caught: startup_disabled,
-core_dead (twice), fuse_xor and trim_segment in this configuration, npn_dummy in
-signoff/ptat.toml.
+The stretch rows read: tc_stretch 10.51 / 33.02 / 36.39 ppm/C at typ / slow_cold / fast_hot
+(limit 25), noise 44.28 / 41.97 / 48.76 uV (limit 20), trim_yield 97.4 % of 500 parts on the
+model refitted to this run (no bound; every part trims within 3 mV, TC decides; `signoff sim
+signoff/murex-vref.toml yield --corner typ` after the refit, while the run itself, on the
+earlier fit, read 66.8 %). In short, every row is met at every
+corner and over the samples but the untrimmed mismatch spread, the sinks' headroom when hot
+(failure notes, section 3.2), and 9 and 8 of the 30 samples at slow_cold in which the psrr and
+line benches find no operating point by Newton (section 3.4). Row tc, missed at slow_cold until
+commit e4f0524, is met at every corner since the reference current is copied from M1's own
+current (section 3.3; review table, section 8), and tc_mismatch is met with 0.6 ppm/C to spare.
+Drawn at the schematic's finger widths, the extracted core gives the schematic's operating point
+within 0.01 mV at typ (doc/layout.md, section 5). All six planted faults are caught:
+startup_disabled, core_dead (twice), fuse_xor and trim_segment in this configuration,
+npn_dummy in signoff/ptat.toml.
 
 ## 3. Using it
 

@@ -4,7 +4,7 @@ Datasheet of the hard macro. Every figure names its source: **[E]** a transistor
 the macro with the drawn PTAT core extracted (the other blocks schematics with wire loads),
 **[S]** a schematic-only simulation, **[M]** the Verilog-A model. Unless a line names another
 run, [E] figures come from `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean
-clone of commit 1ad3088 (2026-12-25), at the three corners of the specification: typ (tt,
+clone of commit 558cb4e (2026-12-25), at the three corners of the specification: typ (tt,
 27 C, 1.2 V), slow_cold (ss, -20 C, 1.08 V, wcs) and fast_hot (ff, 120 C, 1.32 V, bcs).
 
 ## 1. Description
@@ -15,8 +15,8 @@ PMOS stack, and an output stage adds the PTAT term V3. A 5-bit trim on M5 sets l
 together in one trim at 27 C. A transmission-gate mux brings VREF, V3's two ends, VBE/2 and VBE
 onto a test pin, and a three-wire test port serves the production tester.
 
-- Output 591.7 mV after trim (the trim target), trim step 1.5 mV, trimmed error under 0.6 mV.
-- Supply 1.08 to 1.32 V, 7.6 uA at 1.2 V and 27 C.
+- Output 592.1 mV after trim (the trim target), trim step 1.6 mV, trimmed error under 0.3 mV.
+- Supply 1.08 to 1.32 V, 8.0 uA at 1.2 V and 27 C.
 - No resistors; one MIM capacitor on VREF (Cout) and one in the PTAT loop.
 
 ## 2. Pins
@@ -55,24 +55,24 @@ The reference meets its characteristics under these conditions.
 
 Each row gives the typical corner's figure and the worst over the three corners, or over the
 30 fixed-seed mismatch samples at typ where the row says so. The trim target is the one
-constant of the procedure, 591.7 mV, within 0.1 mV of the zero-slope output of the typical
+constant of the procedure, 592.1 mV, within 0.1 mV of the zero-slope output of the typical
 schematic.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| trim target: zero slope of the typical schematic at 27 C | 585 to 615 mV | 591.8 | | 591.8 mV | [S] |
-| VREF after trim, from the target 591.7 mV | 3 mV | 0.233 | 0.233 / 0.541 / 0.368 | 0.541 mV | [E] |
-| the same, 30 mismatch samples at typ | 3 mV | | | 0.498 mV | [E] |
-| trim step, largest of the 31 | 2 mV | 1.5 | 1.5 / 1.48 / 1.52 | 1.52 mV | [E] |
-| TC after trim, box, -20 to 120 C | 60 ppm/C | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
-| the same, 30 mismatch samples at typ | 60 ppm/C | | | 115 ppm/C (6 of 30 above 60) | [E] |
-| line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 0.608 | 0.608 / 0.479 / 1.54 | 1.54 mV/V | [E] |
-| the same at codes 0 and 31 | 3 mV/V | 0.646 | 0.646 / 0.492 / 1.76 | 1.76 mV/V | [E] |
-| the same, mismatch samples with a figure (count), each corner | 3 mV/V | | 0.675 (30) / 0.592 (21) / 1.66 (30) | 1.66 mV/V | [E] |
-| PSRR at 100 Hz, nominal code | 46 dB | 64.6 | 64.6 / 62.2 / 56.7 | 56.7 dB | [E] |
-| the same at codes 0 and 31 | 46 dB | 64 | 64 / 61.8 / 55.1 | 55.1 dB | [E] |
-| the same, mismatch samples with a figure (count), each corner | 46 dB | | 63.8 (30) / 60.2 (19) / 56.3 (30) | 56.3 dB | [E] |
-| VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0014 | 0.0014 / 0.00048 / 0.0032 | 0.0032 mV | [E] |
+| trim target: zero slope of the typical schematic at 27 C | 585 to 615 mV | 592.1 | | 592.1 mV | [S] |
+| VREF after trim, from the target 592.1 mV | 3 mV | 0.115 | 0.115 / 0.285 / 0.161 | 0.285 mV | [E] |
+| the same, 30 mismatch samples at typ | 3 mV | | | 0.537 mV | [E] |
+| trim step, largest of the 31 | 2 mV | 1.55 | 1.55 / 1.52 / 1.58 | 1.58 mV | [E] |
+| TC after trim, box, -20 to 120 C | 60 ppm/C | 10.5 | 10.5 / 33.0 / 36.4 | 36.4 ppm/C | [E] |
+| the same, 30 mismatch samples at typ | 60 ppm/C | | | 59.4 ppm/C | [E] |
+| line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 1.09 | 1.09 / 0.892 / 1.98 | 1.98 mV/V | [E] |
+| the same at codes 0 and 31 | 3 mV/V | 1.12 | 1.12 / 0.896 / 2.11 | 2.11 mV/V | [E] |
+| the same, mismatch samples with a figure (count), each corner | 3 mV/V | | 1.20 (30) / 1.03 (22) / 2.08 (30) | 2.08 mV/V | [E] |
+| PSRR at 100 Hz, nominal code | 46 dB | 59.4 | 59.4 / 58.5 / 54.7 | 54.7 dB | [E] |
+| the same at codes 0 and 31 | 46 dB | 59.2 | 59.2 / 58.4 / 53.9 | 53.9 dB | [E] |
+| the same, mismatch samples with a figure (count), each corner | 46 dB | | 58.6 (30) / 56.6 (21) / 54.3 (30) | 54.3 dB | [E] |
+| VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0015 | 0.0015 / 0.00062 / 0.0035 | 0.0035 mV | [E] |
 
 ### 4.2 Untrimmed output
 
@@ -81,10 +81,10 @@ the trimmed figures.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| untrimmed VREF from the target, nominal code | 6 mV (design) | 0.232 | 0.232 / 5.87 / 4.96 | 5.87 mV | [E] |
-| the same, 30 mismatch samples at typ, mean +- 3 sigma | +-6 mV (design) | | | -13.5 / 13.4 mV | [E] |
-| trim range above the nominal code | 12 mV (design) | 14.7 | 14.7 / 14.5 / 14.8 | 14.5 mV | [E] |
-| trim range below the nominal code | 12 mV (design) | 14.6 | 14.6 / 14.4 / 14.7 | 14.4 mV | [E] |
+| untrimmed VREF from the target, nominal code | 6 mV (design) | 0.115 | 0.115 / 3.91 / 3.98 | 3.98 mV | [E] |
+| the same, 30 mismatch samples at typ, mean +- 3 sigma | +-6 mV (design) | | | -13.8 / 12.5 mV | [E] |
+| trim range above the nominal code | 12 mV (design) | 14.9 | 14.9 / 14.7 / 15.1 | 14.7 mV | [E] |
+| trim range below the nominal code | 12 mV (design) | 15.0 | 15.0 / 14.7 / 15.2 | 14.7 mV | [E] |
 
 ### 4.3 Supply, output and dynamics
 
@@ -93,16 +93,16 @@ checks, not rows of the specification.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| supply current, 1.2 V, 27 C, test mode off | 12 uA | 7.62 | | 7.62 uA | [E] |
-| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 21.7 | 21.7 / 32.9 / 31 | 32.9 us | [E] |
-| the same, 120 mismatch runs (count) at each corner's supply and temperature extremes | 50 us | | 23.3 (120) / 35.6 (120) / 31.8 (120) | 35.6 us | [E] |
-| recovery from a held false state, six states | 50 us (design) | 17.6 | 17.6 / 42.2 / 20.2 | 42.2 us | [E] |
-| recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 35.7 | 35.7 / 91 / 38.4 | 91 us | [E] |
-| output resistance at low frequency | 150 to 250 kOhm (design) | 192 | 192 / 201 / 202 | 202 kOhm | [E] |
-| phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 54.4 | 54.4 / 54.3 / 91.3 | 54.3 deg | [E] |
-| phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.5 | 64.5 / 62 / 61.2 | 61.2 deg | [E] |
-| fold loop: swing back after a kick into VREF | 23 % (design) | 0.403 | 0.403 / 12.3 / 0.106 | 12.3 % | [E] |
-| output noise, 0.1 to 10 Hz (stretch) | 20 uV (stretch) | 42.5 | 42.5 / 40.3 / 40.2 | 42.5 uV rms | [E] |
+| supply current, 1.2 V, 27 C, test mode off | 12 uA | 8.04 | | 8.04 uA | [E] |
+| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 30.0 | 30.0 / 40.4 / 25.6 | 40.4 us | [E] |
+| the same, 120 mismatch runs (count) at each corner's supply and temperature extremes | 50 us | | 31.5 (120) / 44.9 (120) / 28.0 (120) | 44.9 us | [E] |
+| recovery from a held false state, six states | 50 us (design) | 37.0 | 37.0 / 34.2 / 20.9 | 37.0 us | [E] |
+| recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 39.0 | 39.0 / 81.5 / 40.8 | 81.5 us | [E] |
+| output resistance at low frequency | 150 to 250 kOhm (design) | 212 | 212 / 231 / 205 | 231 kOhm | [E] |
+| phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 50.0 | 50.0 / 51.5 / 62.6 | 50.0 deg | [E] |
+| phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.3 | 64.3 / 64.5 / 61.7 | 61.7 deg | [E] |
+| fold loop: swing back after a kick into VREF | 23 % (design) | 0.276 | 0.276 / 6.43 / 0.0658 | 6.43 % | [E] |
+| output noise, 0.1 to 10 Hz (stretch) | 20 uV (stretch) | 44.3 | 44.3 / 42.0 / 48.8 | 48.8 uV rms | [E] |
 
 ### 4.4 Limits not met
 
@@ -111,12 +111,10 @@ with its attempts (failure notes, section 3).
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| TC after trim (missed at slow_cold) | 60 ppm/C | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
-| TC after trim over the mismatch samples | 60 ppm/C | | | 115 ppm/C | [E] |
-| untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | | -13.5 / 13.4 mV | [E] |
-| saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -114 | -114 / -148 / -71.8 | -148 mV | [E] |
-| psrr and line over the mismatch samples at slow_cold: samples with no figure (Newton fails) | every sample | | | 11 and 9 of 30 | [E] |
-| TC after trim, stretch | 25 ppm/C (stretch) | 33.7 | 33.7 / 71.3 / 19.1 | 71.3 ppm/C | [E] |
+| untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | | -13.8 / 12.5 mV | [E] |
+| saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -104 | -104 / -155 / -56.6 | -155 mV | [E] |
+| psrr and line over the mismatch samples at slow_cold: samples with no figure (Newton fails) | every sample | | | 9 and 8 of 30 | [E] |
+| TC after trim, stretch | 25 ppm/C (stretch) | 10.5 | 10.5 / 33.0 / 36.4 | 36.4 ppm/C | [E] |
 
 ## 5. Test and trim procedure
 
@@ -130,7 +128,7 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
    1.08 V, in the crossings run of commit cd7b4ba; row tester_wait holds the worst recovery at
    each corner under 160 us).
 3. Binary search on VREF through the mux (sel 5, ovr 1): MSB first, a probe at or below the trim
-   target 591.7 mV keeps its bit, the last step takes the nearer of the two codes that bracket
+   target 592.1 mV keeps its bit, the last step takes the nearer of the two codes that bracket
    the target; six probes at most.
 4. Burn the fuse word **code ^ 12** (at power-up the override is off and trim = trim_in ^ 12).
 5. Reset with the override off and read VREF with test mode off (sel 0): the trimmed figure.
@@ -156,30 +154,32 @@ the transistors at each corner of the run.
 
 | figure | typ | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.083 mV | 0.29 mV | 0.084 mV | [M] against [E] |
-| PSRR at 100 Hz, transistors / model | 64.59 / 64.8 dB | 62.18 / 63.44 dB | 56.66 / 57.16 dB | [E] / [M] |
-| supply rejection pole | 2055 Hz | 2552 Hz | 5171 Hz | [M] |
-| settling after the ramp, transistors / model | 15.2 / 16 us | 32.9 / 33.6 us | 29.2 / 29.7 us | [E] / [M] |
-| start-up threshold / time constant | 0.686 V / 4.22 us | 0.903 V / 7.5 us | 0.575 V / 7.57 us | [M] |
+| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.081 mV | 0.14 mV | 0.11 mV | [M] against [E] |
+| PSRR at 100 Hz, transistors / model | 59.37 / 59.47 dB | 58.48 / 58.21 dB | 54.66 / 55.03 dB | [E] / [M] |
+| supply rejection pole | 3864 Hz | 4148 Hz | 6554 Hz | [M] |
+| settling after the ramp, transistors / model | 24.8 / 25.4 us | 40.4 / 40.8 us | 23.1 / 23.8 us | [E] / [M] |
+| start-up threshold / time constant | 0.732 V / 6.23 us | 0.896 V / 9.14 us | 0.573 V / 6.24 us | [M] |
 
 Range: npn13G2's model is characterised for VBE 0.65 to 0.96 V at 27 C (the kit's model file
-gives no temperature range); Q2 runs at VBE 0.64 V at -20 C down to about 0.38 V at 120 C,
+gives no temperature range); Q2 runs at VBE 0.64 to 0.65 V at -20 C down to about 0.40 V at 120 C,
 below that range, so the transistor figures themselves rest on the kit's model outside its
 characterised range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
 
-Trim yield on the model (stretch row trim_yield, bench `yield`, 500 fixed-seed parts at typ;
+Trim yield on the model (stretch row trim_yield, bench `yield` run by `signoff sim` on the model
+refitted to the CI run of commit 558cb4e, 500 fixed-seed parts at typ;
 the parts run on the model's equations in Tcl, model/vref.tcl, and the first five also through
-ngspice on the compiled model/vref.va, within 0.042 uV of them): 69.6 % of parts meet both
+ngspice on the compiled model/vref.va, within 0.041 uV of them): 97.4 % of parts meet both
 |VREF - target| <= 3 mV after trim and TC <= 60 ppm/C. Every part trims to within 3 mV
-(trimmed error mean -0.0094 mV, sigma 0.29 mV, worst 0.69 mV); untrimmed, mean 0.32 mV, sigma 4.92 mV,
-worst 14.3 mV; TC after trim has mean 50.5 ppm/C, sigma 23.9 ppm/C and worst 154 ppm/C; codes run
-from 0 to 27, 1 at the rail. The spreads are those of the transistors in the CI run of
-commit f2ea244: the ss and ff corners taken as 3 sigma of one process variable, and the 30
-mismatch samples at typ (benches/yield.tcl).
+(trimmed error mean -0.0084 mV, sigma 0.29 mV, worst 0.63 mV); untrimmed, mean -0.11 mV, sigma
+4.62 mV, worst 12.5 mV; TC after trim has mean 22.9 ppm/C, sigma 14.2 ppm/C and worst 101 ppm/C;
+codes run from 2 to 26, none at the rail. The model's defaults are its fit at typ in the CI run
+of commit 558cb4e, and the spreads are the transistors' of that run, split by model/spreads.tcl:
+the ss and ff corners taken as 3 sigma of one process variable, and the 30 mismatch samples at
+typ (benches/yield.tcl).
 
 ## 7. Layout
 
-The macro's drawn core is the PTAT generator with amp1, 114.5 x 113.2 um (doc/layout.md); the
+The macro's drawn core is the PTAT generator with amp1, 114.5 x 107.2 um (doc/layout.md); the
 other blocks are not drawn yet. The test port is a routed block of the kit's standard cells
 (flow/), signed off at a 100 ns clock with setup slack 8.99 ns and hold slack 0.131 ns
 over the kit's slow and fast corners with a 5 % derate, no DRC marker of the kit's deck
