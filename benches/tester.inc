@@ -15,10 +15,11 @@
 * c_tester      tester load on the test pin TP
 * t_wait        wait after a change of mux source, before the read: at
 *               least five times the worst recovery of the testmode bench
-*               (Architecture, Test port); worst 160 us at the crossing
+*               (Architecture, Test port); worst 140.5 us at the crossing
 *               of ss MOS with bcs cap and hbt, -20 C, 1.08 V (testmode
-*               bench by scripts/crossings.sh, commit cd7b4ba); the
-*               recovery is the output stage's, not the switch's
+*               bench by scripts/crossings.sh, commit 89e6847; 160 us on
+*               commit cd7b4ba); the recovery is the output stage's, not
+*               the switch's
 .param trim_target  = 0.5921
 .param code_nominal = 12
 .param c_tester     = 10p

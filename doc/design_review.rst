@@ -639,3 +639,11 @@ and held-state bench.
      - hint on nd; doc/layout.md, doc/mismatch.md and scripts/mismatch.tcl name the copy;
        trim target 592.11 mV at code 12.13
      - covered
+   * - CT12
+     - amp1's pair bulk on VDD, where design condition 2 says never a bulk on VDD (its sentence
+       is about the intercept's devices, M7 or M4; the first form's review measured 2.73 mV/V
+       at ss, 120 C, 1.08 V)
+     - at ss, 120 C, outside the sign-off corners: line 2.50 mV/V (2.50 at codes 0 and 31), PSRR
+       49.3 dB (``signoff sim`` line and psrr, --corner slow_cold --at temp=120, on commit
+       89e6847); at the corners, rows line and psrr are met
+     - note: within the limits at that point, with less margin than at the corners

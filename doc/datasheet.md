@@ -94,6 +94,7 @@ checks, not rows of the specification.
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
 | supply current, 1.2 V, 27 C, test mode off | 12 uA | 8.04 | | 8.04 uA | [E] |
+| the same at 120 C, ff process, 1.08 / 1.32 V (crossings run of commit 89e6847) | none at 120 C | | | 12.06 / 12.59 uA | [S] |
 | settling within 1 % after a 10 us ramp, 27 runs | 50 us | 30.0 | 30.0 / 40.4 / 25.6 | 40.4 us | [E] |
 | the same, 120 mismatch runs (count) at each corner's supply and temperature extremes | 50 us | | 31.5 (120) / 44.9 (120) / 28.0 (120) | 44.9 us | [E] |
 | recovery from a held false state, six states | 50 us (design) | 37.0 | 37.0 / 34.2 / 20.9 | 37.0 us | [E] |
@@ -124,8 +125,8 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
 2. Read the mux sources: shift sel (1 V3's top, 2 V3's bottom x, 3 mid = VBE/2, 4 VBE,
    5 VREF; 0, 6 and 7 off), ovr and code, 9 bits MSB first with tp_en high, then one tp_clk edge
    with tp_en low to load; wait **800 us** before each read (at least five times the worst
-   recovery of the pin's 10 pF: 159.5 us at the ss MOS, bcs cap and hbt crossing, -20 C,
-   1.08 V, in the crossings run of commit cd7b4ba; row tester_wait holds the worst recovery at
+   recovery of the pin's 10 pF: 140.5 us at the ss MOS, bcs cap and hbt crossing, -20 C,
+   1.08 V, in the crossings run of commit 89e6847; row tester_wait holds the worst recovery at
    each corner under 160 us).
 3. Binary search on VREF through the mux (sel 5, ovr 1): MSB first, a probe at or below the trim
    target 592.1 mV keeps its bit, the last step takes the nearer of the two codes that bracket
