@@ -17,7 +17,9 @@ resistance (common-mode and supply rejection)} 120 -270 0 0 0.25 0.25 {}
 T {MP1, MP2: PMOS pair 16u/8u, bulks on
 VDD: the reverse body bias lifts the tail,
 so the pair keeps its VSD when hot (offset
-1.96 to about 1.3 mV at ss, 120 C);
+at ss, 120 C, 1.08 V: 1.96 mV in the core
+before commit e4f0524, bulk on the tail;
+0.91 mV as built);
 128 um2: amp1's offset moves VREF
 about 3.7 mV a mV (its share: 1.46 mV
 sigma at typ, mismatch budget)} 320 -110 0 0 0.25 0.25 {}

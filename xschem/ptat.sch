@@ -178,7 +178,9 @@ so Q1 and Q2 keep equal currents} 3220 220 0 0 0.25 0.25 {}
 T {MNd: NMOS diode 1u/8u on nd, I_M/2;
 small units: nd's gate capacitance, charged by
 MR1 at start, sets part of the start-up time
-(5u/20u units: 64.6 us at slow_cold)} 2820 480 0 0 0.25 0.25 {}
+(startup at slow_cold with MK 0.15u/4u: MNd and
+six MNP 5u/20u 64.6 us; three MNP 1.5u/12u
+48.4 us, 1u/8u 45.9 us)} 2820 480 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -660 -480 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -660 -440 0 0 {name=p3 lab=pg}
 C {devices/iopin.sym} -660 -400 0 0 {name=p4 lab=ng}
@@ -381,6 +383,7 @@ vbe moved 1.15 mV/V. They need about 0.3 V
 above e1 (0.36 V at slow_cold, 1.08 V)} 120 200 0 0 0.25 0.25 {}
 T {MNCt: NMOS 6u/4u, gate on e1, over MNP: it takes
 the swing of pg; narrow, so y sits low enough that
-it stays out of triode at 1.08 V (24u/2u: PSRR
-48.4 dB at slow_cold; 6u/4u: 58.5 dB)} -700 380 0 0 0.25 0.25 {}
+it stays out of triode at 1.08 V (PSRR at
+slow_cold with MNP 1.5u/12u: 48.4 dB at 24u/2u,
+59.0 dB at 6u/4u; 58.5 dB as built)} -700 380 0 0 0.25 0.25 {}
 T {Wire loads: none, the block is drawn (layout/ptat.tcl) and its extraction carries them} 3600 -640 0 0 0.3 0.3 {}
