@@ -7,10 +7,13 @@
 * figure       only in the working state over the whole sweep
 *              (VREF 0.5..0.7 V, core >= 0.3 uA, start-up < 10 nA)
 * sweeps       from the corner's supply, where the hints hold, up to 1.32 V
-*              and down to 1.08 V, 10 mV steps, no transient fallback
+*              and down to 1.08 V, 10 mV steps; each sweep's first point is
+*              its op, by the same steps from the same hints, so Newton's or
+*              the transient fallback's (spice.init; Design condition 13)
 * Hazard: one sweep from 1.08 V up, begun at the fallback's solution, drifted
-* 4 mV off the solution by 1.32 V in one mismatch sample (21.7 mV/V); a slow
-* supply-ramp transient of that sample follows these sweeps instead.
+* 4 mV off the solution by 1.32 V in one mismatch sample of an earlier design
+* (21.7 mV/V); twice the fallback's length gives the same figures in every
+* sample that takes it now (failure notes, section 3.4).
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
 .include $ROOT/benches/hints.inc
@@ -29,7 +32,6 @@ xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 CTP TP 0 10p
 .control
 save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
-optran 1 1 1 0 0 0
 * ---- Sweeps --------------------------------------------------------------------
 * each sweep leaves its extremes in variables, since its vectors stay in its plot
 set n_sw = 0

@@ -5,6 +5,7 @@
 * also         spectral density at 1 Hz (budget 9 uV/rtHz)
 * trim         nominal code, test mode off
 * figure       only in the working state
+* also         the five largest devices at 1 Hz (post script noise_top.py)
 * Hazard: the direct solver must stay the default; KLU breaks .noise.
 .include $ROOT/cells/vref.spice
 .include $ROOT/benches/tester.inc
@@ -23,13 +24,13 @@ xd VDD 0 VREF TP t0 t1 t2 t3 t4 0 0 0 0 0 vref
 CTP TP 0 10p
 .control
 save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
-* a first op may end in the transient fallback (spice.init); then none: the
-* checked op is Newton's from that solution, and the analysis below solves
-* its own op from the checked one, or stops with an error and no figure
-* (Design condition 13). Newton alone from the hints failed in one mismatch
-* sample of the drawn core (doc/failures.md, section 2.6).
-op
-optran 1 1 1 0 0 0
+* one checked op; the analysis below solves its own op by the same steps
+* from the same hints in the same circuit, so it reaches the same state,
+* Newton's or the transient fallback's (spice.init), as Design condition 13
+* allows. Hazard: where Newton fails (slow_cold mismatch samples) the state
+* is the fallback's, with the pin's 10 pF still near 0 V, a parked pin's
+* state (Design condition 11); twice the fallback's length gave the same
+* figures (failure notes, section 3.4).
 op
 let vr_op = v(VREF)
 let ic_op = i(v.xd.vcore)
@@ -37,16 +38,19 @@ let isu_op = abs(i(v.xd.vsu))
 let isp_op = abs(i(v.xd.vsp))
 * working state (R4) at the operating point the noise analysis linearises about
 if vr_op > 0.5 & vr_op < 0.7 & ic_op >= 0.3e-6 & isu_op < 10e-9 & isp_op < 10e-9
-  * 20 points a decade from 0.1 Hz: point 20 is 1 Hz
+  * 20 points a decade from 0.1 Hz: point 20 is 1 Hz; each device's
+  * density at every point (summary 1), for the post script
   * the noise plots hold only what is saved
-  save onoise_spectrum inoise_spectrum onoise_total inoise_total
-  noise v(VREF) VDD dec 20 0.1 10
+  save all
+  noise v(VREF) VDD dec 20 0.1 10 1
   * two plots: the spectrum, then the integral (current); their names count
   * every plot of the run, so the spectrum is reached as the previous one
   set pint = $curplot
   setplot previous
   let d1 = onoise_spectrum[20]*1e6
   echo "noise_1hz_uv_rthz = $&d1"
+  set filetype = ascii
+  write noise_spectrum.raw
   setplot $pint
   let vn = onoise_total*1e6
   echo "noise_uvrms = $&vn"

@@ -24,13 +24,13 @@ CTP TP 0 10p
 IOUT 0 VREF DC 0 AC 1
 .control
 save v(VREF) i(v.xd.vcore) i(v.xd.vsu) i(v.xd.vsp)
-* a first op may end in the transient fallback (spice.init); then none: the
-* checked op is Newton's from that solution, and the analysis below solves
-* its own op from the checked one, or stops with an error and no figure
-* (Design condition 13). Newton alone from the hints failed in one mismatch
-* sample of the drawn core (doc/failures.md, section 2.6).
-op
-optran 1 1 1 0 0 0
+* one checked op; the analysis below solves its own op by the same steps
+* from the same hints in the same circuit, so it reaches the same state,
+* Newton's or the transient fallback's (spice.init), as Design condition 13
+* allows. Hazard: where Newton fails (slow_cold mismatch samples) the state
+* is the fallback's, with the pin's 10 pF still near 0 V, a parked pin's
+* state (Design condition 11); twice the fallback's length gave the same
+* figures (failure notes, section 3.4).
 op
 let vr_op = v(VREF)
 let ic_op = i(v.xd.vcore)

@@ -23,6 +23,9 @@
 #   span_up_mv          VREF(31) - VREF(NOMINAL)
 #   span_down_mv        VREF(NOMINAL) - VREF(0)
 #   untrimmed_err_mv    |VREF(NOMINAL) - target|; untrimmed_dev_mv with sign
+#   span_margin_mv      span left beyond the untrimmed error, in the direction
+#                       the trim moves: target - VREF(0) for a part above the
+#                       target, VREF(31) - target for one below (review G2)
 #   target_mv           the trim target, for the target bench
 # The steps are logarithmic in M5's width, so the first is the largest of an
 # ideal trim; segment errors show at the carries 0/1, 1/2, 3/4, 7/8, 15/16.
@@ -120,6 +123,12 @@ proc main {} {
     puts "span_down_mv = [::trim::mv [expr {$vnom - [dict get $vref 0]}]]"
     puts "untrimmed_err_mv = [::trim::mv [expr {abs($vnom - $target)}]]"
     puts "untrimmed_dev_mv = [::trim::mv [expr {$vnom - $target}]]"
+    if {$vnom > $target} {
+        set margin [expr {$target - [dict get $vref 0]}]
+    } else {
+        set margin [expr {[dict get $vref 31] - $target}]
+    }
+    puts "span_margin_mv = [::trim::mv $margin]"
     puts "target_mv = [::trim::mv $target]"
     puts "steps at the carries, mV: [join [lmap s $carry_steps {format %.4f [expr {1e3 * $s}]}] {, }]"
     puts "burn fuse word [::trim::bits [dict get $out fuse]] for code [::trim::bits [dict get $out code]]\
