@@ -2,30 +2,29 @@
 #------------------------------------------------------------------------------
 # yield.tcl - bench: production trim yield on the model
 #------------------------------------------------------------------------------
-# Stretch row trim_yield (yield_pct), at typ. 500 fixed-seed parts, each the
-# model at its defaults (model/vref.va: the fit of benches/model.tcl at typ)
-# moved by a process and a mismatch draw of the spreads below, then trimmed
-# by the production search of scripts/trim.tcl (27 C, 1.2 V, through the mux)
-# and read over -20 to 120 C at 1.2 V. A part passes when it meets both
+# Stretch rows trim_yield (typ) and trim_yield_corners (slow_cold, fast_hot),
+# yield_pct. At each corner 500 fixed-seed parts, each the model at its
+# defaults (model/vref.va: the fit of benches/model.tcl at typ) moved by the
+# corner's process shift and a mismatch draw of the corner's spreads below,
+# then trimmed by the production search of scripts/trim.tcl (27 C, 1.2 V,
+# through the mux) and read over -20 to 120 C. A part passes when it meets
 #   trim_error  |VREF - trim target| <= 3 mV at 27 C and 1.2 V, after trim
-#   tc          box TC <= 60 ppm/C over -20..120 C at 1.2 V, after trim
+#   tc          box TC <= 60 ppm/C over -20..120 C, after trim
 # The parts are evaluated on model/vref.tcl's equations, the .va's own in
 # DC; the first five also run through ngspice on the compiled model/vref.va
 # with the same search, and must give the same codes and VREF within 10 uV.
 #
 # A part's curve is the typical one plus dv + ds (T - 27 C) + h times the
 # model's hot-end term (KH NI UT + G3) D(T): V3I, K3 and D2..D5 carry them.
-# The spreads come from the transistors of the sign-off run of commit
-# 558cb4e (README, section 2), split by model/spreads.tcl:
-#   process    its ss and ff corners (trim and tc benches, against typ), each
-#              taken as 3 sigma of one process variable g: g < 0 moves
-#              towards ss, g > 0 towards ff, in proportion
-#   mismatch   its 30 samples at typ (rows untrimmed_mismatch, tc_mismatch):
+# The spreads come from the transistors of a sign-off run, split by
+# model/spreads.tcl (the run is named below):
+#   shift      the corner's nominal part against typ's, from the tc bench at
+#              the corner's supply, so the shift carries the supply too; the
+#              model is then read at 1.2 V
+#   mismatch   the corner's 30 samples against its nominal part (tc bench):
 #              sigmas and correlations of dv, ds and h, mean zero
-# Not in it: the corners' own curvature beyond h (up to 0.14 mV left in the
-# split) and the samples' (up to 0.11 mV). The check of each sample's TC and
-# code against its transistors, made on the split of commit f2ea244 (TC
-# within -0.9 to +6.0 ppm/C, code in 28 of 30), was not repeated on this one.
+# Not in it: the curves' own curvature beyond h (printed by spreads.tcl as
+# the largest residual).
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] .. model vref.tcl]
@@ -42,12 +41,16 @@ namespace eval ::yield {
     variable temps    {27}
     for {set t -20} {$t <= 120} {incr t 10} {lappend temps $t}
 
-    # corners against typ: dv mV, ds uV/K, h
-    variable ss       {4.036  12.883  -1.144}
-    variable ff       {-3.736 -4.190  0.272}
-    # mismatch: sigmas of dv mV, ds uV/K, h; correlations dv-ds, dv-h, ds-h
-    variable sigma    {4.404  11.887  0.204}
-    variable rho      {0.662  -0.508  -0.574}
+    # model/spreads.tcl on the sign-off run of commit 558cb4e (typ samples
+    # only: the corners reuse them until a run with samples at every corner)
+    variable run      "558cb4e"
+    # each corner: shift dv mV, ds uV/K, h against typ; mismatch sigmas of
+    # dv mV, ds uV/K, h; correlations dv-ds, dv-h, ds-h
+    variable spreads {
+        typ       {shift {0.0    0.0     0.0}    sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
+        slow_cold {shift {4.036  12.883  -1.144} sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
+        fast_hot  {shift {-3.736 -4.190  0.272}  sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
+    }
 }
 
 # ---- Draws -------------------------------------------------------------------
@@ -58,9 +61,10 @@ proc ::yield::normal {} {
 }
 
 # Cholesky factor of the mismatch covariance, rows of the lower triangle.
-proc ::yield::factor {} {
-    variable sigma; variable rho
-    lassign $sigma s0 s1 s2
+proc ::yield::factor {corner} {
+    variable spreads
+    lassign [dict get $spreads $corner sigma] s0 s1 s2
+    set rho [dict get $spreads $corner rho]
     lassign $rho r01 r02 r12
     set c [list [list [expr {$s0 * $s0}] [expr {$r01 * $s0 * $s1}] [expr {$r02 * $s0 * $s2}]] \
                 [list [expr {$r01 * $s0 * $s1}] [expr {$s1 * $s1}] [expr {$r12 * $s1 * $s2}]] \
@@ -81,17 +85,16 @@ proc ::yield::factor {} {
     return $l
 }
 
-# One part: {dv ds h} in V, V/K and 1.
-proc ::yield::draw {l} {
-    variable ss; variable ff
-    set g [normal]
-    set corner [expr {$g < 0 ? $ss : $ff}]
+# One part at a corner: {dv ds h} in V, V/K and 1.
+proc ::yield::draw {corner l} {
+    variable spreads
+    set shift [dict get $spreads $corner shift]
     set z [list [normal] [normal] [normal]]
     set out {}
     foreach i {0 1 2} unit {1e-3 1e-6 1.0} {
         set m 0.0
         for {set k 0} {$k <= $i} {incr k} {set m [expr {$m + [lindex $l $i $k] * [lindex $z $k]}]}
-        lappend out [expr {(abs($g) / 3.0 * [lindex $corner $i] + $m) * $unit}]
+        lappend out [expr {([lindex $shift $i] + $m) * $unit}]
     }
     return $out
 }
@@ -184,12 +187,14 @@ proc main {} {
     set where [::trim::setup]
     set p0 [::vref::defaults]
     if {[dict get $p0 NOM] != [::trim::nominal]} {error "NOM of model/vref.va differs from the test port's NOMINAL"}
+    set corner [dict get $where corner]
+    if {![dict exists $::yield::spreads $corner]} {error "no spreads for corner $corner"}
     expr {srand($::yield::seed)}
-    set l [::yield::factor]
+    set l [::yield::factor $corner]
     set parts {}
     set res {}
     for {set i 0} {$i < $::yield::samples} {incr i} {
-        set q [::yield::part $p0 [::yield::draw $l]]
+        set q [::yield::part $p0 [::yield::draw $corner $l]]
         lappend parts $q
         lappend res [::yield::evaluate $q]
     }
@@ -221,10 +226,11 @@ proc main {} {
         lappend codes [dict get $r code]
     }
     set n $::yield::samples
-    puts "yield of the production trim on the model: $n parts (seed $::yield::seed); a part passes with\
-          |VREF - target| <= 3 mV at 27 C, 1.2 V (trim_error) and box TC <= 60 ppm/C over -20..120 C at 1.2 V (tc)"
-    puts "spreads: corners ss {$::yield::ss} and ff {$::yield::ff} as 3 sigma, mismatch sigma {$::yield::sigma}\
-          rho {$::yield::rho} (dv mV, ds uV/K, h), from the sign-off run of commit 558cb4e"
+    puts "yield of the production trim on the model at $corner: $n parts (seed $::yield::seed); a part passes with\
+          |VREF - target| <= 3 mV at 27 C, 1.2 V (trim_error) and box TC <= 60 ppm/C over -20..120 C (tc)"
+    set s [dict get $::yield::spreads $corner]
+    puts "spreads at $corner: shift {[dict get $s shift]}, mismatch sigma {[dict get $s sigma]} rho {[dict get $s rho]}\
+          (dv mV, ds uV/K, h), from the sign-off run of commit $::yield::run"
     foreach {name values unit} [list untrimmed $untrimmed mv trimmed $trimmed mv tc $tcs ppm] {
         lassign [::yield::stats $values] m s w
         puts [format "%s_mean_%s = %.4f" $name $unit $m]

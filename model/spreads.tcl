@@ -5,15 +5,16 @@
 #   tclsh model/spreads.tcl [RUN]      RUN: a sign-off run's spec folder,
 #                                      default build/signoff/murex-vref/spec
 #
-# Reads the trim and tc benches of a whole run (`signoff run`, with the 30
-# mismatch samples at typ): each part's code and its trimmed VREF over -20 to
-# 120 C. Taking the trim back out with the model's trim term (model/vref.va's
-# defaults) leaves its untrimmed curve; its difference from the typical one is
-# fitted as
+# Reads the tc bench of a whole run (`signoff run`, with the 30 mismatch
+# samples at each corner): each part's code and its trimmed VREF over -20 to
+# 120 C at the corner's supply. Taking the trim back out with the model's trim
+# term (model/vref.va's defaults) leaves its untrimmed curve, fitted against a
+# reference curve as
 #   dV(T) = dv + ds (T - 27 C) + h (KH NI UT + G3) D(T)
 # an offset at 27 C, a slope, and a share of the model's hot-end shape. The
-# figures printed are benches/yield.tcl's constants: the ss and ff corners
-# against typ, and the samples' sigmas and correlations.
+# figures printed are benches/yield.tcl's constants: each corner's nominal
+# part against typ's (the process shift), and each corner's samples against
+# that corner's nominal part (sigmas and correlations of the mismatch).
 
 source [file join [file dirname [info script]] .. scripts trim.tcl]
 source [file join [file dirname [info script]] vref.tcl]
@@ -59,35 +60,38 @@ proc main {argv} {
     set p [::vref::defaults]
     set nom [untrimmed $p [file join $run tc typ]]
     puts "# from $run, with model/vref.va's defaults; dv mV, ds uV/K, h, fit residual mV"
-    foreach corner {slow_cold fast_hot} {
-        lassign [split_curve $p [untrimmed $p [file join $run tc $corner]] $nom] dv ds h r
-        puts [format "corner %-9s dv %8.3f  ds %8.3f  h %7.3f  residual %.3f" $corner [expr {1e3 * $dv}] [expr {1e6 * $ds}] $h [expr {1e3 * $r}]]
-    }
-    set samples [lsort -dictionary [glob -nocomplain -directory [file join $run tc] typ_sample_*]]
-    if {[llength $samples] < 10} {error "$run: [llength $samples] mismatch samples"}
-    set x {}
-    foreach dir $samples {
-        lassign [split_curve $p [untrimmed $p $dir] $nom] dv ds h r
-        lappend x [list [expr {1e3 * $dv}] [expr {1e6 * $ds}] $h]
-        puts [format "%-14s dv %8.3f  ds %8.3f  h %7.3f  residual %.3f" [file tail $dir] [expr {1e3 * $dv}] [expr {1e6 * $ds}] $h [expr {1e3 * $r}]]
-    }
-    set n [llength $x]
-    set mean {}
-    foreach j {0 1 2} {lappend mean [expr {[tcl::mathop::+ {*}[lmap r $x {lindex $r $j}]] / $n}]}
-    set cov {}
-    foreach i {0 1 2} {
-        foreach j {0 1 2} {
-            set s 0.0
-            foreach r $x {set s [expr {$s + ([lindex $r $i] - [lindex $mean $i]) * ([lindex $r $j] - [lindex $mean $j])}]}
-            dict set cov $i $j [expr {$s / ($n - 1)}]
+    foreach corner {typ slow_cold fast_hot} {
+        set ref [untrimmed $p [file join $run tc $corner]]
+        lassign [split_curve $p $ref $nom] dv ds h r
+        puts [format "shift %-9s dv %8.3f  ds %8.3f  h %7.3f  residual %.3f" $corner [expr {1e3 * $dv}] [expr {1e6 * $ds}] $h [expr {1e3 * $r}]]
+        set samples [lsort -dictionary [glob -nocomplain -directory [file join $run tc] ${corner}_sample_*]]
+        if {[llength $samples] < 10} {error "$run: [llength $samples] mismatch samples at $corner"}
+        set x {}
+        set rmax 0.0
+        foreach dir $samples {
+            lassign [split_curve $p [untrimmed $p $dir] $ref] dv ds h r
+            lappend x [list [expr {1e3 * $dv}] [expr {1e6 * $ds}] $h]
+            set rmax [expr {max($rmax, $r)}]
         }
+        set n [llength $x]
+        set mean {}
+        foreach j {0 1 2} {lappend mean [expr {[tcl::mathop::+ {*}[lmap r $x {lindex $r $j}]] / $n}]}
+        set cov {}
+        foreach i {0 1 2} {
+            foreach j {0 1 2} {
+                set s 0.0
+                foreach r $x {set s [expr {$s + ([lindex $r $i] - [lindex $mean $i]) * ([lindex $r $j] - [lindex $mean $j])}]}
+                dict set cov $i $j [expr {$s / ($n - 1)}]
+            }
+        }
+        set sig [lmap i {0 1 2} {expr {sqrt([dict get $cov $i $i])}}]
+        puts [format "mismatch %-9s %d samples: mean dv %.3f ds %.3f h %.3f; sigma dv %.3f ds %.3f h %.3f; largest residual %.3f" \
+                  $corner $n {*}$mean {*}$sig [expr {1e3 * $rmax}]]
+        puts [format "correlation %-9s dv-ds %.3f  dv-h %.3f  ds-h %.3f" $corner \
+                  [expr {[dict get $cov 0 1] / ([lindex $sig 0] * [lindex $sig 1])}] \
+                  [expr {[dict get $cov 0 2] / ([lindex $sig 0] * [lindex $sig 2])}] \
+                  [expr {[dict get $cov 1 2] / ([lindex $sig 1] * [lindex $sig 2])}]]
     }
-    set sig [lmap i {0 1 2} {expr {sqrt([dict get $cov $i $i])}}]
-    puts [format "mismatch, %d samples: mean dv %.3f ds %.3f h %.3f; sigma dv %.3f ds %.3f h %.3f" $n {*}$mean {*}$sig]
-    puts [format "correlation dv-ds %.3f  dv-h %.3f  ds-h %.3f" \
-              [expr {[dict get $cov 0 1] / ([lindex $sig 0] * [lindex $sig 1])}] \
-              [expr {[dict get $cov 0 2] / ([lindex $sig 0] * [lindex $sig 2])}] \
-              [expr {[dict get $cov 1 2] / ([lindex $sig 1] * [lindex $sig 2])}]]
 }
 
 if {[catch {main $argv} message]} {
