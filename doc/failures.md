@@ -278,7 +278,7 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   (`signoff sim` tc on the tree of commit e4f0524, extracted core).
 - Status: fixed; the sinks stay in triode when hot (section 3.2).
 
-### 3.4 Mismatch samples at slow_cold without an operating point by Newton (F7)
+### 3.4 Mismatch samples at slow_cold without an operating point by Newton (F7), fixed
 - Seen (`signoff sim ... psrr` and `line` with --samples 30 at slow_cold, working tree after
   commit b6a03d0, once the three mismatch rows ran at every corner as F7 asks; before, they ran
   at typ only, though their texts said every corner): psrr_mismatch gave no figure in 11 of 30
@@ -294,7 +294,21 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   bench, a first op with the fallback allowed before the sweeps, as psrr takes: 11 of 30
   samples then gave no figure, against 9 without (`signoff sim`, working tree of commit
   3988856); not kept.
-- Status: open, on signoff/pending (psrr_mismatch, line_mismatch at slow_cold).
+- Fix (commit 8ec0c0b, Design condition 13 as revised after the review of the drawn core, G3):
+  psrr, noise and rout take one checked op and leave the fallback on for their analysis, whose
+  own op then takes the same steps from the same hints in the same circuit, so it reaches the
+  same state; line leaves the fallback on in its sweeps, whose first points are their ops. The
+  loop bench keeps the fallback off: its 1 F holds act otherwise in a transient. The old second
+  `op` was no Newton from the first one's solution: ngspice re-applied the hints and stepped
+  the source from 0 V (sample 4: source stepping stopped at VDD = 15.3 mV).
+- Check (`signoff sim ... psrr` and `line --corner slow_cold --samples 30` on commit 8ec0c0b,
+  extracted core): every sample gives a figure, PSRR 52.98 to 60.55 dB and line 0.742 to 1.029
+  mV/V. The fallback served in samples 4, 5, 6, 9, 10, 11, 20, 29, 30 (psrr) and 5, 6, 9, 10,
+  11, 20, 29, 30 (line). Each was run again by hand from its run folder with the fallback at
+  400 us instead of 200 us: PSRR moved by at most 0.0011 dB (sample 29), line and VREF at
+  1.08 V not at all in the printed digits. The pin's 10 pF stays near 0 V through the
+  fallback, a parked pin's state (Design condition 11).
+- Status: fixed; psrr_mismatch and line_mismatch are off signoff/pending.
 
 ## 4. Layout
 
