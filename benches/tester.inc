@@ -9,7 +9,9 @@
 *               (output stage of I4/3, M5 320u): 591.68 mV at code 12.76;
 *               591.80 mV at code 11.86 with M1, M2 as the drawn 6u units;
 *               592.11 mV at code 12.13 with the reference current copied
-*               from M1 (MR1, MNd, MNP), M4 14.6u and M5 six units
+*               from M1 (MR1, MNd, MNP), M4 14.6u and M5 six units;
+*               593.62 mV at code 12.26 with M7 sixteen units on eight M10,
+*               M4 17.5u, M5 four 37.6u and segment units 8.56u
 * code_nominal  trim code of blank fuses; must equal NOMINAL of the test
 *               port's RTL (scripts/trim.tcl stops if they differ)
 * c_tester      tester load on the test pin TP
@@ -20,7 +22,7 @@
 *               bench by scripts/crossings.sh, commit 89e6847; 160 us on
 *               commit cd7b4ba); the recovery is the output stage's, not
 *               the switch's
-.param trim_target  = 0.5921
+.param trim_target  = 0.5936
 .param code_nominal = 12
 .param c_tester     = 10p
 .param t_wait       = 800u

@@ -17,7 +17,7 @@ I5 = I4/3 - I_MP; its one high-impedance node is VREF, so loads on VREF only slo
 d5 sits near 0.2 V, so M5's VSD is VSG5 + VREF - d5, not VSG5 (F1). I_MP does not follow I4,
 so a change of the tail current moves I4/I5 and V3: the tail's reference is cascoded against
 the supply for that reason (output-stage review). Segment k is 2^k
-PMOS 9.12u/0.5u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
+PMOS 8.56u/0.5u; tk high ties its gate to VREF (SNk), tk low to VDD (SPk): off at every corner.
 NMOS bulks on VSS; PMOS bulks on VDD except M7 (vbe) and the s-side devices (s).} -760 -1000 0 0 0.35 0.35 {}
 C {devices/iopin.sym} -700 -620 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -700 -580 0 0 {name=p2 lab=VSS}
@@ -31,7 +31,7 @@ C {devices/ipin.sym} -700 -300 0 0 {name=p9 lab=t3}
 C {devices/ipin.sym} -700 -260 0 0 {name=p10 lab=t4}
 C {devices/opin.sym} -700 -220 0 0 {name=p11 lab=VREF}
 C {devices/iopin.sym} -700 -180 0 0 {name=p12 lab=x}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M10[1:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -560 0 0 {name=M10[7:0]
 l=2u
 w=16u
 ng=1
@@ -47,10 +47,12 @@ N 20 -530 20 -500 {lab=x}
 C {devices/lab_pin.sym} 20 -500 3 0 {name=l3 sig_type=std_logic lab=x}
 N 20 -560 80 -560 {lab=VDD}
 C {devices/lab_pin.sym} 80 -560 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {M10: two PMOS 16u/2u, gate pb2:
-mirrors M11 of the half-VBE cell
-(the same devices)} 120 -600 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M7[7:0]
+T {M10: eight PMOS 16u/2u, gate pb2: four
+times M11 of the half-VBE cell (same devices),
+0.8 uA; twice M7's former current density
+lifts the ff zero-slope output from -2.3
+to +0.2 mV of typ's (target bench)} 120 -600 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=M7[15:0]
 l=0.35u
 w=2u
 ng=1
@@ -66,11 +68,13 @@ N 20 -330 20 -300 {lab=VSS}
 C {devices/lab_pin.sym} 20 -300 3 0 {name=l7 sig_type=std_logic lab=VSS}
 N 20 -360 80 -360 {lab=vbe}
 C {devices/lab_pin.sym} 80 -360 2 0 {name=l8 sig_type=std_logic lab=vbe}
-T {M7: eight PMOS 2u/0.35u, n-well on vbe:
+T {M7: sixteen PMOS 2u/0.35u, n-well on vbe:
 the reverse body bias gives V3 its
 non-PTAT intercept (design condition 2);
-L 0.35u puts the zero-slope code near 12
-(13 at 0.35u, 41 at 0.3u, 0 at 1u; 592 mV)} 120 -400 0 0 0.25 0.25 {}
+L 0.35u puts the zero-slope code at 12
+(17.7 at 0.3u, 8.4 at 0.4u; 593.6 mV);
+its VT sets x: the output stage's largest
+mismatch share, 0.56 mV (0.79 with eight)} 120 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -760 0 0 {name=M3[3:0]
 l=4u
 w=64u
@@ -165,7 +169,7 @@ T {MNA, MNB: NMOS 4u/16u, a 1:1 mirror
 that turns MB's current into MPT's} -300 -780 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=M4
 l=10u
-w=14.6u
+w=17.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -179,10 +183,12 @@ N 720 -470 720 -440 {lab=n4}
 C {devices/lab_pin.sym} 720 -440 3 0 {name=l31 sig_type=std_logic lab=n4}
 N 720 -500 780 -500 {lab=s}
 C {devices/lab_pin.sym} 780 -500 2 0 {name=l32 sig_type=std_logic lab=s}
-T {M4: PMOS 14.6u/10u (two 7.3u fingers), gate x:
-moderate inversion; with M5 six units it puts the
-zero-slope code at 12 (15u: 14, 14.2u: 10); fewer
-M5 units leak less into d5 when hot} 820 -540 0 0 0.25 0.25 {}
+T {M4: PMOS 17.5u/10u (two 8.75u fingers), gate x:
+moderate inversion; it sets M5's width at zero
+slope, so the leakage into d5 that lifts VREF
+when hot: TC 6.5 / 33.5 / 17.7 ppm/C at 17u,
+11.0 / 27.0 / 21.0 at 18u (typ / slow_cold /
+fast_hot, M5 re-centred, hand decks)} 820 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -240 0 0 {name=MD[2:0]
 l=24u
 w=3u
@@ -200,7 +206,9 @@ C {devices/lab_pin.sym} 720 -180 3 0 {name=l35 sig_type=std_logic lab=VSS}
 N 720 -240 780 -240 {lab=VSS}
 C {devices/lab_pin.sym} 780 -240 2 0 {name=l36 sig_type=std_logic lab=VSS}
 T {MD: three NMOS 3u/24u diodes take I4;
-long for matching with M6} 820 -280 0 0 0.25 0.25 {}
+long for matching with M6; 4.5u/36u had
+lowered n4 and M6's margin from 33 to 19 mV
+at ss, -20 C (headroom bench)} 820 -280 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -240 0 0 {name=M6
 l=24u
 w=3u
@@ -259,9 +267,9 @@ C {devices/lab_pin.sym} 1380 -760 2 0 {name=l48 sig_type=std_logic lab=VDD}
 T {MP: PMOS 2u/32u from pg, about
 0.15 uA into VREF: the fold current
 and VREF's pull-up; I5 = 0.33 - 0.15 uA} 1420 -800 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[5:0]
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -500 0 0 {name=M5[3:0]
 l=0.5u
-w=32u
+w=37.6u
 ng=4
 m=1
 model=sg13_lv_pmos
@@ -275,12 +283,13 @@ N 2020 -470 2020 -440 {lab=d5}
 C {devices/lab_pin.sym} 2020 -440 3 0 {name=l51 sig_type=std_logic lab=d5}
 N 2020 -500 2080 -500 {lab=s}
 C {devices/lab_pin.sym} 2080 -500 2 0 {name=l52 sig_type=std_logic lab=s}
-T {M5: six PMOS 32u/0.5u (four 8u fingers),
+T {M5: four PMOS 37.6u/0.5u (four 9.4u fingers),
 gate VREF, drain d5, bulk s;
-W0 = 192u in weak inversion; its drain's
-junction leakage into d5 lifts VREF when hot,
-so no wider than V3 needs;
-L 0.5u doubles the squares, not the leakage} 2120 -540 0 0 0.25 0.25 {}
+W0 = 150.4u in weak inversion; its drain's
+gate-edge junction leaks into d5 (0.88 nA a
+unit at ff, 120 C), in proportion to W whatever
+the fingers; that lifts VREF when hot, against
+the slow_cold droop of the core's current} 2120 -540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -760 0 0 {name=MS
 l=4u
 w=1u
@@ -313,15 +322,15 @@ N 2700 -730 2700 -700 {lab=VSS}
 C {devices/lab_pin.sym} 2700 -700 3 0 {name=l58 sig_type=std_logic lab=VSS}
 T {Cout: cap_cmim 40u x 40u
 (2.4 pF) on VREF} 2780 -800 0 0 0.25 0.25 {}
-T {Trim segment k: 2^k PMOS 9.12u/0.5u, drain d5, source and bulk s;
-Wu/W0 = 0.0475, so the first step is under 2 mV (design condition 5).
+T {Trim segment k: 2^k PMOS 8.56u/0.5u, drain d5, source and bulk s;
+Wu/W0 = 0.0569: the first step about 1.9 mV, under 2 mV (design condition 5).
 tk high: SNk ties gk to VREF and the segment joins M5; tk low: SPk ties gk to VDD
 and it is off. SNk 0.5u/0.13u; SPk 0.15u/1u: an off SPk's leakage runs through the on
 SNk into VREF (4.9 nA each at ff, 120 C with 0.5u/0.13u, +68 %/V: line 4.5 mV/V at
 fast_hot); the long SPk leaks 27 times less. The gates are switched, not the drains.} 2600 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -300 0 0 {name=MT0
 l=0.5u
-w=9.12u
+w=8.56u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -367,11 +376,11 @@ N 2720 210 2720 240 {lab=VREF}
 C {devices/lab_pin.sym} 2720 240 3 0 {name=l69 sig_type=std_logic lab=VREF}
 N 2720 180 2780 180 {lab=VSS}
 C {devices/lab_pin.sym} 2780 180 2 0 {name=l70 sig_type=std_logic lab=VSS}
-T {segment 0: 1 x PMOS 9.12u/0.5u
+T {segment 0: 1 x PMOS 8.56u/0.5u
 switches SP0 0.15u/1u, SN0 0.5u/0.13u} 2820 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MT1[1:0]
 l=0.5u
-w=9.12u
+w=8.56u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -417,11 +426,11 @@ N 3320 210 3320 240 {lab=VREF}
 C {devices/lab_pin.sym} 3320 240 3 0 {name=l81 sig_type=std_logic lab=VREF}
 N 3320 180 3380 180 {lab=VSS}
 C {devices/lab_pin.sym} 3380 180 2 0 {name=l82 sig_type=std_logic lab=VSS}
-T {segment 1: 2 x PMOS 9.12u/0.5u
+T {segment 1: 2 x PMOS 8.56u/0.5u
 switches SP1 0.15u/1u, SN1 0.5u/0.13u} 3420 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 -300 0 0 {name=MT2[3:0]
 l=0.5u
-w=9.12u
+w=8.56u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -467,11 +476,11 @@ N 3920 210 3920 240 {lab=VREF}
 C {devices/lab_pin.sym} 3920 240 3 0 {name=l93 sig_type=std_logic lab=VREF}
 N 3920 180 3980 180 {lab=VSS}
 C {devices/lab_pin.sym} 3980 180 2 0 {name=l94 sig_type=std_logic lab=VSS}
-T {segment 2: 4 x PMOS 9.12u/0.5u
+T {segment 2: 4 x PMOS 8.56u/0.5u
 switches SP2 0.15u/1u, SN2 0.5u/0.13u} 4020 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4500 -300 0 0 {name=MT3[7:0]
 l=0.5u
-w=9.12u
+w=8.56u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -517,11 +526,11 @@ N 4520 210 4520 240 {lab=VREF}
 C {devices/lab_pin.sym} 4520 240 3 0 {name=l105 sig_type=std_logic lab=VREF}
 N 4520 180 4580 180 {lab=VSS}
 C {devices/lab_pin.sym} 4580 180 2 0 {name=l106 sig_type=std_logic lab=VSS}
-T {segment 3: 8 x PMOS 9.12u/0.5u
+T {segment 3: 8 x PMOS 8.56u/0.5u
 switches SP3 0.15u/1u, SN3 0.5u/0.13u} 4620 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -300 0 0 {name=MT4[15:0]
 l=0.5u
-w=9.12u
+w=8.56u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -567,7 +576,7 @@ N 5120 210 5120 240 {lab=VREF}
 C {devices/lab_pin.sym} 5120 240 3 0 {name=l117 sig_type=std_logic lab=VREF}
 N 5120 180 5180 180 {lab=VSS}
 C {devices/lab_pin.sym} 5180 180 2 0 {name=l118 sig_type=std_logic lab=VSS}
-T {segment 4: 16 x PMOS 9.12u/0.5u
+T {segment 4: 16 x PMOS 8.56u/0.5u
 switches SP4 0.15u/1u, SN4 0.5u/0.13u} 5220 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -1300 0 0 {name=MBc
 l=1u
@@ -623,22 +632,22 @@ core's mirror cascodes); MNA2, NMOS 4u/4u diode over MNA, gives the
 gate nb2 of MNBc, NMOS 4u/4u, which cascodes MNB. Without them MNB's
 drain followed VDD and I3 moved 17 %/V (line 10.6 mV/V at typ).} -300 -1620 0 0 0.25 0.25 {}
 T {Wire loads CW*: 0.1 fF per um of route estimated from the floor plan (scripts/wireload.tcl)} 5480 -1640 0 0 0.3 0.3 {}
-C {devices/capa.sym} 5480 -1560 0 0 {name=CWVDD m=1 value=16.5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5480 -1560 0 0 {name=CWVDD m=1 value=19.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5480 -1590 0 0 {name=lw0a sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 5480 -1530 0 0 {name=lw0b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5600 -1560 0 0 {name=CWpb2 m=1 value=1.0f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5600 -1560 0 0 {name=CWpb2 m=1 value=4.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5600 -1590 0 0 {name=lw1a sig_type=std_logic lab=pb2}
 C {devices/lab_pin.sym} 5600 -1530 0 0 {name=lw1b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5720 -1560 0 0 {name=CWx m=1 value=9.5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5720 -1560 0 0 {name=CWx m=1 value=16.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5720 -1590 0 0 {name=lw2a sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 5720 -1530 0 0 {name=lw2b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5840 -1560 0 0 {name=CWvbe m=1 value=4.0f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5840 -1560 0 0 {name=CWvbe m=1 value=8.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5840 -1590 0 0 {name=lw3a sig_type=std_logic lab=vbe}
 C {devices/lab_pin.sym} 5840 -1530 0 0 {name=lw3b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 5960 -1560 0 0 {name=CWpt m=1 value=7.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5960 -1590 0 0 {name=lw4a sig_type=std_logic lab=pt}
 C {devices/lab_pin.sym} 5960 -1530 0 0 {name=lw4b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 6080 -1560 0 0 {name=CWs m=1 value=30.5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 6080 -1560 0 0 {name=CWs m=1 value=27.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 6080 -1590 0 0 {name=lw5a sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 6080 -1530 0 0 {name=lw5b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 6200 -1560 0 0 {name=CWmbc m=1 value=1.0f footprint=1206 device="wire load"}
@@ -656,10 +665,10 @@ C {devices/lab_pin.sym} 5600 -1370 0 0 {name=lw9b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 5720 -1400 0 0 {name=CWn4 m=1 value=7.0f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5720 -1430 0 0 {name=lw10a sig_type=std_logic lab=n4}
 C {devices/lab_pin.sym} 5720 -1370 0 0 {name=lw10b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5840 -1400 0 0 {name=CWd5 m=1 value=26.5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5840 -1400 0 0 {name=CWd5 m=1 value=23.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5840 -1430 0 0 {name=lw11a sig_type=std_logic lab=d5}
 C {devices/lab_pin.sym} 5840 -1370 0 0 {name=lw11b sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 5960 -1400 0 0 {name=CWVREF m=1 value=16.5f footprint=1206 device="wire load"}
+C {devices/capa.sym} 5960 -1400 0 0 {name=CWVREF m=1 value=13.5f footprint=1206 device="wire load"}
 C {devices/lab_pin.sym} 5960 -1430 0 0 {name=lw12a sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 5960 -1370 0 0 {name=lw12b sig_type=std_logic lab=VSS}
 C {devices/capa.sym} 6080 -1400 0 0 {name=CWg0 m=1 value=3.0f footprint=1206 device="wire load"}
