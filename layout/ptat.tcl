@@ -273,22 +273,22 @@ set tp  1.0                    ;# trunk pitch
 # notes, section 4.2). Rows R1 to R3 beside the array, A, C, D above it.
 #          name   type  w   l   nf  {drain gate source bulk}
 set r1 {
-    {ML1   nmos  4  32  1  {dn  dn  VSS VSS}}
+    {ML1   nmos  4.4 32 1  {dn  dn  VSS VSS}}
     {MR1   pmos  6  8   1  {nd  v1  e1  e1}}
 }
 set r2 {
-    {ML2   nmos  4  32  1  {ng  dn  VSS VSS}}
+    {ML2   nmos  4.4 32 1  {ng  dn  VSS VSS}}
     {MNCt  nmos  6  4   1  {pg  e1  y   VSS}}
 }
 set r3 {
-    {MP1   pmos  16 8   1  {dn  v1  tail VDD}}
-    {MP2   pmos  16 8   1  {ng  v2  tail VDD}}
+    {MP1   pmos  24 8   1  {dn  v1  tail VDD}}
+    {MP2   pmos  24 8   1  {ng  v2  tail VDD}}
 }
 set ra {
-    {MN1   nmos  5  20  1  {v1  ng  VSS VSS}}
-    {MN2   nmos  5  20  1  {v2  ng  VSS VSS}}
-    {MNd   nmos  1  8   1  {nd  nd  VSS VSS}}
-    {MNP   nmos  1  8   3  {y   nd  VSS VSS}}
+    {MN1   nmos  6  26  1  {v1  ng  VSS VSS}}
+    {MN2   nmos  6  26  1  {v2  ng  VSS VSS}}
+    {MNd   nmos  2  12  1  {nd  nd  VSS VSS}}
+    {MNP   nmos  2  12  3  {y   nd  VSS VSS}}
 }
 # M1 : M2 = 1 : 3 as 2 + 6 units of 6u/8u, B B A B B A B B; MR2, three M2
 # units, beside them

@@ -14,19 +14,22 @@ on VDD.} -640 -520 0 0 0.4 0.4 {}
 T {MT: PMOS tail 4u/16u, gate pb = pg: a copy
 of the core's mirror current; long L for output
 resistance (common-mode and supply rejection)} 120 -270 0 0 0.25 0.25 {}
-T {MP1, MP2: PMOS pair 16u/8u, bulks on
+T {MP1, MP2: PMOS pair 24u/8u, bulks on
 VDD: the reverse body bias lifts the tail,
-so the pair keeps its VSD when hot (offset
-at ss, 120 C, 1.08 V: 1.96 mV in the core
-before commit e4f0524, bulk on the tail;
-0.91 mV as built);
-128 um2: amp1's offset moves VREF
-about 3.7 mV a mV (its share: 1.46 mV
-sigma at typ, mismatch budget)} 320 -110 0 0 0.25 0.25 {}
-T {ML1, ML2: NMOS mirror loads 4u/32u; the
+so the pair keeps its VSD when hot. 24u
+(16u before): slow_cold box TC 33.0 to
+28.5 ppm/C; 48u read 19.9 but held
+states_recover at 58.8 us at slow_cold
+(v1, v2 carry the pair's gates; 24u:
+45.9 us against 50); tc and states
+benches, schematic core, issue 13} 320 -110 0 0 0.25 0.25 {}
+T {ML1, ML2: NMOS mirror loads 4.4u/32u; the
 long loads cut amp1's systematic offset
-when hot and their gm, the area (128 um2)
-their random offset} 320 60 0 0 0.25 0.25 {}
+when hot and their gm, the area (141 um2)
+their random offset; 4.4u sets the
+systematic offset that balances typ
+against slow_cold (4u: slow_cold worse,
+4.8u: typ worse; hand scans, issue 13)} 320 60 0 0 0.25 0.25 {}
 N -40 -220 -60 -220 {lab=pb}
 N 0 -250 0 -280 {lab=VDD}
 N 0 -220 60 -220 {lab=VDD}
@@ -72,7 +75,7 @@ C {devices/lab_pin.sym} 0 -280 1 0 {name=l8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 60 -220 2 0 {name=l9 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -70 0 0 {name=MP1
 l=8u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -82,7 +85,7 @@ C {devices/lab_pin.sym} -240 -70 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} -120 -70 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 0 1 {name=MP2
 l=8u
-w=16u
+w=24u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -93,7 +96,7 @@ C {devices/lab_pin.sym} 120 -70 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -90 -140 1 0 {name=l14 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 80 0 1 {name=ML1
 l=32u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -103,7 +106,7 @@ C {devices/lab_pin.sym} -180 140 3 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -240 80 0 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 80 0 0 {name=ML2
 l=32u
-w=4u
+w=4.4u
 ng=1
 m=1
 model=sg13_lv_nmos

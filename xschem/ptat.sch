@@ -23,10 +23,11 @@ per uA, as every pg copy; long L for matching; their drains
 dr, da, db sit under the cascodes MPRc,
 MPAc, MPBc (below the sheet). I_P = 4.5 I_M lifts
 VBE, so V1 and amp1's inputs sit higher when hot} 120 -650 0 0 0.25 0.25 {}
-T {MNP[2:0]: NMOS 1u/8u, three units of MNd,
+T {MNP[2:0]: NMOS 2u/12u, three units of MNd,
 gate nd: the reference sink, I_R = 1.5 I_M from
 M1's own current, so the sinks' triode when hot
-does not move it; drain y under MNCt} 120 -390 0 0 0.25 0.25 {}
+does not move it; drain y under MNCt; three
+times the 1u/8u area for the copy's share} 120 -390 0 0 0.25 0.25 {}
 T {Q1: eight npn13G2 units (Nx = 1 each), the
 1 of N = 8, each its own Is draw: the npn
 share of the mismatch budget. selft=0 (in its
@@ -37,10 +38,11 @@ T {M1: two PMOS 6u/8u, bulk on source
 (own well); the 1 of K = 3; 96 um2
 for the M1/M2 share of the budget;
 6u units as drawn, B B A B B A B B} 1110 -380 0 0 0.25 0.25 {}
-T {MN1: NMOS sink 5u/20u on ng, I_M;
-100 um2 for the sinks' share of the mismatch
-budget; in triode when hot (V1 under VDSsat's
-4.2 UT floor), as MN2, so their ratio holds} 1110 -180 0 0 0.25 0.25 {}
+T {MN1: NMOS sink 6u/26u on ng, I_M;
+156 um2 for the sinks' share, the largest
+in TC after trim (mismatch notes); in triode
+when hot (V1 under VDSsat's 4.2 UT floor), as
+MN2, so their ratio holds} 1110 -180 0 0 0.25 0.25 {}
 T {Q2: sixty-four npn13G2 units (Nx = 1 each),
 N = 8, as separate instances: each its own
 mismatch draw. selft=0 (in its format), as
@@ -49,7 +51,7 @@ T {M2: six PMOS 6u/8u in parallel, each
 bulk on source (own well): K = 3, and
 n ln K = 1.33 <= 0.75 ln 8 = 1.56
 (design condition 1)} 2160 -380 0 0 0.25 0.25 {}
-T {MN2: NMOS sink 5u/20u on ng, I_M;
+T {MN2: NMOS sink 6u/26u on ng, I_M;
 as MN1} 2160 -180 0 0 0.25 0.25 {}
 T {amp1: drives ng until v1 = v2; its
 tail runs from pg} 2600 -130 0 0 0.25 0.25 {}
@@ -154,8 +156,8 @@ C {devices/lab_pin.sym} 3120 230 1 0 {name=l106 sig_type=std_logic lab=vbe}
 C {devices/lab_pin.sym} 3120 290 3 0 {name=l107 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3120 260 2 0 {name=l108 sig_type=std_logic lab=vbe}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 520 0 0 {name=MNd
-l=8u
-w=1u
+l=12u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -175,12 +177,13 @@ T {MR2[2:0]: three PMOS 6u/8u, units of M2,
 source and well on vbe, gate v2, drain VSS:
 draw I_M/2 from vbe as MR1 does from e1,
 so Q1 and Q2 keep equal currents} 3220 220 0 0 0.25 0.25 {}
-T {MNd: NMOS diode 1u/8u on nd, I_M/2;
-small units: nd's gate capacitance, charged by
-MR1 at start, sets part of the start-up time
-(startup at slow_cold with MK 0.15u/4u: MNd and
-six MNP 5u/20u 64.6 us; three MNP 1.5u/12u
-48.4 us, 1u/8u 45.9 us)} 2820 480 0 0 0.25 0.25 {}
+T {MNd: NMOS diode 2u/12u on nd, I_M/2;
+nd's gate capacitance, charged by MR1 at start,
+sets part of the start-up time (with MK
+0.15u/4u: MNd and six MNP 5u/20u 64.6 us; three
+MNP 1u/8u 45.9 us); 2u/12u for the copy's
+mismatch share: startup at slow_cold at most
+38.2 us with MK 0.6u/1u (schematic, issue 13)} 2820 480 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -660 -480 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} -660 -440 0 0 {name=p3 lab=pg}
 C {devices/iopin.sym} -660 -400 0 0 {name=p4 lab=ng}
@@ -217,8 +220,8 @@ C {devices/lab_pin.sym} 1510 -500 0 0 {name=l10 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 1570 -560 1 0 {name=l11 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1630 -500 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 1 {name=MNP[2:0]
-l=8u
-w=1u
+l=12u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -246,8 +249,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1070 -230 2 0 {name=l26 sig_type=std_logic lab=v1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 950 -170 0 0 {name=MN1
-l=20u
-w=5u
+l=26u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -275,8 +278,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2120 -230 2 0 {name=l33 sig_type=std_logic lab=v2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -170 0 0 {name=MN2
-l=20u
-w=5u
+l=26u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
