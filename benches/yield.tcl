@@ -41,15 +41,15 @@ namespace eval ::yield {
     variable temps    {27}
     for {set t -20} {$t <= 120} {incr t 10} {lappend temps $t}
 
-    # model/spreads.tcl on the sign-off run of commit 558cb4e (typ samples
-    # only: the corners reuse them until a run with samples at every corner)
-    variable run      "558cb4e"
+    # model/spreads.tcl on the sign-off run of commit 5ee1a16, with the
+    # model's defaults refitted to that run
+    variable run      "5ee1a16"
     # each corner: shift dv mV, ds uV/K, h against typ; mismatch sigmas of
     # dv mV, ds uV/K, h; correlations dv-ds, dv-h, ds-h
     variable spreads {
-        typ       {shift {0.0    0.0     0.0}    sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
-        slow_cold {shift {4.036  12.883  -1.144} sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
-        fast_hot  {shift {-3.736 -4.190  0.272}  sigma {4.404 11.887 0.204} rho {0.662 -0.508 -0.574}}
+        typ       {shift {0.0    0.0     0.0}    sigma {3.626 11.043 0.193} rho {0.819 -0.617 -0.410}}
+        slow_cold {shift {3.652  13.186  -0.921} sigma {3.712 11.596 0.325} rho {0.775 -0.777 -0.492}}
+        fast_hot  {shift {-2.484 -8.517  0.296}  sigma {3.567 10.909 0.102} rho {0.828 -0.640 -0.498}}
     }
 }
 

@@ -4,7 +4,7 @@
 // The macro as an SoC sees it, in continuous time (OpenVAF: no transition,
 // cross, timer, idtmod or absdelay). Every parameter comes from a block
 // simulation at one corner: benches/model.tcl fits them and writes the card.
-// The defaults are its fit at typ in the CI run of commit 558cb4e (extracted
+// The defaults are its fit at typ in the CI run of commit 5ee1a16 (extracted
 // core, the reference current copied from M1), which benches/yield.tcl runs;
 // refit them when the cells change.
 //
@@ -50,55 +50,55 @@ module murex_vref (VDD, VSS, VREF, TP, t0, t1, t2, t3, t4, en1, en2, en3, en4, e
 
     // ---- Core: PTAT current and VBE2 --------------------------------------
     parameter real    T0   = 300.15       from (0:inf);   // K, fit temperature (27 C)
-    parameter real    I0   = 5.540815e-06 from (0:inf);   // A, core current at T0
-    parameter real    MI   = 0.9825011;                   // core current power of T
-    parameter real    D2   = -0.01458061;                 // departure of ln ICORE, theta^2
-    parameter real    D3   = 0.001211257;                 //   theta^3
-    parameter real    D4   = -0.01269241;                 //   theta^4
-    parameter real    D5   = -0.01862712;                 //   theta^5
-    parameter real    VBE0 = 0.5641736    from (0:inf);   // V, VBE2 at T0
-    parameter real    VG0  = 0.9824508    from (0:inf);   // V, extrapolated bandgap
-    parameter real    ETA  = 3.291246;                    // curvature of VBE (XTI - MI)
-    parameter real    NI   = 1.410636;                    // VBE's share of D, in UT
+    parameter real    I0   = 5.577841e-06 from (0:inf);   // A, core current at T0
+    parameter real    MI   = 0.9755987;                   // core current power of T
+    parameter real    D2   = -0.01422621;                 // departure of ln ICORE, theta^2
+    parameter real    D3   = -0.002441266;                //   theta^3
+    parameter real    D4   = -0.01736254;                 //   theta^4
+    parameter real    D5   = -0.01121493;                 //   theta^5
+    parameter real    VBE0 = 0.5645013    from (0:inf);   // V, VBE2 at T0
+    parameter real    VG0  = 0.9824536    from (0:inf);   // V, extrapolated bandgap
+    parameter real    ETA  = 3.296096;                    // curvature of VBE (XTI - MI)
+    parameter real    NI   = 1.352528;                    // VBE's share of D, in UT
 
     // ---- Half VBE and M7 ---------------------------------------------------
-    parameter real    KH   = 0.4989099;                   // mid / VBE
-    parameter real    VH   = 0.0006698425;                // V, offset of mid
-    parameter real    VX0  = 0.02617845;                  // V, X - MID at T0
-    parameter real    VX1  = -0.01996049;                 // V, slope a 100 K
-    parameter real    VX2  = -0.0003955037;               // V, curvature a (100 K)^2
+    parameter real    KH   = 0.4988402;                   // mid / VBE
+    parameter real    VH   = 0.0006957505;                // V, offset of mid
+    parameter real    VX0  = 0.04571974;                  // V, X - MID at T0
+    parameter real    VX1  = -0.01381627;                 // V, slope a 100 K
+    parameter real    VX2  = -0.0003592254;               // V, curvature a (100 K)^2
 
     // ---- V3 and trim -------------------------------------------------------
-    parameter real    V3I  = -0.0274078;                  // V, intercept of V3 at 0 K
-    parameter real    K3   = 12.02855;                    // V3's PTAT gain, in UT
-    parameter real    C32  = 0.0003213552;                // V, curvature, theta^2
-    parameter real    C33  = -0.0003467444;               // V, theta^3
-    parameter real    G3   = -0.1051387;                  // V, V3's share of D
+    parameter real    V3I  = -0.02667267;                 // V, intercept of V3 at 0 K
+    parameter real    K3   = 11.30737;                    // V3's PTAT gain, in UT
+    parameter real    C32  = -1.110143e-05;               // V, curvature, theta^2
+    parameter real    C33  = -0.0007112678;               // V, theta^3
+    parameter real    G3   = -0.1071343;                  // V, V3's share of D
     parameter integer NOM  = 12           from [0:31];    // code of the fit (blank fuses)
-    parameter real    N50  = 1.251693     from (0:inf);   // M5's slope factor at T0
-    parameter real    N51  = 0.01462021;                  // its slope a 100 K
-    parameter real    N52  = 0.01254691;                  // its curvature
-    parameter real    R0   = 0.04894908   from [0:inf);   // segment 0 over M5's base width
-    parameter real    R1   = 0.09789366   from [0:inf);   // segment 1
-    parameter real    R2   = 0.1957807    from [0:inf);   // segment 2
-    parameter real    R3   = 0.3915495    from [0:inf);   // segment 3
-    parameter real    R4   = 0.7830826    from [0:inf);   // segment 4
+    parameter real    N50  = 1.251713     from (0:inf);   // M5's slope factor at T0
+    parameter real    N51  = 0.0133813;                   // its slope a 100 K
+    parameter real    N52  = 0.01229113;                  // its curvature
+    parameter real    R0   = 0.0593226    from [0:inf);   // segment 0 over M5's base width
+    parameter real    R1   = 0.11864      from [0:inf);   // segment 1
+    parameter real    R2   = 0.2372707    from [0:inf);   // segment 2
+    parameter real    R3   = 0.4745219    from [0:inf);   // segment 3
+    parameter real    R4   = 0.9490153    from [0:inf);   // segment 4
 
     // ---- Supply ------------------------------------------------------------
     parameter real    VDD0 = 1.2          from (0:inf);   // V, fit supply
-    parameter real    LS0  = 0.001062987;                 // V/V, line sensitivity at T0
-    parameter real    LS1  = 0.0002793588;                // V/V a 100 K
-    parameter real    LS2  = 0.0004362327;                // V/V a (100 K)^2
-    parameter real    LQ   = -0.0008827495;               // V/V^2, curvature in VDD
-    parameter real    TZ   = 4.119434e-05 from [0:inf);   // s, zero of the supply path
-    parameter real    ROUT = 212087.8     from (0:inf);   // ohm, output resistance
-    parameter real    COUT = 2.119408e-12 from (0:inf);   // F, output capacitance
-    parameter real    KDD  = 1.450412     from (0:inf);   // supply current / core current
+    parameter real    LS0  = 0.0009509173;                // V/V, line sensitivity at T0
+    parameter real    LS1  = 0.0002577114;                // V/V a 100 K
+    parameter real    LS2  = 0.0003814741;                // V/V a (100 K)^2
+    parameter real    LQ   = -0.0007905839;               // V/V^2, curvature in VDD
+    parameter real    TZ   = 4.634633e-05 from [0:inf);   // s, zero of the supply path
+    parameter real    ROUT = 206977.7     from (0:inf);   // ohm, output resistance
+    parameter real    COUT = 2.238409e-12 from (0:inf);   // F, output capacitance
+    parameter real    KDD  = 1.555593     from (0:inf);   // supply current / core current
 
     // ---- Start-up and test mux ---------------------------------------------
-    parameter real    VON  = 0.7323792    from (0:inf);   // V, supply threshold of the core
-    parameter real    TSU  = 6.230822e-06 from (0:inf);   // s, start-up time constant
-    parameter real    ISU  = 1.388223e-07 from [0:inf);   // A, start-up current while starting
+    parameter real    VON  = 0.7444694    from (0:inf);   // V, supply threshold of the core
+    parameter real    TSU  = 6.845918e-06 from (0:inf);   // s, start-up time constant
+    parameter real    ISU  = 1.390491e-07 from [0:inf);   // A, start-up current while starting
     parameter real    RON  = 16436.6      from (0:inf);   // ohm, mux switch, on
     parameter real    ROFF = 1.0e12       from (0:inf);   // ohm, mux switches, off: TP to the VREF tap
     parameter real    VW   = 0.01         from (0:inf);   // V, width of the logic and supply steps

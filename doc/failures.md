@@ -310,6 +310,58 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   fallback, a parked pin's state (Design condition 11).
 - Status: fixed; psrr_mismatch and line_mismatch are off signoff/pending.
 
+### 3.5 The corners' TC set at the hot end (review of the drawn core, G4)
+- Seen (tc bench, CI run of commit 558cb4e): 10.51 / 33.02 / 36.39 ppm/C at typ / slow_cold /
+  fast_hot. fast_hot rose 2.0 mV from 100 to 120 C; slow_cold fell 2.7 mV from 60 to 120 C.
+- Cause at fast_hot, traced by hand decks on the extracted core (output stage): most of it was
+  slope left after the trim, not leakage. The ff process's zero-slope output sat 2.3 mV below
+  typ's, so a part trimmed to typ's target kept +7 uV/K; the leakage rise sat on top of it. The
+  kit's PSP cards (SWJUNCAP = 3) make the hot leakage of M5's and the segments' drains almost
+  all gate-edge current, which scales with channel width whatever the finger count (one 32u M5
+  unit at ff, 120 C: gate edge 0.725 nA, bottom 1.1e-13 A), so shared diffusion cannot cut it.
+  The same leakage holds slow_cold up (0.90 nA a unit at ss, more VSD there): every cure that
+  cuts it makes slow_cold worse.
+- Attempts on the output stage (hand decks, extracted core, ppm/C at typ / slow_cold / fast_hot):
+  (1) drain switches taking the off segments' drains off d5: 4.42 / 50.39 / 28.05. (2) M10 four
+  units, M4 14.6u, M5 four 26.4u, segment unit 6u: 7.61 / 45.07 / 10.78; with drain switches
+  15.41 / 56.30 / 4.21. (3) M10 four units, M4 20u / 18u / 17u: 19.06 / 14.87 / 26.67,
+  11.02 / 26.99 / 21.00, 6.48 / 33.53 / 17.70; at 30u the zero-slope output fell to 525.5 mV.
+  (4) M10 five units, M4 17.5u: 3.95 / 37.54 / 14.03. (5) M7 L 0.3u: 14.50 / 18.38 / 27.12.
+  (6) single-knob scans of M7's L, M10's count, M4's W and L, M5's L: none moved slow_cold's
+  tilt enough to beat its droop. (7) M7 12 units on six M10 with MD, M6 4.5u/36u: 8.96 / 29.91
+  / 19.46 (tc bench), M6's margin 19 mV at ss, -20 C; rejected.
+- Fix at fast_hot (commit f3445e4): M7's current density doubled (M10 eight units, M7 sixteen),
+  which moves the ff zero-slope output from -2.3 to +0.24 mV of typ's; M4 17.5u/10u, M5 four
+  37.6u/0.5u units, segment unit 8.56u (largest step 1.87 / 1.83 / 1.92 mV, span +16.4 /
+  -17.4 mV at typ). tc 7.51 / 32.12 / 17.63 ppm/C (`signoff sim` tc, extracted core, old core
+  sizes); supply 8.04 to 8.63 uA at typ.
+- Cause at slow_cold: the core's droop when hot (section 3.2; amp1's pair short of VSD, the
+  sinks in triode). Attempts on the core (`signoff sim` tc, schematic core, with the output
+  stage above; ppm/C at typ / slow_cold / fast_hot): (8) sinks 6u/26u, MNd and MNP 2u/12u,
+  amp1's pair 48u/8u, loads 4.4u/32u: 9.67 / 19.87 / 16.73, but states_recover 58.8 us at
+  slow_cold (limit 50): the pair's gates load v1 and v2; sinks back at 5u/20u 59.6 us, amp1's
+  tail 6u/16u 60.5 us, MNd and MNP back at 1u/8u 57.4 us, the pair at 32u/8u 54.8 us.
+  (9) the pair at 16u/8u: 6.17 / 33.03 / 14.29, states 40.6 us. (10) kept, the pair at 24u/8u:
+  7.49 / 28.52 / 15.32, states 45.9 us. amp1's loads set its systematic offset, which trades
+  typ against slow_cold (4u: slow_cold worse, 4.8u: typ worse; hand scans).
+- Status: fast_hot and typ meet the 25 ppm/C stretch; slow_cold does not (CI figures in
+  section 3.6).
+
+### 3.6 TC after trim in every part (review of the drawn core, G1)
+- Seen: tc_mismatch ran at typ only (30 samples, worst 59.4 ppm/C); the same samples at
+  slow_cold read up to 70.5 ppm/C (2 of 30 over 60), at fast_hot up to 87.5 (6 of 30).
+- Cause (scripts/mismatch.tcl --tc, group by group, schematic netlists of commit 321f5bc):
+  the sinks MN1, MN2 and the copy spread TC after trim most at every corner (TC sigma 10.8 /
+  14.9 / 12.9 and 7.0 / 8.3 / 12.0 ppm/C at typ / slow_cold / fast_hot), not amp1, M1/M2 or
+  the output stage; and the hot end of each corner follows the trimmed code (correlation of
+  TC with code -0.92 for npn13G2 at slow_cold, +0.98 for the sinks at fast_hot), so a part
+  trimmed down at slow_cold adds its slope to the hot droop and one trimmed up at fast_hot to
+  the hot rise (doc/mismatch.md).
+- Attempts: the output stage of section 3.5 (fast_hot, 30 samples: 9.16 to 62.76 ppm/C, one
+  over 60, against six before); the core of section 3.5 (slow_cold, 30 samples, schematic
+  core: pair 24u/8u 7.89 to 87.66 ppm/C, three over 60, sample 10 trimmed to code 1 with VREF
+  8 mV low at 120 C; pair 48u/8u 4.43 to 60.65 ppm/C, one over 60, with states_recover failing).
+
 ## 4. Layout
 
 ### 4.1 First cut against the kit's DRC deck

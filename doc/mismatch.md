@@ -1,10 +1,14 @@
 # murex-vref: mismatch budget
 
-The untrimmed spread of VREF, group by group, against the budget that the trim span sets
-(Design condition 5). Section 1 states the budget, section 2 the measured shares, section 3
-what closing the gap takes; section 4 lists the attempts so far.
+The spread of VREF over the fixed-seed mismatch samples, group by group, against two budgets:
+the untrimmed spread that the trim span must cover (Design condition 5), and the TC after trim
+that every part must hold (the architecture's budget table, TC over mismatch). Section 1 states
+both budgets, section 2 the measured shares, section 3 what closing the gaps takes; section 4
+lists the attempts.
 
-## 1. Budget
+## 1. Budgets
+
+### 1.1 Untrimmed spread
 
 With the largest step held at 2 mV the trim span is at most about 35 mV, +-15 mV about the
 nominal code. Every corner's untrimmed offset plus 3 sigma of mismatch must fit there. With the
@@ -14,7 +18,7 @@ splits it by group; the shares add as squares.
 | group | devices | budget sigma, mV |
 |---|---|---|
 | npn | Q1, Q2 (npn13G2, 10 % Is sigma a unit) | 2.4 |
-| sinks | MN1, MN2 (before commit e4f0524 also the reference sinks MNR1, MNR2) | 1.3 |
+| sinks | MN1, MN2 | 1.3 |
 | amp1 | amp1's pair, loads and tail | 1.1 |
 | m12 | M1, M2 | 0.8 |
 | output | the output stage, trim segments included | 0.8 |
@@ -22,78 +26,77 @@ splits it by group; the shares add as squares.
 | mirror | MPR, MPA, MPB and their cascodes | 0.3 |
 | total | | 3.3 |
 
+The group ``copy`` (MR1, MR2, MNd, MNP, MNCt), added with the copied reference current of commit
+e4f0524, has no share of its own in this budget; it took the reference sinks' place.
+
+### 1.2 TC after trim
+
+The trim adds only PTAT, so an offset that is not PTAT turns into slope after the 27 C trim: 1 mV
+is about 5.5 ppm/C. Every part holds 60 ppm/C when the corner's nominal TC plus 3 sigma of the
+samples' TC does, so the sigma of that offset may be at most (60 - nominal TC) / 16.5 mV, or, in
+TC, at most (60 - nominal TC) / 3 ppm/C. The table below gives that budget at each corner for
+the nominal TC of the design before this issue's resizes (tc bench, CI run of commit 558cb4e)
+and of the design as built (section 2.2).
+
+| corner | nominal TC before, ppm/C | budget, offset mV / TC ppm/C | nominal TC as built, ppm/C | budget, offset mV / TC ppm/C |
+|---|---|---|---|---|
+| typ | 10.5 | 3.0 / 16.5 | 7.5 | 3.2 / 17.5 |
+| slow_cold | 33.0 | 1.6 / 9.0 | 28.5 | 1.9 / 10.5 |
+| fast_hot | 36.4 | 1.4 / 7.9 | 15.3 | 2.7 / 14.9 |
+
+The nominal TC as built is the tc bench's on the schematic core of commit 5ee1a16 (`signoff sim`
+tc, `--schematic`, each corner); section 2.2 gives the CI run's.
+
 ## 2. Measured shares
 
 Each group run keeps the kit's mismatch models on one group's devices only (mm_ok = 0 on every
-other kit device): `tclsh scripts/mismatch.tcl --corner C --samples 30 GROUP ...`, fixed seeds
-1 to 30, VREF at the nominal code with test mode off, schematic netlists with wire loads, on
-commit c19af28 (2026-12-25). The row
-"all" keeps every device's mismatch. Sigma of VREF in mV, by corner:
+other kit device): `tclsh scripts/mismatch.tcl --corner C --samples 30 --tc GROUP ...`, fixed
+seeds 1 to 30, schematic netlists with wire loads. The untrimmed figure is VREF at the nominal
+code, test mode off; the TC figure trims each sample to the code nearest the trim target at
+27 C and 1.2 V and reads its box TC over -20 to 120 C at the corner's supply. The row "all"
+keeps every device's mismatch, "none" no device's (the nominal part). With 30 samples a sigma
+is known to about +-13 %.
 
-| group | typ | slow_cold | fast_hot | budget |
-|---|---|---|---|---|
-| npn | 3.57 | 2.98 | 3.73 | 2.4 |
-| sinks | 2.12 | 2.16 | 1.31 | 1.3 |
-| amp1 | 1.46 | 1.46 | 1.32 | 1.1 |
-| m12 | 0.79 | 0.78 | 0.58 | 0.8 |
-| output | 0.99 | 0.99 | 0.97 | 0.8 |
-| stack | 0.52 | 0.52 | 0.50 | 0.5 |
-| mirror | 0.27 | 0.28 | 0.20 | 0.3 |
-| groups, as squares | 4.62 | 4.20 | 4.35 | 3.3 |
-| all | 5.44 | 4.94 | 4.79 | 3.3 |
+### 2.1 Before the resizes
 
-The same runs on commit cd7b4ba, before the output stage took I4/3 into M6 (its M4 in
-stronger inversion passed more of the core current's spread into V3), gave 7.08 / 6.37 /
-6.47 mV for "all" and npn 4.64 / 3.84 / 5.07 mV. The start-up and the test mux added nothing
-at typ there (sigma 0.00 mV). "All" exceeds the groups' square sum at each corner; with 30
-samples a sigma is known to about +-13 %, so part of the gap is sampling.
+The group runs on the cells of commit 321f5bc (the design before this issue), three corners.
+Each cell gives the untrimmed sigma in mV, then TC mean / sigma / worst in ppm/C, the samples
+over 60 ppm/C and the range of trimmed codes.
 
-From commit 58aba79 on, M1 and M2 are 6u units (2 + 6, the same area as before) and the macro
-simulates the drawn core's extraction, whose device names draw the mismatch in another order.
-The group runs above were not repeated on it. The sign-off run of that commit reads
-untrimmed_mismatch at mean +- 3 sigma -13.54 / +13.43 mV at typ, against -17.05 / +15.56 mV on
-commit 394aa85.
+| group | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| none | 0 / 10.5 / 0 / 10.5, 0, 12 | 0 / 33.0 / 0 / 33.0, 0, 8 | 0 / 36.3 / 0 / 36.3, 0, 16 |
+| all | 5.17 / 22.9 / 11.4 / 46.4, 0, 2..24 | 4.60 / 38.3 / 25.2 / 96.0, 6, 0..19 | 6.10 / 38.1 / 17.0 / 68.4, 4, 5..29 |
+| npn | 3.80 / 11.4 / 4.9 / 26.8, 0, 5..27 | 3.16 / 34.1 / 11.2 / 61.5, 1, 2..22 | 4.79 / 37.6 / 2.7 / 42.9, 0, 8..31 |
+| sinks | 1.55 / 20.3 / 10.8 / 47.5, 0, 10..16 | 1.59 / 30.3 / 14.9 / 63.5, 2, 6..12 | 1.23 / 41.4 / 12.9 / 65.7, 3, 14..20 |
+| copy | 1.98 / 16.8 / 7.0 / 34.7, 0, 8..16 | 2.00 / 33.5 / 8.3 / 52.5, 0, 5..12 | 1.89 / 37.4 / 12.0 / 59.0, 0, 12..20 |
+| amp1 | 1.55 / 13.2 / 3.0 / 21.3, 0, 10..14 | 1.55 / 32.7 / 3.3 / 40.9, 0, 6..10 | 1.64 / 37.0 / 8.7 / 54.9, 0, 13..19 |
+| m12 | 0.83 / 13.4 / 5.7 / 30.6, 0, 11..15 | 0.83 / 31.3 / 6.5 / 42.9, 0, 7..10 | 0.77 / 38.7 / 5.6 / 54.1, 0, 15..19 |
+| output | 1.02 / 13.3 / 4.6 / 22.8, 0, 10..14 | 1.02 / 31.9 / 4.9 / 44.0, 0, 6..10 | 1.01 / 38.3 / 6.6 / 52.4, 0, 14..19 |
+| stack | 0.52 / 12.8 / 3.1 / 17.4, 0, 11..13 | 0.52 / 31.4 / 3.0 / 38.3, 0, 7..9 | 0.49 / 38.4 / 3.2 / 42.7, 0, 15..17 |
+| mirror | 0.25 / 11.3 / 1.9 / 16.8, 0, 12..13 | 0.25 / 32.0 / 2.1 / 35.1, 0, 8..9 | 0.24 / 37.6 / 2.4 / 42.3, 0, 16..17 |
 
-Commit e4f0524 copies the reference current from M1 (MR1 into MNd, MNP; MR2 on the vbe side):
-the reference sinks on ng are gone, and the group ``copy`` (MR1, MR2, MNd, MNP, MNCt) is new.
-The group runs on its tree, schematic netlists with wire loads, 30 samples (`tclsh
-scripts/mismatch.tcl --corner C --samples 30 all npn sinks copy amp1 m12 mirror output stack`
-at each corner). Sigma of VREF in mV:
+Read against the budgets:
 
-| group | typ | slow_cold | fast_hot | budget |
-|---|---|---|---|---|
-| npn | 3.80 | 3.16 | 4.79 | 2.4 |
-| sinks (MN1, MN2) | 1.55 | 1.59 | 1.23 | 1.3 |
-| copy | 1.98 | 2.00 | 1.89 | - |
-| amp1 | 1.55 | 1.55 | 1.64 | 1.1 |
-| m12 | 0.50 | 0.50 | 0.48 | 0.8 |
-| output | 1.02 | 1.02 | 1.01 | 0.8 |
-| stack | 0.52 | 0.52 | 0.49 | 0.5 |
-| mirror | 0.25 | 0.25 | 0.24 | 0.3 |
-| groups, as squares | 4.98 | 4.53 | 5.68 | 3.3 |
-| all | 5.17 | 4.60 | 6.10 | 3.3 |
+- TC after trim is spread most by the sinks and the copy at every corner, not by the groups the
+  architecture's budget table names (amp1's pair, M1/M2, M4/M5, the stack). A current ratio set
+  by a device in weak or moderate inversion errs by exp(dVT / n UT), which is a constant offset
+  of dVT / n in the loop: not PTAT.
+- npn13G2's Is mismatch is PTAT at the loop's input and trims out at typ and fast_hot (TC sigma
+  4.9 and 2.7 ppm/C), but not at slow_cold (11.2 ppm/C): the loop's gain changes at the hot end
+  there, where the sinks enter triode (failure notes, section 3.2).
+- The hot end follows the trimmed code: the correlation of TC with code is -0.92 (npn), -0.91
+  (sinks) and -0.79 (all) at slow_cold, +0.79, +0.98 and +0.64 at fast_hot. A part trimmed down
+  at slow_cold adds its slope to the hot droop; one trimmed up at fast_hot adds it to the rise.
+- The m12 column is M1 and M2; the same runs before commit 64d9b91, whose glob missed M1's
+  units, gave 0.50 / 0.50 / 0.48 mV, M2 alone.
 
-The copy takes the share the reference sinks held, and more: MR1 against MR2 sets Q1's current
-against Q2's, and its units are small (failure notes, section 3.1).
+These runs trim on VREF with the pin floating; the sign-off's tc bench trims through the test
+pin and takes the worst of three pin states, and it simulates the drawn core's extraction, whose
+device names draw the mismatch in another order: its samples are other parts (typ "all" there:
+21.3 / 14.3 / 59.4 ppm/C, CI run of commit 558cb4e).
 
-## 3. What closing it takes
+### 2.2 As built
 
-- npn: the gain from the spread of delta VBE to VREF is about 3.7 (sigma of delta VBE
-  UT x 0.1 x sqrt(1/8 + 1/64) = 0.97 mV at typ, against 3.57 mV of VREF). Reaching 2.4 mV at
-  the same N = 8 takes about 2.2 times the units (Q1 18, Q2 144), against the npn array's
-  area and the sinks' headroom when hot (failure notes, section 3.2).
-- sinks: 2.12 to 1.3 mV takes about 2.7 times their area at the same current, which their
-  gate level ng limits (failure notes, section 3.2).
-- amp1: 1.46 to 1.1 mV takes about 1.8 times the pair's area.
-- output, m12, stack and mirror are within their shares or about 1.2 times them.
-
-## 4. Attempts
-
-Recorded in the failure notes, section 3.1: (1) sinks 1u/4u to 4u/16u; (2) N = 24, rejected
-for the hot end; (3) amp1 pair 8u/8u; (4) Q1 of 4 units; (5) kept: Q1 of 8 units against 64,
-I_P = 3 I_N, larger sinks, M1/M2 and amp1. The first cut's group run (npn 9.5, amp1 3.6, sinks
-3.7, M1/M2 2.1, output 2.2, stack 0.5 mV at typ) fell with (5) to the shares of commit cd7b4ba
-(section 2), the total from about 12 mV to 7.1 mV; the output stage that takes I4/3 into M6
-brought it to 5.4 mV. With it every one of the 30 samples at typ trims to within 3 mV (row
-trim_error_mismatch met in the sign-off run of commit c19af28); the rows untrimmed_mismatch
-and tc_mismatch stay on signoff/pending.
+The group runs on the cells of commit 5ee1a16 (output stage of commit f3445e4; sinks 6u/26u, MNd
+and MNP 2u/12u, amp1's pair 24u/8u and loads 4.4u/32u).
