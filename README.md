@@ -55,77 +55,89 @@ code ^ NOMINAL, not the code: at power-up the override is off and trim = trim_in
 ## 2. Results
 
 The table gives every row of the specification and the project's design checks from one whole
-run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 558cb4e
-(2026-12-25). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
+run: `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean clone of commit 5ee1a16
+(2026-12-26). ptat with amp1 is the drawn core's extraction (layout/ptat.tcl, scripts/pex.tcl);
 startup, halfvbe, outstage and testmux are schematics with wire loads. So every transistor
 figure is taken on the extracted core, the rows the specification marks extracted (tc with the
 trim re-run, line, psrr) among them; the tool's own table says "on the schematic" of the whole
 run, since four leaves are schematics. model_match compares the Verilog-A model, fitted from
 block simulations, with those transistors; the testport rows come from the logic bench and the
 OpenROAD flow. Columns typ, slow_cold (ss, -20 C, 1.08 V) and fast_hot (ff, 120 C, 1.32 V) give
-each corner's figure, or its range over a row's supply, temperature or code points; rows with
-samples run 30 fixed-seed mismatch samples at typ, and line_mismatch, psrr_mismatch and
-startup_mismatch at each corner. Rows from pm_amp1 down are the project's own design checks.
-Every missed row, and every run without a figure, is on signoff/pending with its reason; the run
-ends SIGNOFF OPEN, and `signoff run signoff/ptat.toml` (the drawn core alone: drc, lvs,
-extraction, row ptat_ratio 2.113 to 2.164 UT) ends SIGNOFF PASS in the same CI run, which took
-13 min 50 s.
+each corner's figure, or its range over a row's supply, temperature or code points; rows run on
+the 30 fixed-seed mismatch samples give the corner's worst part and the count of runs, and
+untrimmed_mismatch and span_margin the mean less and plus 3 sigma. Rows from pm_amp1 down are
+the project's own design checks. Every missed row is on signoff/pending with its reason; the
+run ends SIGNOFF OPEN once that list names them, and `signoff run signoff/ptat.toml` (the drawn
+core alone: drc, lvs, extraction, row ptat_ratio 2.113 to 2.164 UT) ends SIGNOFF PASS in the
+same CI run.
 
 | row | limit | typ | slow_cold | fast_hot | worst, where | status |
 |---|---|---|---|---|---|---|
-| trim_error | at most 3 mV | 0.1146 | 0.2851 | 0.1609 | 0.2851 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_error_mismatch | at most 3 mV | 30 samples |  |  | 0.537 mV, typ temp=27 vdd=1.2 sample 20 | met |
-| trim_target | at least 585, at most 615 mV | 592.1 |  |  | 592.112 mV, typ | met |
-| tc | at most 60 ppm/C | 10.51 | 33.02 | 36.39 | 36.39 ppm/C, fast_hot | met |
-| line | at most 3 mV/V | 1.092 | 0.8917 | 1.983 | 1.98333 mV/V, fast_hot | met |
-| psrr | at least 46 dB | 59.37 | 58.48 | 54.66 | 54.6635 dB, fast_hot | met |
-| supply_current | at most 12 uA | 8.035 |  |  | 8.03503 uA, typ temp=27 vdd=1.2 | met |
-| startup | at most 50 us | 20.53 to 30.02 | 25.47 to 40.39 | 19.98 to 25.63 | 40.3857 us, slow_cold temp=-20 vdd=1.08 | met |
-| test_mode | at most 0.5 mV | 0.001517 | 0.0006192 | 0.003516 | 0.00351649 mV, fast_hot temp=27 | met |
-| model_match | at most 1 mV | 0.0811 | 0.1398 | 0.1101 | 0.1398 mV, slow_cold | met |
-| testport_bench | at most 0 | 0 |  |  | 0, typ | met |
-| testport_period | at most 100 ns | 100 |  |  | 100 ns, typ | met |
-| testport_setup | at least 0 ns | 8.99 |  |  | 8.99 ns, typ | met |
-| testport_hold | at least 0 ns | 0.1306 |  |  | 0.1306 ns, typ | met |
-| testport_drc | at most 0 | 0 |  |  | 0, typ | met |
-| pm_amp1 | at least 45 deg | 50.05 | 51.48 | 62.58 | 50.0457 deg, typ | met |
-| pm_amp2 | at least 45 deg | 64.3 | 64.49 | 61.7 | 61.6983 deg, fast_hot | met |
-| fold_kick | at most 23 % | 0.2759 | 6.426 | 0.06576 | 6.42566 %, slow_cold | met |
-| states_recover | at most 50 us | 37.01 | 34.16 | 20.86 | 37.0073 us, typ | met |
-| testport_gates | at most 0 | 0 |  |  | 0, typ | met |
-| model_segments | at most 2 % | 0.013 | 0.015 | 0.05 | 0.05 %, fast_hot | met |
-| tester_wait | at most 160 us | 39.04 | 81.5 | 40.82 | 81.5049 us, slow_cold temp=27 | met |
-| headroom | at least 0 mV | -104.4 to 48.85 | -155.1 to 32.75 | -56.64 to 61.98 | -155.114 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
-| trim_step | at most 2 mV | 1.547 | 1.518 | 1.581 | 1.5809 mV, fast_hot temp=27 vdd=1.2 | met |
-| trim_span_up | at least 12 mV | 14.93 | 14.71 | 15.14 | 14.706 mV, slow_cold temp=27 vdd=1.2 | met |
-| trim_span_down | at least 12 mV | 14.96 | 14.7 | 15.24 | 14.699 mV, slow_cold temp=27 vdd=1.2 | met |
-| untrimmed_corner | at most 6 mV | 0.115 | 3.907 | 3.984 | 3.984 mV, fast_hot temp=27 vdd=1.2 | met |
-| untrimmed_mismatch | at least -6, at most 6 mV | 3 sigma of 30 samples |  |  | -13.844 mV, typ temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
-| target_slow_cold | at most 4 mV | 0.113 |  |  | 0.113 mV, typ | met |
-| target_fast_hot | at most 4 mV | 2.31 |  |  | 2.31 mV, typ | met |
-| rout | at least 150, at most 250 kOhm | 212.1 | 230.7 | 205 | 230.72 kOhm, slow_cold | met |
-| line_mismatch | at most 3 mV/V | 30 samples | 22 of 30 samples | 30 samples | 2.079 mV/V, fast_hot (typ 1.196, slow_cold 1.029 where a figure came) | 8 runs at slow_cold without a figure (pending) |
-| psrr_mismatch | at least 46 dB | 30 samples | 21 of 30 samples | 30 samples | 54.32 dB, fast_hot (typ 58.59, slow_cold 56.64 where a figure came) | 9 runs at slow_cold without a figure (pending) |
-| startup_mismatch | at most 50 us | 360 runs, 3 corners |  |  | 44.915 us, slow_cold temp=-20 vdd=1.08 sample 13 | met |
-| psrr_codes | at least 46 dB | 59.18 to 59.7 | 58.37 to 59.17 | 53.89 to 56.09 | 53.8884 dB, fast_hot code=0 | met |
-| line_codes | at most 3 mV/V | 1.05 to 1.117 | 0.875 to 0.8958 | 1.779 to 2.112 | 2.1125 mV/V, fast_hot code=0 | met |
-| tc_mismatch | at most 60 ppm/C | 30 samples |  |  | 59.4 ppm/C, typ sample 13 | met |
-| trim_target_constant | at least 585, at most 615 mV | 592.1 |  |  | 592.1 mV, typ temp=27 vdd=1.2 | met |
+| trim_error | at most 3 mV | 0.2496 | 0.0857 | 0.3658 | 0.3658 mV, fast_hot temp=27 vdd=1.2 | met |
+| trim_error_mismatch | at most 3 mV | 0.6701 (30 runs) | | | 0.6701 mV, typ temp=27 vdd=1.2 sample 9 | met |
+| trim_target | at least 585, at most 615 mV | 594 | | | 593.95 mV, typ | met |
+| tc | at most 60 ppm/C | 7.5 | 28.52 | 21.12 | 28.52 ppm/C, slow_cold | met |
+| line | at most 3 mV/V | 0.9875 | 0.7792 | 1.846 | 1.8458 mV/V, fast_hot | met |
+| psrr | at least 46 dB | 60.26 | 59.69 | 55.31 | 55.31 dB, fast_hot | met |
+| supply_current | at most 12 uA | 8.675 | | | 8.6754 uA, typ temp=27 vdd=1.2 | met |
+| startup | at most 50 us | 23.21 to 30.66 | 28.4 to 39.83 | 21.21 to 27.01 | 39.835 us, slow_cold temp=120 vdd=1.08 | met |
+| test_mode | at most 0.5 mV | 0.001527 | 0.0005486 | 0.003578 | 0.0035779 mV, fast_hot temp=27 | met |
+| model_match | at most 1 mV | 0.109 | 0.1538 | 0.093 | 0.1538 mV, slow_cold | met |
+| testport_bench | at most 0 | 0 | | | 0, typ | met |
+| testport_period | at most 100 ns | 100 | | | 100 ns, typ | met |
+| testport_setup | at least 0 ns | 8.99 | | | 8.99 ns, typ | met |
+| testport_hold | at least 0 ns | 0.1306 | | | 0.1306 ns, typ | met |
+| testport_drc | at most 0 | 0 | | | 0, typ | met |
+| pm_amp1 | at least 45 deg | 55.93 | 56.6 | 69.57 | 55.933 deg, typ | met |
+| pm_amp2 | at least 45 deg | 64.63 | 68.75 | 63.44 | 63.44 deg, fast_hot | met |
+| fold_kick | at most 23 % | 0.005002 | 3.062 | 0.00515 | 3.0621 %, slow_cold | met |
+| states_recover | at most 50 us | 38.21 | 48.48 | 18.37 | 48.478 us, slow_cold | met |
+| testport_gates | at most 0 | 0 | | | 0, typ | met |
+| model_segments | at most 2 % | 0.015 | 0.02 | 0.038 | 0.038 %, fast_hot | met |
+| tester_wait | at most 160 us | 38.53 | 37.31 | 40.18 | 40.178 us, fast_hot temp=27 | met |
+| headroom | at least 0 mV | -107.6 to 48.88 | -159.1 to 32.78 | -59.33 to 62.04 | -159.14 mV, slow_cold temp=120 vdd=1.32 | missed (pending) |
+| trim_step | at most 2 mV | 1.866 | 1.826 | 1.915 | 1.9148 mV, fast_hot temp=27 vdd=1.2 | met |
+| trim_span_up | at least 12 mV | 16.38 | 16.11 | 16.64 | 16.115 mV, slow_cold temp=27 vdd=1.2 | met |
+| trim_span_down | at least 12 mV | 17.4 | 17.07 | 17.79 | 17.068 mV, slow_cold temp=27 vdd=1.2 | met |
+| untrimmed_corner | at most 6 mV | 0.25 | 3.405 | 2.895 | 3.405 mV, slow_cold temp=27 vdd=1.2 | met |
+| untrimmed_mismatch | at least -6, at most 6 mV | -11.5 / 10.38 | -7.829 / 14.01 | -14.09 / 7.715 | -14.091 mV, fast_hot temp=27 vdd=1.2, 3sigma of 30 samples | missed (pending) |
+| trim_error_corners | at most 3 mV | | 0.6453 (30 runs) | 0.5743 (30 runs) | 0.6453 mV, slow_cold temp=27 vdd=1.2 sample 8 | met |
+| span_margin | at least 0 mV | 6.776 / 21.26 | 4.843 / 21.37 | 4.135 / 21.69 | 4.135 mV, fast_hot temp=27 vdd=1.2, 3sigma of 30 samples | met |
+| target_slow_cold | at most 4 mV | 0.504 | | | 0.504 mV, typ | met |
+| target_fast_hot | at most 4 mV | 0.204 | | | 0.204 mV, typ | met |
+| rout | at least 150, at most 250 kOhm | 207 | 224.4 | 200.5 | 224.41 kOhm, slow_cold | met |
+| line_mismatch | at most 3 mV/V | 1.083 (30 runs) | 0.8958 (30 runs) | 1.975 (30 runs) | 1.975 mV/V, fast_hot sample 9 | met |
+| psrr_mismatch | at least 46 dB | 59.46 (30 runs) | 47.65 (30 runs) | 54.92 (30 runs) | 47.648 dB, slow_cold sample 27 | met |
+| startup_mismatch | at most 50 us | 30.84 (120 runs) | 41.86 (120 runs) | 26.79 (120 runs) | 41.855 us, slow_cold temp=120 vdd=1.08 sample 20 | met |
+| psrr_codes | at least 46 dB | 60.08 to 60.59 | 59.56 to 60.58 | 54.56 to 56.7 | 54.555 dB, fast_hot code=0 | met |
+| line_codes | at most 3 mV/V | 0.9458 to 1.004 | 0.7625 to 0.7833 | 1.658 to 1.954 | 1.9542 mV/V, fast_hot code=0 | met |
+| tc_mismatch | at most 60 ppm/C | 44.26 (30 runs) | 60.2 (30 runs) | 54.08 (30 runs) | 60.2 ppm/C, slow_cold sample 9 | missed (pending) |
+| trim_target_constant | at least 585, at most 615 mV | 594 | | | 594 mV, typ temp=27 vdd=1.2 | met |
 
-The stretch rows read: tc_stretch 10.51 / 33.02 / 36.39 ppm/C at typ / slow_cold / fast_hot
-(limit 25), noise 44.28 / 41.97 / 48.76 uV (limit 20), trim_yield 97.4 % of 500 parts on the
-model refitted to this run (no bound; every part trims within 3 mV, TC decides; `signoff sim
-signoff/murex-vref.toml yield --corner typ` after the refit, while the run itself, on the
-earlier fit, read 66.8 %). In short, every row is met at every
-corner and over the samples but the untrimmed mismatch spread, the sinks' headroom when hot
-(failure notes, section 3.2), and 9 and 8 of the 30 samples at slow_cold in which the psrr and
-line benches find no operating point by Newton (section 3.4). Row tc, missed at slow_cold until
-commit e4f0524, is met at every corner since the reference current is copied from M1's own
-current (section 3.3; review table, section 8), and tc_mismatch is met with 0.6 ppm/C to spare.
-Drawn at the schematic's finger widths, the extracted core gives the schematic's operating point
-within 0.01 mV at typ (doc/layout.md, section 5). All six planted faults are caught:
-startup_disabled, core_dead (twice), fuse_xor and trim_segment in this configuration,
-npn_dummy in signoff/ptat.toml.
+The stretch rows read: tc_stretch 7.50 / 28.52 / 21.12 ppm/C at typ / slow_cold / fast_hot
+(limit 25), noise 35.18 / 33.24 / 39.13 uV rms (limit 20; 16.4 uV/rtHz at 1 Hz at typ, amp1's
+pair the largest share, datasheet section 4.3). The trim yield on the model, 500 parts at each
+corner with that corner's process shift and mismatch spreads (rows trim_yield and
+trim_yield_corners), reads 100 / 91.0 / 100 % at typ / slow_cold / fast_hot on the model
+refitted to this run (`signoff sim signoff/murex-vref.toml yield --corner C` after the refit;
+the run itself, on the earlier fit and typ's spreads at every corner, read 98.0 / 96.8 / 78.0
+%); every part trims within 3 mV, and TC decides at slow_cold.
+
+In short: every row is met at every corner and over the samples but three. tc_mismatch misses
+in one part of the 90 runs, slow_cold sample 9 at 60.2 ppm/C (trimmed to code 4: the ss
+core's hot droop grows in parts trimmed down; failure notes, sections 3.5 and 3.6); typ's
+worst part reads 44.3 and fast_hot's 54.1 ppm/C, against 59.4 and 87.5 (the latter by
+`signoff sim`, review G1) before. untrimmed_mismatch misses its +-6 mV budget with a sigma of
+3.6 mV at each corner (5.2 to 6.1 mV before), yet every part trims within 0.67 mV and the span
+left beyond each part's error holds at every corner (span_margin, mean less 3 sigma 4.1 mV at
+fast_hot). headroom stays missed by the core's sinks in triode when hot (section 3.2). psrr and
+line give a figure in every sample at every corner on the checked fallback (Design condition 13;
+section 3.4). The output stage's M7 at twice its current density moved the ff intercept onto
+typ's, and amp1's pair at 24u/8u eased the ss droop: the corners' nominal TC went from 10.5 /
+33.0 / 36.4 to 7.5 / 28.5 / 21.1 ppm/C. Drawn at the schematic's finger widths, the extracted
+core gives the schematic's operating point within 0.01 mV at typ (doc/layout.md, section 5).
+All six planted faults are caught: startup_disabled, core_dead (twice), fuse_xor and
+trim_segment in this configuration, npn_dummy in signoff/ptat.toml.
 
 ## 3. Using it
 
