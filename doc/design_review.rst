@@ -647,3 +647,102 @@ and held-state bench.
        49.3 dB (``signoff sim`` line and psrr, --corner slow_cold --at temp=120, on commit
        89e6847); at the corners, rows line and psrr are met
      - note: within the limits at that point, with less margin than at the corners
+
+
+9. Review of the drawn core, the model and the flow: every part at every corner
+===============================================================================
+
+The review held on commit 321f5bc (shared design review, "Review of the drawn core, the model
+and the flow") found four serious faults, G1 to G4, and lesser points. This issue changed no
+form of the circuit: the output stage and the core were resized, so no new form went to a
+review of its own. Figures are from the CI run of commit 5ee1a16 (``signoff run`` through
+``.ci/run`` on a clean clone, ptat as the drawn core's extraction) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - #
+     - finding
+     - fix, and the test or run
+     - status
+   * - G1
+     - TC after trim held in the nominal parts only; tc_mismatch ran at typ only (worst 59.4
+       ppm/C); at slow_cold and fast_hot the same samples read up to 70.5 and 87.5 ppm/C
+     - tc_mismatch runs its 30 samples at the three corners; scripts/mismatch.tcl ``--tc``
+       gives TC after trim group by group (the sinks and the copy spread it most, not the
+       groups the budget table names; doc/mismatch.md); the output stage and the core resized
+       (failure notes, sections 3.5, 3.6). Worst parts 44.3 / 60.2 / 54.1 ppm/C at typ /
+       slow_cold / fast_hot, 89 of 90 runs within 60; the model's yield at each corner 100 /
+       91.0 / 100 % (rows trim_yield, trim_yield_corners)
+     - open: one slow_cold sample at 60.2 ppm/C (signoff/pending, three recorded attempts)
+   * - G2
+     - the untrimmed spread reached the end of the trim span at slow_cold; the largest step
+       used 1.58 of the 2 mV allowed
+     - segment unit 8.56u against M5: largest step 1.87 / 1.83 / 1.91 mV, span +16.4 / -17.4
+       mV at typ (was +-14.9); untrimmed_mismatch at the three corners (sigma 3.65 / 3.64 /
+       3.63 mV, was 5.17 at typ); row trim_error_corners (every sample at slow_cold and
+       fast_hot within 3 mV after trim: worst 0.645 mV) and row span_margin (the span left
+       beyond each part's error, mean less 3 sigma 6.78 / 4.84 / 4.14 mV)
+     - covered (span_margin, trim_error_corners); untrimmed_mismatch open against its +-6 mV
+       budget
+   * - G3
+     - Design condition 13 forbade the one sound op at slow_cold; the psrr deck's second op
+       was no Newton from the first
+     - psrr, noise and rout take one checked op and leave the fallback on for their analysis;
+       line leaves it on in its sweeps; loop keeps it off (its 1 F holds). Every sample gives
+       a figure at every corner; in the samples that took the fallback, twice its length gave
+       the same figures within 0.0011 dB and to the printed digit in mV/V (failure notes,
+       section 3.4)
+     - covered (psrr_mismatch, line_mismatch)
+   * - G4
+     - the corners' TC set at the hot end: fast_hot rose 2.0 mV from 100 to 120 C, slow_cold
+       fell 2.7 mV from 60 to 120 C
+     - fast_hot: mostly the ff intercept, not leakage (hand decks); M7 at twice its current
+       density moves the ff zero-slope output from -2.3 to +0.24 mV of typ's; the drains'
+       leakage is gate-edge current in the kit's cards, and cutting it made slow_cold worse.
+       slow_cold: amp1's pair 24u/8u and loads 4.4u/32u. tc 7.50 / 28.52 / 21.12 ppm/C (was
+       10.51 / 33.02 / 36.39)
+     - open: slow_cold above the 25 ppm/C stretch (a pair of 48u/8u read 19.9 on the
+       schematic but held states_recover at 58.8 us)
+   * - GL1
+     - supply current 12.59 uA at ff, 120 C, 1.32 V (bounded at typ only)
+     - re-run on this design (``signoff sim`` idd at fast_hot, 120 C, extracted core): 14.32
+       / 14.45 uA at 1.08 / 1.32 V, with M7's current doubled; 8.68 uA at typ, where the row
+       binds; the datasheet states both
+     - note
+   * - GL2
+     - thin margins to re-read after a resize: pm_amp1 50.0 deg at typ, startup_mismatch 44.9
+       us at slow_cold
+     - re-read: pm_amp1 55.9 / 56.6 / 69.6 deg; startup_mismatch 41.9 us worst; but
+       states_recover now 48.5 us at slow_cold (was 34.2), the pair's gates on v1 and v2
+     - covered; states_recover's margin is the thin one now
+   * - GL3
+     - the ptat bench bounds the core current from below only
+     - not changed in this issue
+     - note
+   * - GL4
+     - the headroom row's sinks share one VDS, so their ratio holds in triode
+     - -159.1 mV at ss, 120 C, 1.32 V (was -155.1); analysis in failure notes, section 3.2
+     - open
+   * - GL5
+     - the architecture's TC budget names amp1's pair, M1/M2, M4/M5 and the stack as the
+       offsets that are not PTAT; the group runs find the sinks and the copy first, and the
+       output group's share mostly in M7, not M4/M5 (a current ratio set in weak or moderate
+       inversion errs by a constant voltage)
+     - doc/mismatch.md states it with the group runs; the shared architecture is not the
+       project's to edit
+     - note, for the architecture
+   * - GL6
+     - scripts/mismatch.tcl's group m12 missed M1 since M1 became 6u units
+     - the glob takes every unit (commit 64d9b91): m12 0.83 mV at typ, not 0.50
+     - covered
+   * - GL7
+     - the planted fault trim_segment no longer applied to the 8.56u unit
+     - remade: MT2 at 7.56u; model_segments reads 10.85 % at typ against 2 %
+     - covered (fault trim_segment)
+   * - GL8
+     - the noise figure gave no contributors
+     - the noise bench's post script ranks the devices at 1 Hz: amp1's pair 5.70 uV/rtHz each,
+       M1's units 4.40 each, MN2 3.34 of 16.39 uV/rtHz at typ (datasheet, section 4.3)
+     - covered; row noise (stretch) missed at 35.2 / 33.2 / 39.1 uV rms

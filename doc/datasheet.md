@@ -4,19 +4,19 @@ Datasheet of the hard macro. Every figure names its source: **[E]** a transistor
 the macro with the drawn PTAT core extracted (the other blocks schematics with wire loads),
 **[S]** a schematic-only simulation, **[M]** the Verilog-A model. Unless a line names another
 run, [E] figures come from `signoff run signoff/murex-vref.toml` through `.ci/run` on a clean
-clone of commit 558cb4e (2026-12-25), at the three corners of the specification: typ (tt,
+clone of commit 5ee1a16 (2026-12-26), at the three corners of the specification: typ (tt,
 27 C, 1.2 V), slow_cold (ss, -20 C, 1.08 V, wcs) and fast_hot (ff, 120 C, 1.32 V, bcs).
 
 ## 1. Description
 
-murex-vref gives VREF = V3 + VBE/2, about 592 mV, from a 1.2 V supply with no resistor: a PTAT
+murex-vref gives VREF = V3 + VBE/2, about 594 mV, from a 1.2 V supply with no resistor: a PTAT
 generator (npn13G2 8 : 64, a PMOS pair 1 : 3, amp1) sets the current, amp2 halves VBE across a
 PMOS stack, and an output stage adds the PTAT term V3. A 5-bit trim on M5 sets level and slope
 together in one trim at 27 C. A transmission-gate mux brings VREF, V3's two ends, VBE/2 and VBE
 onto a test pin, and a three-wire test port serves the production tester.
 
-- Output 592.1 mV after trim (the trim target), trim step 1.6 mV, trimmed error under 0.3 mV.
-- Supply 1.08 to 1.32 V, 8.0 uA at 1.2 V and 27 C.
+- Output 594.0 mV after trim (the trim target), trim step 1.9 mV, trimmed error under 0.4 mV.
+- Supply 1.08 to 1.32 V, 8.7 uA at 1.2 V and 27 C.
 - No resistors; one MIM capacitor on VREF (Cout) and one in the PTAT loop.
 
 ## 2. Pins
@@ -54,25 +54,24 @@ The reference meets its characteristics under these conditions.
 ### 4.1 Reference, after trim
 
 Each row gives the typical corner's figure and the worst over the three corners, or over the
-30 fixed-seed mismatch samples at typ where the row says so. The trim target is the one
-constant of the procedure, 592.1 mV, within 0.1 mV of the zero-slope output of the typical
-schematic.
+30 fixed-seed mismatch samples at each corner where the row says so (each corner's worst part).
+The trim target is the one constant of the procedure, 594.0 mV, within 0.05 mV of the
+zero-slope output of the typical schematic.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| trim target: zero slope of the typical schematic at 27 C | 585 to 615 mV | 592.1 | | 592.1 mV | [S] |
-| VREF after trim, from the target 592.1 mV | 3 mV | 0.115 | 0.115 / 0.285 / 0.161 | 0.285 mV | [E] |
-| the same, 30 mismatch samples at typ | 3 mV | | | 0.537 mV | [E] |
-| trim step, largest of the 31 | 2 mV | 1.55 | 1.55 / 1.52 / 1.58 | 1.58 mV | [E] |
-| TC after trim, box, -20 to 120 C | 60 ppm/C | 10.5 | 10.5 / 33.0 / 36.4 | 36.4 ppm/C | [E] |
-| the same, 30 mismatch samples at typ | 60 ppm/C | | | 59.4 ppm/C | [E] |
-| line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 1.09 | 1.09 / 0.892 / 1.98 | 1.98 mV/V | [E] |
-| the same at codes 0 and 31 | 3 mV/V | 1.12 | 1.12 / 0.896 / 2.11 | 2.11 mV/V | [E] |
-| the same, mismatch samples with a figure (count), each corner | 3 mV/V | | 1.20 (30) / 1.03 (22) / 2.08 (30) | 2.08 mV/V | [E] |
-| PSRR at 100 Hz, nominal code | 46 dB | 59.4 | 59.4 / 58.5 / 54.7 | 54.7 dB | [E] |
-| the same at codes 0 and 31 | 46 dB | 59.2 | 59.2 / 58.4 / 53.9 | 53.9 dB | [E] |
-| the same, mismatch samples with a figure (count), each corner | 46 dB | | 58.6 (30) / 56.6 (21) / 54.3 (30) | 54.3 dB | [E] |
-| VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0015 | 0.0015 / 0.00062 / 0.0035 | 0.0035 mV | [E] |
+| trim target: zero slope of the typical schematic at 27 C | 585 to 615 mV | 593.95 | | 593.95 mV | [S] |
+| VREF after trim, from the target 594.0 mV | 3 mV | 0.250 | 0.250 / 0.0857 / 0.366 | 0.366 mV | [E] |
+| the same, 30 mismatch samples at each corner | 3 mV | | 0.670 / 0.645 / 0.574 | 0.670 mV | [E] |
+| trim step, largest of the 31 | 2 mV | 1.87 | 1.87 / 1.83 / 1.91 | 1.91 mV | [E] |
+| TC after trim, box, -20 to 120 C | 60 ppm/C | 7.5 | 7.5 / 28.5 / 21.1 | 28.5 ppm/C | [E] |
+| line sensitivity, 1.08 to 1.32 V, nominal code | 3 mV/V | 0.988 | 0.988 / 0.779 / 1.85 | 1.85 mV/V | [E] |
+| the same at codes 0 and 31 | 3 mV/V | 1.00 | 1.00 / 0.783 / 1.95 | 1.95 mV/V | [E] |
+| the same, 30 mismatch samples at each corner | 3 mV/V | | 1.08 / 0.896 / 1.98 | 1.98 mV/V | [E] |
+| PSRR at 100 Hz, nominal code | 46 dB | 60.3 | 60.3 / 59.7 / 55.3 | 55.3 dB | [E] |
+| the same at codes 0 and 31 | 46 dB | 60.1 | 60.1 / 59.6 / 54.6 | 54.6 dB | [E] |
+| the same, 30 mismatch samples at each corner | 46 dB | | 59.5 / 47.6 / 54.9 | 47.6 dB | [E] |
+| VREF shift in test mode, any source, 10 pF on TP | 0.5 mV | 0.0015 | 0.0015 / 0.00055 / 0.0036 | 0.0036 mV | [E] |
 
 ### 4.2 Untrimmed output
 
@@ -81,10 +80,11 @@ the trimmed figures.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| untrimmed VREF from the target, nominal code | 6 mV (design) | 0.115 | 0.115 / 3.91 / 3.98 | 3.98 mV | [E] |
-| the same, 30 mismatch samples at typ, mean +- 3 sigma | +-6 mV (design) | | | -13.8 / 12.5 mV | [E] |
-| trim range above the nominal code | 12 mV (design) | 14.9 | 14.9 / 14.7 / 15.1 | 14.7 mV | [E] |
-| trim range below the nominal code | 12 mV (design) | 15.0 | 15.0 / 14.7 / 15.2 | 14.7 mV | [E] |
+| untrimmed VREF from the target, nominal code | 6 mV (design) | 0.25 | 0.25 / 3.41 / 2.90 | 3.41 mV | [E] |
+| the same, 30 mismatch samples at each corner, mean -3 sigma / +3 sigma | +-6 mV (design) | | -11.5 / 10.4, -7.8 / 14.0, -14.1 / 7.7 | -14.1 / 14.0 mV | [E] |
+| trim range above the nominal code | 12 mV (design) | 16.4 | 16.4 / 16.1 / 16.6 | 16.1 mV | [E] |
+| trim range below the nominal code | 12 mV (design) | 17.4 | 17.4 / 17.1 / 17.8 | 17.1 mV | [E] |
+| trim range left beyond each part's error, 30 samples, mean less 3 sigma | 0 mV (design) | | 6.78 / 4.84 / 4.14 | 4.14 mV | [E] |
 
 ### 4.3 Supply, output and dynamics
 
@@ -93,17 +93,30 @@ checks, not rows of the specification.
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| supply current, 1.2 V, 27 C, test mode off | 12 uA | 8.04 | | 8.04 uA | [E] |
-| the same at 120 C, ff process, 1.08 / 1.32 V (crossings run of commit 89e6847) | none at 120 C | | | 12.06 / 12.59 uA | [S] |
-| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 30.0 | 30.0 / 40.4 / 25.6 | 40.4 us | [E] |
-| the same, 120 mismatch runs (count) at each corner's supply and temperature extremes | 50 us | | 31.5 (120) / 44.9 (120) / 28.0 (120) | 44.9 us | [E] |
-| recovery from a held false state, six states | 50 us (design) | 37.0 | 37.0 / 34.2 / 20.9 | 37.0 us | [E] |
-| recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 39.0 | 39.0 / 81.5 / 40.8 | 81.5 us | [E] |
-| output resistance at low frequency | 150 to 250 kOhm (design) | 212 | 212 / 231 / 205 | 231 kOhm | [E] |
-| phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 50.0 | 50.0 / 51.5 / 62.6 | 50.0 deg | [E] |
-| phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.3 | 64.3 / 64.5 / 61.7 | 61.7 deg | [E] |
-| fold loop: swing back after a kick into VREF | 23 % (design) | 0.276 | 0.276 / 6.43 / 0.0658 | 6.43 % | [E] |
-| output noise, 0.1 to 10 Hz (stretch) | 20 uV (stretch) | 44.3 | 44.3 / 42.0 / 48.8 | 48.8 uV rms | [E] |
+| supply current, 1.2 V, 27 C, test mode off | 12 uA | 8.68 | | 8.68 uA | [E] |
+| the same at 120 C, ff process, 1.08 / 1.32 V (`signoff sim` idd at fast_hot with those points, commit 5ee1a16's cells) | none at 120 C | | | 14.32 / 14.45 uA | [E] |
+| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 30.7 | 30.7 / 39.8 / 27.0 | 39.8 us | [E] |
+| the same, 120 mismatch runs at each corner's supply and temperature extremes | 50 us | | 30.8 / 41.9 / 26.8 | 41.9 us | [E] |
+| recovery from a held false state, six states | 50 us (design) | 38.2 | 38.2 / 48.5 / 18.4 | 48.5 us | [E] |
+| recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 38.5 | 38.5 / 37.3 / 40.2 | 40.2 us | [E] |
+| output resistance at low frequency | 150 to 250 kOhm (design) | 207 | 207 / 224 / 200 | 224 kOhm | [E] |
+| phase margin, PTAT loop (amp1), worst load | 45 deg (design) | 55.9 | 55.9 / 56.6 / 69.6 | 55.9 deg | [E] |
+| phase margin, half-VBE loop (amp2), worst load | 45 deg (design) | 64.6 | 64.6 / 68.8 / 63.4 | 63.4 deg | [E] |
+| fold loop: swing back after a kick into VREF | 23 % (design) | 0.0050 | 0.0050 / 3.06 / 0.0052 | 3.06 % | [E] |
+| output noise, 0.1 to 10 Hz (stretch) | 20 uV (stretch) | 35.2 | 35.2 / 33.2 / 39.1 | 39.1 uV rms | [E] |
+| output noise density at 1 Hz | 9 uV/rtHz (budget, missed) | 16.4 | 16.4 / 15.5 / 18.2 | 18.2 uV/rtHz | [E] |
+
+The noise at 1 Hz is flicker noise of the core. The five largest devices at typ, as the noise
+bench's post script ranks them (densities add as squares to the 16.39 uV/rtHz at VREF; the
+extraction numbers most core devices, so each is named by its terminals):
+
+| rank | device | density, uV/rtHz | share of the power |
+|---|---|---|---|
+| 1 | amp1's pair, MP2 (x7: gate v2, drain ng), 24u/8u | 5.70 | 12.1 % |
+| 2 | amp1's pair, MP1 (x14: gate v1, drain dn), 24u/8u | 5.70 | 12.1 % |
+| 3 | M1, one 6u/8u unit (x15: diode on v1, source e1) | 4.40 | 7.2 % |
+| 4 | M1, the other 6u/8u unit (x27) | 4.40 | 7.2 % |
+| 5 | the sink MN2, 6u/26u | 3.34 | 4.1 % |
 
 ### 4.4 Limits not met
 
@@ -112,10 +125,10 @@ with its attempts (failure notes, section 3).
 
 | characteristic | limit | typ | typ / slow_cold / fast_hot | worst | source |
 |---|---|---|---|---|---|
-| untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | | -13.8 / 12.5 mV | [E] |
-| saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -104 | -104 / -155 / -56.6 | -155 mV | [E] |
-| psrr and line over the mismatch samples at slow_cold: samples with no figure (Newton fails) | every sample | | | 9 and 8 of 30 | [E] |
-| TC after trim, stretch | 25 ppm/C (stretch) | 10.5 | 10.5 / 33.0 / 36.4 | 36.4 ppm/C | [E] |
+| TC after trim, 30 mismatch samples at each corner | 60 ppm/C | | 44.3 / 60.2 / 54.1 | 60.2 ppm/C (1 of 90 runs) | [E] |
+| untrimmed mismatch, mean +- 3 sigma | +-6 mV (design) | | -11.5 / 10.4, -7.8 / 14.0, -14.1 / 7.7 | -14.1 / 14.0 mV | [E] |
+| saturation margin of the short devices, -20 and 120 C | 0 mV (design) | -108 | -108 / -159 / -59.3 | -159 mV | [E] |
+| TC after trim, stretch | 25 ppm/C (stretch) | 7.5 | 7.5 / 28.5 / 21.1 | 28.5 ppm/C | [E] |
 
 ## 5. Test and trim procedure
 
@@ -126,10 +139,11 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
    5 VREF; 0, 6 and 7 off), ovr and code, 9 bits MSB first with tp_en high, then one tp_clk edge
    with tp_en low to load; wait **800 us** before each read (at least five times the worst
    recovery of the pin's 10 pF: 140.5 us at the ss MOS, bcs cap and hbt crossing, -20 C,
-   1.08 V, in the crossings run of commit 89e6847; row tester_wait holds the worst recovery at
-   each corner under 160 us).
+   1.08 V, in the crossings run of commit 89e6847, before this issue's resizes; row
+   tester_wait holds the worst recovery at each corner under 160 us: 40.2 us in the CI run of
+   commit 5ee1a16).
 3. Binary search on VREF through the mux (sel 5, ovr 1): MSB first, a probe at or below the trim
-   target 592.1 mV keeps its bit, the last step takes the nearer of the two codes that bracket
+   target 594.0 mV keeps its bit, the last step takes the nearer of the two codes that bracket
    the target; six probes at most.
 4. Burn the fuse word **code ^ 12** (at power-up the override is off and trim = trim_in ^ 12).
 5. Reset with the override off and read VREF with test mode off (sel 0): the trimmed figure.
@@ -155,32 +169,44 @@ the transistors at each corner of the run.
 
 | figure | typ | slow_cold | fast_hot | source |
 |---|---|---|---|---|
-| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.081 mV | 0.14 mV | 0.11 mV | [M] against [E] |
-| PSRR at 100 Hz, transistors / model | 59.37 / 59.47 dB | 58.48 / 58.21 dB | 54.66 / 55.03 dB | [E] / [M] |
-| supply rejection pole | 3864 Hz | 4148 Hz | 6554 Hz | [M] |
-| settling after the ramp, transistors / model | 24.8 / 25.4 us | 40.4 / 40.8 us | 23.1 / 23.8 us | [E] / [M] |
-| start-up threshold / time constant | 0.732 V / 6.23 us | 0.896 V / 9.14 us | 0.573 V / 6.24 us | [M] |
+| largest VREF difference, -20 to 120 C after the same trim (limit 1 mV) | 0.109 mV | 0.154 mV | 0.093 mV | [M] against [E] |
+| PSRR at 100 Hz, transistors / model | 60.26 / 60.43 dB | 59.69 / 59.43 dB | 55.31 / 55.94 dB | [E] / [M] |
+| supply rejection pole | 3434 Hz | 3185 Hz | 6307 Hz | [M] |
+| settling after the ramp, transistors / model | 27.7 / 28.2 us | 34.5 / 35.2 us | 21.4 / 21.8 us | [E] / [M] |
+| start-up threshold / time constant | 0.745 V / 6.85 us | 0.911 V / 7.84 us | 0.574 V / 5.88 us | [M] |
 
 Range: npn13G2's model is characterised for VBE 0.65 to 0.96 V at 27 C (the kit's model file
 gives no temperature range); Q2 runs at VBE 0.64 to 0.65 V at -20 C down to about 0.40 V at 120 C,
 below that range, so the transistor figures themselves rest on the kit's model outside its
 characterised range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
 
-Trim yield on the model (stretch row trim_yield, bench `yield` run by `signoff sim` on the model
-refitted to the CI run of commit 558cb4e, 500 fixed-seed parts at typ;
-the parts run on the model's equations in Tcl, model/vref.tcl, and the first five also through
-ngspice on the compiled model/vref.va, within 0.041 uV of them): 97.4 % of parts meet both
-|VREF - target| <= 3 mV after trim and TC <= 60 ppm/C. Every part trims to within 3 mV
-(trimmed error mean -0.0084 mV, sigma 0.29 mV, worst 0.63 mV); untrimmed, mean -0.11 mV, sigma
-4.62 mV, worst 12.5 mV; TC after trim has mean 22.9 ppm/C, sigma 14.2 ppm/C and worst 101 ppm/C;
-codes run from 2 to 26, none at the rail. The model's defaults are its fit at typ in the CI run
-of commit 558cb4e, and the spreads are the transistors' of that run, split by model/spreads.tcl:
-the ss and ff corners taken as 3 sigma of one process variable, and the 30 mismatch samples at
-typ (benches/yield.tcl).
+Trim yield on the model (stretch rows trim_yield at typ and trim_yield_corners at slow_cold and
+fast_hot, bench `yield` run by `signoff sim` at each corner on the model refitted to the CI run
+of commit 5ee1a16; 500 fixed-seed parts at each corner; the parts run on the model's equations
+in Tcl, model/vref.tcl, and the first five also through ngspice on the compiled model/vref.va,
+within 0.038 uV of them). A part passes when |VREF - target| <= 3 mV after trim and TC <= 60
+ppm/C. The table gives each corner's parts.
+
+| figure | typ | slow_cold | fast_hot | source |
+|---|---|---|---|---|
+| parts that pass (target 99.7 %) | 100 % | 91.0 % | 100 % | [M] |
+| parts within 3 mV after trim | 100 % | 100 % | 100 % | [M] |
+| trimmed error, worst | -0.69 mV | -0.86 mV | -0.62 mV | [M] |
+| untrimmed, mean / sigma / worst | 0.02 / 3.78 / 12.6 mV | 3.68 / 3.87 / 16.5 mV | -2.47 / 3.72 / -14.5 mV | [M] |
+| TC after trim, mean / sigma / worst | 15.5 / 8.8 / 55.6 ppm/C | 34.6 / 17.4 / 97.0 ppm/C | 19.3 / 8.8 / 59.2 ppm/C | [M] |
+| trimmed codes, parts at a rail | 3 to 25, 0 | 0 to 21, 1 | 4 to 28, 0 | [M] |
+
+The model's defaults are its fit at typ in the CI run of commit 5ee1a16. At each corner a part
+is the typical model moved by that corner's process shift (its nominal part against typ's,
+from the tc bench at the corner's supply) and a mismatch draw of that corner's spreads (its 30
+samples against its nominal part), split by model/spreads.tcl from the same run
+(benches/yield.tcl). The transistors themselves put 29 of 30 samples within 60 ppm/C at
+slow_cold and all 30 at typ and fast_hot (section 4.4); the model's 500 parts show the tail
+that 30 samples leave unseen, where the ss core's hot droop meets parts trimmed down.
 
 ## 7. Layout
 
-The macro's drawn core is the PTAT generator with amp1, 114.5 x 107.2 um (doc/layout.md); the
+The macro's drawn core is the PTAT generator with amp1, 114.5 x 108.2 um (doc/layout.md); the
 other blocks are not drawn yet. The test port is a routed block of the kit's standard cells
 (flow/), signed off at a 100 ns clock with setup slack 8.99 ns and hold slack 0.131 ns
 over the kit's slow and fast corners with a 5 % derate, no DRC marker of the kit's deck

@@ -197,8 +197,21 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   sinks, M1/M2 and amp1. (6) the output stage of section 1.11, whose M4 passes less of the
   core current's spread into V3: sigma of the untrimmed VREF 7.08 to 5.44 mV at typ, and all
   30 samples trim to within 3 mV. The budget, group by group, is in doc/mismatch.md.
-- Status: untrimmed_mismatch (mean +- 3 sigma -17.1 / +15.6 mV against +-6 mV) and
-  tc_mismatch (11 of 30 samples above 60 ppm/C) stay on signoff/pending.
+- (7) This issue ("Every part at every corner"): the sinks 6u/26u, MNd and MNP 2u/12u, amp1's
+  pair 24u/8u and loads 4.4u/32u, M7 at twice its current density (commits f3445e4, 5ee1a16).
+  Group runs, schematic: all 4.67 / 4.08 / 5.65 mV at typ / slow_cold / fast_hot (5.17 / 4.60 /
+  6.10 before; `tclsh scripts/mismatch.tcl --corner C --samples 30 all`). On the extracted core
+  in the CI run of commit 5ee1a16: sigma 3.65 / 3.64 / 3.63 mV, mean +- 3 sigma at worst -14.09
+  (fast_hot) and +14.01 mV (slow_cold); every part trims within 0.67 mV, and the span left
+  beyond each part's error holds (row span_margin, mean less 3 sigma 6.78 / 4.84 / 4.14 mV),
+  with the step at 1.87 / 1.83 / 1.91 mV.
+- Analysis: npn13G2's Is is still the largest share (3.80 mV of 5.17 at typ before the
+  resizes; its units were not changed). Its share shrinks only with more units: Q1 12 : Q2 96
+  would take it to about 3.1 mV, a 13 x 12 array that takes the cell past its 120 um budget
+  (about 126 um wide), and at the same current a lower VBE and V1, which the sinks' headroom
+  when hot cannot spare (section 3.2).
+- Status: untrimmed_mismatch stays on signoff/pending against its +-6 mV budget; tc_mismatch
+  is section 3.6.
 
 ### 3.2 Sinks and amp2's tail short of saturation when hot
 - Seen (headroom bench, commit 6d9c7ab): VDS - VDSsat of the core's sinks MN1, MN2 -72 mV at
@@ -221,6 +234,8 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   -2.4 % of I_N. Box TC at fast_hot is 17.8 ppm/C (tc bench).
 - Fix of amp2's tail (kept): pair 2u/16u to 8u/16u, margins +70 / +50 / +301 mV; pm_amp2 at
   fast_hot 64.3 to 55.0 deg.
+- Since the sinks 6u/26u and amp1's pair 24u/8u (commit 5ee1a16): -159.14 mV at ss, 120 C,
+  1.32 V and -59.28 mV at ff, 120 C (CI run of that commit); the sinks still share one VDS.
 - Status: the sinks stay on signoff/pending (row headroom), with this analysis.
 
 ### 3.3 TC after trim at slow_cold (review OS1), fixed
@@ -344,8 +359,9 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   (9) the pair at 16u/8u: 6.17 / 33.03 / 14.29, states 40.6 us. (10) kept, the pair at 24u/8u:
   7.49 / 28.52 / 15.32, states 45.9 us. amp1's loads set its systematic offset, which trades
   typ against slow_cold (4u: slow_cold worse, 4.8u: typ worse; hand scans).
-- Status: fast_hot and typ meet the 25 ppm/C stretch; slow_cold does not (CI figures in
-  section 3.6).
+- Status: in the CI run of commit 5ee1a16 (extracted core) tc reads 7.50 / 28.52 / 21.12 ppm/C
+  at typ / slow_cold / fast_hot: typ and fast_hot meet the 25 ppm/C stretch, slow_cold does not.
+  On the extracted core fast_hot reads 21.1, not the schematic's 15.3.
 
 ### 3.6 TC after trim in every part (review of the drawn core, G1)
 - Seen: tc_mismatch ran at typ only (30 samples, worst 59.4 ppm/C); the same samples at
@@ -361,6 +377,17 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   over 60, against six before); the core of section 3.5 (slow_cold, 30 samples, schematic
   core: pair 24u/8u 7.89 to 87.66 ppm/C, three over 60, sample 10 trimmed to code 1 with VREF
   8 mV low at 120 C; pair 48u/8u 4.43 to 60.65 ppm/C, one over 60, with states_recover failing).
+- CI run of commit 5ee1a16 (extracted core, 30 samples at each corner): worst parts 44.26 /
+  60.20 / 54.08 ppm/C at typ / slow_cold / fast_hot; one run of 90 over 60, slow_cold sample 9,
+  trimmed to code 4 (its untrimmed VREF high). The model's 500 parts at each corner, spreads
+  from that run: 100 / 91.0 / 100 % within 60 ppm/C.
+- Analysis: the slow_cold parts that miss are those trimmed far down, whose smaller PTAT slope
+  adds to the ss core's hot droop (section 3.2: the sinks in triode, amp1's pair short of VSD).
+  Raising V1 when hot, the cure of section 3.2, would cure both; amp1's pair at 48u/8u, the
+  one size found that holds every slow_cold sample near 60, needs a faster recovery of v1 and
+  v2 from held states first (states_recover).
+- Status: tc_mismatch on signoff/pending, three attempts recorded above (the output stage; the
+  core with the 48u/8u pair; the core with the 24u/8u pair, kept).
 
 ## 4. Layout
 
