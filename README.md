@@ -119,9 +119,12 @@ The stretch rows read: tc_stretch 7.50 / 28.52 / 21.12 ppm/C at typ / slow_cold 
 pair the largest share, datasheet section 4.3). The trim yield on the model, 500 parts at each
 corner with that corner's process shift and mismatch spreads (rows trim_yield and
 trim_yield_corners), reads 100 / 91.0 / 100 % at typ / slow_cold / fast_hot on the model
-refitted to this run (`signoff sim signoff/murex-vref.toml yield --corner C` after the refit;
-the run itself, on the earlier fit and typ's spreads at every corner, read 98.0 / 96.8 / 78.0
-%); every part trims within 3 mV, and TC decides at slow_cold.
+refitted to this run, in the CI run of commit 335cd63, whose every other figure equals this
+run's (the run of 5ee1a16 itself, on the earlier fit and typ's spreads at every corner, read
+98.0 / 96.8 / 78.0 %); every part trims within 3 mV, and TC decides at slow_cold. The two CI
+runs took 41 min 26 s and 46 min 15 s on this 8-core machine, each with other simulations
+sharing its cores; the mismatch samples at three corners (trim and tc, 93 runs each) take most
+of it.
 
 In short: every row is met at every corner and over the samples but three. tc_mismatch misses
 in one part of the 90 runs, slow_cold sample 9 at 60.2 ppm/C (trimmed to code 4: the ss

@@ -181,8 +181,8 @@ below that range, so the transistor figures themselves rest on the kit's model o
 characterised range, and the model with them. The model covers -20 to 120 C and 1.08 to 1.32 V.
 
 Trim yield on the model (stretch rows trim_yield at typ and trim_yield_corners at slow_cold and
-fast_hot, bench `yield` run by `signoff sim` at each corner on the model refitted to the CI run
-of commit 5ee1a16; 500 fixed-seed parts at each corner; the parts run on the model's equations
+fast_hot, bench `yield` at each corner on the model refitted to the CI run of commit 5ee1a16,
+in the CI run of commit 335cd63 and by `signoff sim` alike; 500 fixed-seed parts at each corner; the parts run on the model's equations
 in Tcl, model/vref.tcl, and the first five also through ngspice on the compiled model/vref.va,
 within 0.038 uV of them). A part passes when |VREF - target| <= 3 mV after trim and TC <= 60
 ppm/C. The table gives each corner's parts.
