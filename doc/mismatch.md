@@ -99,4 +99,59 @@ device names draw the mismatch in another order: its samples are other parts (ty
 ### 2.2 As built
 
 The group runs on the cells of commit 5ee1a16 (output stage of commit f3445e4; sinks 6u/26u, MNd
-and MNP 2u/12u, amp1's pair 24u/8u and loads 4.4u/32u).
+and MNP 2u/12u, amp1's pair 24u/8u and loads 4.4u/32u), at typ and at slow_cold, the corner
+whose TC over the samples is the worst, for the groups that carried the most before (`tclsh
+scripts/mismatch.tcl --corner C --samples 30 --tc --jobs 4 none all npn sinks copy amp1`; the
+run was cut to these groups for time, so output, m12, stack and mirror were not re-run on these
+cells). Each cell reads as in section 2.1.
+
+| group | typ | slow_cold |
+|---|---|---|
+| none | 0 / 7.5 / 0 / 7.5, 0, 12 | 0 / 28.5 / 0 / 28.5, 0, 9 |
+| all | 4.67 / 18.0 / 9.2 / 44.2, 0, 4..22 | 4.08 / 32.1 / 18.4 / 79.3, 3, 2..18 |
+| npn | 3.51 / 8.5 / 3.3 / 19.3, 0, 6..24 | 2.92 / 30.3 / 9.8 / 57.2, 0, 3..20 |
+| sinks | 1.11 / 14.6 / 7.4 / 36.0, 0, 11..15 | 1.14 / 26.6 / 10.2 / 46.8, 0, 8..11 |
+| copy | 1.19 / 10.9 / 4.0 / 20.4, 0, 10..14 | 1.20 / 29.2 / 4.8 / 40.1, 0, 7..11 |
+| amp1 | 1.22 / 10.3 / 3.3 / 18.0, 0, 10..14 | 1.22 / 28.8 / 2.5 / 35.8, 0, 7..11 |
+
+Against the budgets of section 1:
+
+- Untrimmed: the sinks 1.55 to 1.11 mV, the copy 1.98 to 1.19 mV and amp1 1.55 to 1.22 mV at
+  typ; npn13G2 3.80 to 3.51 mV (its units unchanged; the core current's level moved). "All"
+  4.67 / 4.08 mV against 3.3 mV. On the extracted core of the CI run of commit 5ee1a16, whose
+  samples are other parts, the sigma is 3.65 / 3.64 / 3.63 mV at typ / slow_cold / fast_hot.
+- TC: at typ the TC sigma of "all" is 9.2 ppm/C against the 17.5 ppm/C budget, so every sample
+  holds; at slow_cold it is 18.4 ppm/C against 10.5, and three of the schematic's 30 parts
+  exceed 60 ppm/C (one of the extracted core's 30 in the CI run, at 60.2). The sinks' TC sigma
+  fell 10.8 to 7.4 at typ and 14.9 to 10.2 ppm/C at slow_cold, the copy's 7.0 to 4.0 and 8.3 to
+  4.8; npn13G2 still spreads TC at slow_cold (9.8 ppm/C), through the hot end.
+
+## 3. What closing the gaps takes
+
+- TC after trim: the sinks and the copy first. Their current ratios are set in weak or moderate
+  inversion, where a threshold error is a constant voltage in the loop; more area shrinks it as
+  the square root (the sinks 5u/20u to 6u/26u, the copy's NMOS 1u/8u to 2u/12u in this issue).
+  At slow_cold the spread sits at the hot end and follows the trimmed code: parts trimmed far
+  down add their smaller slope to the ss core's droop. Raising V1 when hot (failure notes,
+  section 3.2) would take both the droop and its spread; amp1's pair at 48u/8u held every
+  slow_cold sample near 60 ppm/C but slowed the recovery from held states past 50 us.
+- Untrimmed: npn13G2's Is is the largest share, and it shrinks only with more units (Q1 12 :
+  Q2 96 to about 3.1 mV of npn share), past the core's 120 um budget and at the cost of V1 when
+  hot. The trim span already covers the spread: every part trims within 0.67 mV and the span
+  left beyond each part's error holds at every corner (row span_margin), with the step at 1.91
+  mV of the 2 mV allowed.
+- The output group's share is mostly M7 (x = VSG7 goes straight into VREF), then M6, M10 and
+  MD; M4 and M5 are small (the output stage's hand runs, failure notes, section 3.5), so more
+  area on M4/M5 buys little and adds drain leakage on d5.
+
+## 4. Attempts
+
+Recorded in the failure notes, sections 3.1, 3.5 and 3.6: (1) sinks 1u/4u to 4u/16u; (2) N =
+24, rejected for the hot end; (3) amp1 pair 8u/8u; (4) Q1 of 4 units; (5) Q1 of 8 units against
+64, I_P = 3 I_N, larger sinks, M1/M2 and amp1; (6) the output stage of I4/3 into M6, which
+brought the untrimmed sigma to 5.4 mV at typ; (7) this issue's resizes: M7 at twice its
+current density, the sinks 6u/26u, MNd and MNP 2u/12u, amp1's pair 24u/8u (48u/8u tried,
+rejected for states_recover) and loads 4.4u/32u. On the extracted core in the CI run of commit
+5ee1a16 the untrimmed sigma is 3.65 / 3.64 / 3.63 mV and TC after trim over the samples reaches
+44.3 / 60.2 / 54.1 ppm/C at typ / slow_cold / fast_hot; rows untrimmed_mismatch and tc_mismatch
+stay on signoff/pending.
