@@ -42,10 +42,10 @@ and of the design as built (section 2.2).
 |---|---|---|---|---|
 | typ | 10.5 | 3.0 / 16.5 | 7.5 | 3.2 / 17.5 |
 | slow_cold | 33.0 | 1.6 / 9.0 | 28.5 | 1.9 / 10.5 |
-| fast_hot | 36.4 | 1.4 / 7.9 | 15.3 | 2.7 / 14.9 |
+| fast_hot | 36.4 | 1.4 / 7.9 | 21.1 | 2.4 / 13.0 |
 
-The nominal TC as built is the tc bench's on the schematic core of commit 5ee1a16 (`signoff sim`
-tc, `--schematic`, each corner); section 2.2 gives the CI run's.
+The nominal TC as built is the tc bench's in the CI run of commit 5ee1a16 (extracted core); the
+schematic core reads 7.5 / 28.5 / 15.3 ppm/C (`signoff sim` tc, `--schematic`).
 
 ## 2. Measured shares
 
