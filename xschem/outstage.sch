@@ -72,7 +72,8 @@ T {M7: sixteen PMOS 2u/0.35u, n-well on vbe:
 the reverse body bias gives V3 its
 non-PTAT intercept (design condition 2);
 L 0.35u puts the zero-slope code at 12
-(17.7 at 0.3u, 8.4 at 0.4u; 593.6 mV);
+(17.7 at 0.3u, 8.4 at 0.4u; 593.6 mV, core
+before its resize; 12.18 after it);
 its VT sets x: the output stage's largest
 mismatch share, 0.56 mV (0.79 with eight)} 120 -400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -760 0 0 {name=M3[3:0]

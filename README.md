@@ -169,7 +169,8 @@ extraction, which they make first (`make pex`). The model for an SoC's simulatio
 datasheet gives its range.
 
 The datasheet's plots come from one run: `python3 scripts/plots.py build/signoff/murex-vref
-doc` (matplotlib; the layout's picture from build/layout/ptat.gds of the same checkout). Outside CI, `tclsh scripts/mismatch.tcl` gives the mismatch shares group by group
+doc` (matplotlib; the layout's picture from build/layout/ptat.gds of the same checkout). Outside CI, `tclsh scripts/mismatch.tcl [--tc]` gives the mismatch shares group by group, untrimmed and
+with `--tc` as TC after trim
 (doc/mismatch.md) and `sh scripts/crossings.sh` runs the plain benches at the process
 crossings (doc/crossings.md).
 
