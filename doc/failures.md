@@ -386,8 +386,19 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   Raising V1 when hot, the cure of section 3.2, would cure both; amp1's pair at 48u/8u, the
   one size found that holds every slow_cold sample near 60, needs a faster recovery of v1 and
   v2 from held states first (states_recover).
+- A fourth form, worked in parallel on the core alone with the output stage as it was before
+  this issue (schematic core, not built): sinks 8.5u/30u, MNd and MNP 2u/12u, amp1's pair
+  24u/5.3u, loads 6.5u/32u: tc 8.61 / 22.26 / 22.37 ppm/C, but over 30 samples 32.4 / 69.5 /
+  47.1 ppm/C worst, two slow_cold parts over 60 (trimmed to codes 2 and 0), and row A about
+  125 um wide, past the cell. Its runs found three causes to keep: amp1's offset growing when
+  hot cancels the output stage's hot rise at typ (with an ideal amp1 VREF rises 2.5 mV from 27
+  to 120 C), so amp1's loads must be re-balanced whenever the output's hot end changes; MR1
+  near the edge of saturation at ss, 120 C, 1.08 V with MNd at 1u/8u (I_R / I_M fell 1.1 % to
+  120 C; 0.45 % at 2u/12u); and a lower ng cuts amp2's tail current (53 against 114 nA at ss,
+  -20 C), which amp2's tail at about 2u/4u would restore.
 - Status: tc_mismatch on signoff/pending, three attempts recorded above (the output stage; the
-  core with the 48u/8u pair; the core with the 24u/8u pair, kept).
+  core with the 48u/8u pair; the core with the 24u/8u pair, kept), and the fourth form not
+  built.
 
 ## 4. Layout
 
