@@ -692,7 +692,7 @@ review of its own. Figures are from the CI run of commit 5ee1a16 (``signoff run`
      - psrr, noise and rout take one checked op and leave the fallback on for their analysis;
        line leaves it on in its sweeps; loop keeps it off (its 1 F holds). Every sample gives
        a figure at every corner; in the samples that took the fallback, twice its length gave
-       the same figures within 0.0011 dB and to the printed digit in mV/V (failure notes,
+       the same figures within 0.0011 dB and 0.0042 mV/V on the final cells (failure notes,
        section 3.4)
      - covered (psrr_mismatch, line_mismatch)
    * - G4

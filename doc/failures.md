@@ -323,6 +323,11 @@ attempts; section 4 the layout's. From commit 58aba79 on, ptat is the drawn core
   400 us instead of 200 us: PSRR moved by at most 0.0011 dB (sample 29), line and VREF at
   1.08 V not at all in the printed digits. The pin's 10 pF stays near 0 V through the
   fallback, a parked pin's state (Design condition 11).
+- Check on the final cells (the CI run of commit 335cd63, extracted core; its run folders rerun
+  by hand with the fallback at 400 us): the fallback served in psrr samples 4, 10, 11, 12, 13,
+  17, 18, 19, 22, 23, 24, 26, 27 and line samples 4, 10, 13, 17, 18, 19, 22, 23, 24, 26 at
+  slow_cold; PSRR moved by at most 0.0011 dB (sample 12), line by at most 0.0042 mV/V (sample
+  13, one step of the printed VREF), within the 0.01 dB and 0.01 mV/V of the issue.
 - Status: fixed; psrr_mismatch and line_mismatch are off signoff/pending.
 
 ### 3.5 The corners' TC set at the hot end (review of the drawn core, G4)
