@@ -121,9 +121,9 @@ corner with that corner's process shift and mismatch spreads (rows trim_yield an
 trim_yield_corners), reads 100 / 91.0 / 100 % at typ / slow_cold / fast_hot on the model
 refitted to this run, in the CI run of commit 335cd63, whose every other figure equals this
 run's (the run of 5ee1a16 itself, on the earlier fit and typ's spreads at every corner, read
-98.0 / 96.8 / 78.0 %); every part trims within 3 mV, and TC decides at slow_cold. The two CI
-runs took 41 min 26 s and 46 min 15 s on this 8-core machine, each with other simulations
-sharing its cores; the mismatch samples at three corners (trim and tc, 93 runs each) take most
+98.0 / 96.8 / 78.0 %); every part trims within 3 mV, and TC decides at slow_cold. The CI
+runs took 41 min 26 s and 46 min 15 s on this 8-core machine with other simulations sharing
+its cores, and 35 min 35 s on commit 557cbef with almost none; the mismatch samples at three corners (trim and tc, 93 runs each) take most
 of it.
 
 In short: every row is met at every corner and over the samples but three. tc_mismatch misses
