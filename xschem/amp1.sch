@@ -21,15 +21,17 @@ so the pair keeps its VSD when hot. 24u
 28.5 ppm/C; 48u read 19.9 but held
 states_recover at 58.8 us at slow_cold
 (v1, v2 carry the pair's gates; 24u:
-45.9 us against 50); tc and states
-benches, schematic core, issue 13} 320 -110 0 0 0.25 0.25 {}
+45.9 us against 50; 48.5 us on the
+extracted core, CI run of 5ee1a16); tc and
+states benches, schematic core, issue 13} 320 -110 0 0 0.25 0.25 {}
 T {ML1, ML2: NMOS mirror loads 4.4u/32u; the
 long loads cut amp1's systematic offset
 when hot and their gm, the area (141 um2)
 their random offset; 4.4u sets the
 systematic offset that balances typ
 against slow_cold (4u: slow_cold worse,
-4.8u: typ worse; hand scans, issue 13)} 320 60 0 0 0.25 0.25 {}
+4.8u: typ worse; hand scans on the output
+stage before issue 13's, not repeated since)} 320 60 0 0 0.25 0.25 {}
 N -40 -220 -60 -220 {lab=pb}
 N 0 -250 0 -280 {lab=VDD}
 N 0 -220 60 -220 {lab=VDD}
