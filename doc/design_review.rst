@@ -746,3 +746,25 @@ review of its own. Figures are from the CI run of commit 5ee1a16 (``signoff run`
      - the noise bench's post script ranks the devices at 1 Hz: amp1's pair 5.70 uV/rtHz each,
        M1's units 4.40 each, MN2 3.34 of 16.39 uV/rtHz at typ (datasheet, section 4.3)
      - covered; row noise (stretch) missed at 35.2 / 33.2 / 39.1 uV rms
+
+
+10. Review of the datasheet
+===========================
+
+Three statements of the datasheet that a reading of it found would mislead a user; only the
+documents changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 40 20
+
+   * - #
+     - finding
+     - fix, and the test or run
+     - status
+   * - DS1
+     - unstated: the meter's DC load on TP, settling's start; 0.4 mV trimmed error claimed for
+       every part
+     - datasheet, sections 1, 3, 4.3, 5: high-impedance meter (10 MOhm fails the trim),
+       settling from the ramp's end, 0.67 mV over mismatch
+     - note

@@ -15,7 +15,8 @@ PMOS stack, and an output stage adds the PTAT term V3. A 5-bit trim on M5 sets l
 together in one trim at 27 C. A transmission-gate mux brings VREF, V3's two ends, VBE/2 and VBE
 onto a test pin, and a three-wire test port serves the production tester.
 
-- Output 594.0 mV after trim (the trim target), trim step 1.9 mV, trimmed error under 0.4 mV.
+- Output 594.0 mV after trim (the trim target), trim step 1.9 mV, trimmed error under 0.4 mV
+  at the three corners, and 0.67 mV at worst over the mismatch samples (section 4.1).
 - Supply 1.08 to 1.32 V, 8.7 uA at 1.2 V and 27 C.
 - No resistors; one MIM capacitor on VREF (Cout) and one in the PTAT loop.
 
@@ -47,7 +48,7 @@ The reference meets its characteristics under these conditions.
 | VREF load | MOS gates only: the output resistance is about 200 kOhm (section 4.3) |
 | TP with test mode off | floating, or held at 0 V or at VDD (the TC figures hold for all three) |
 | tp_en | held low in use; tp_clk idle when rst_n is released (rst_n is not synchronised to tp_clk) |
-| tester load on TP | 10 pF |
+| tester load on TP | 10 pF, and no DC load: a high-impedance voltmeter, because VREF's output resistance of about 200 kOhm turns any meter current into a trim error (a 10 MOhm meter fails the trim) |
 
 ## 4. Electrical characteristics
 
@@ -95,7 +96,7 @@ checks, not rows of the specification.
 |---|---|---|---|---|---|
 | supply current, 1.2 V, 27 C, test mode off | 12 uA | 8.68 | | 8.68 uA | [E] |
 | the same at 120 C, ff process, 1.08 / 1.32 V (`signoff sim` idd at fast_hot with those points, commit 5ee1a16's cells) | none at 120 C | | | 14.32 / 14.45 uA | [E] |
-| settling within 1 % after a 10 us ramp, 27 runs | 50 us | 30.7 | 30.7 / 39.8 / 27.0 | 39.8 us | [E] |
+| settling within 1 % after a 10 us ramp, counted from the end of the ramp, 27 runs | 50 us | 30.7 | 30.7 / 39.8 / 27.0 | 39.8 us | [E] |
 | the same, 120 mismatch runs at each corner's supply and temperature extremes | 50 us | | 30.8 / 41.9 / 26.8 | 41.9 us | [E] |
 | recovery from a held false state, six states | 50 us (design) | 38.2 | 38.2 / 48.5 / 18.4 | 48.5 us | [E] |
 | recovery through the mux after a change of source (tester's wait 800 us) | 160 us (design) | 38.5 | 38.5 / 37.3 / 40.2 | 40.2 us | [E] |
@@ -142,9 +143,9 @@ The production tester powers the part at 27 C and 1.2 V and trims it through the
    1.08 V, in the crossings run of commit 89e6847, before this issue's resizes; row
    tester_wait holds the worst recovery at each corner under 160 us: 40.2 us in the CI run of
    commit 5ee1a16).
-3. Binary search on VREF through the mux (sel 5, ovr 1): MSB first, a probe at or below the trim
-   target 594.0 mV keeps its bit, the last step takes the nearer of the two codes that bracket
-   the target; six probes at most.
+3. Binary search on VREF through the mux (sel 5, ovr 1), read with a high-impedance voltmeter
+   (section 3): MSB first, a probe at or below the trim target 594.0 mV keeps its bit, the last
+   step takes the nearer of the two codes that bracket the target; six probes at most.
 4. Burn the fuse word **code ^ 12** (at power-up the override is off and trim = trim_in ^ 12).
 5. Reset with the override off and read VREF with test mode off (sel 0): the trimmed figure.
 
