@@ -751,8 +751,8 @@ review of its own. Figures are from the CI run of commit 5ee1a16 (``signoff run`
 10. Review of the datasheet
 ===========================
 
-Three statements of the datasheet that a reading of it found would mislead a user; only the
-documents changed.
+A reading of the datasheet found three statements that would mislead a user; only the documents
+changed.
 
 .. list-table::
    :header-rows: 1
@@ -763,8 +763,8 @@ documents changed.
      - fix, and the test or run
      - status
    * - DS1
-     - unstated: the meter's DC load on TP, settling's start; 0.4 mV trimmed error claimed for
-       every part
+     - unstated: the meter's DC load on TP, settling's start, the 0.4 mV trimmed error's
+       conditions
      - datasheet, sections 1, 3, 4.3, 5: high-impedance meter (10 MOhm fails the trim),
        settling from the ramp's end, 0.67 mV over mismatch
      - note
